@@ -1,0 +1,48 @@
+# -----------------------------------------------------------------------------
+# Makefile  KEDRO simulation, tests and sign-off
+# -----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS  := tt slow_cold fast_hot
+BLOCKS   := comp_step comp_dc resistor_tc skip clock stage pump_open
+
+.PHONY: pump test pytest signoff tables blocks clean
+
+# ============================================================================
+# Main job and tests
+# ============================================================================
+
+# Whole pump in regulation at the typical corner, with its figures
+pump:
+	signoff sim signoff/kedro.toml regulation --corner tt --samples 0
+
+# Measurement tests, then every sign-off configuration whole
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# ============================================================================
+# Design work, outside CI
+# ============================================================================
+
+tables:
+	$(PYTHON) scripts/gmid_tables.py
+
+blocks:
+	@for bench in $(BLOCKS); do \
+	  for corner in $(CORNERS); do \
+	    echo "== $$bench $$corner"; \
+	    $(PYTHON) scripts/blockrun.py benches/blocks/$$bench.sp $$corner || exit 1; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

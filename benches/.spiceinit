@@ -1,0 +1,5 @@
+set ngbehavior=hsa
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10

@@ -1,0 +1,70 @@
+KEDRO stages at the regulated output, driven by the clock generator
+* -----------------------------------------------------------------------------
+* stage.sp  Switch stress, forward bias and backward charge
+* -----------------------------------------------------------------------------
+
+.include $ROOT/cells/kedro_clkgen.spice
+.include $ROOT/cells/kedro_stage.spice
+.include $ROOT/cells/kedro_loads.spice
+
+.param vdd=1.8
+.option trtol=1 method=gear
+
+* supply and gated clock, 2 ns edges through 1 kOhm
+vdd    VDD   0     {vdd}
+vclk   CLKS  0     pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk   CLKS  GCLK  1k
+
+* output held at 5.0 V, the regulated level, through the current probe
+vout   VOUTS 0     5.0
+rprobe VOUTS VOUT  1
+
+xclkgen  VDD   0     GCLK  PH1   PH2   kedro_clkgen
+xstage1  VDD   OUT1  PH1   PH2   A1    B1    0  kedro_stage
+xstage2  OUT1  OUT2  PH1   PH2   A2    B2    0  kedro_stage
+xstage3  OUT2  VOUT  PH1   PH2   A3    B3    0  kedro_stage
+xload1   VDD   OUT1  PH1   PH2   A1    B1    0  kedro_loads_stage
+xload2   OUT1  OUT2  PH1   PH2   A2    B2    0  kedro_loads_stage
+xload3   OUT2  VOUT  PH1   PH2   A3    B3    0  kedro_loads_stage
+xwell1   VDD   OUT1  A1    B1    0  kedro_wells_stage
+xwell2   OUT1  OUT2  A2    B2    0  kedro_wells_stage
+xwell3   OUT2  VOUT  A3    B3    0  kedro_wells_stage
+xloadck  PH1   PH2   GCLK  0     kedro_loads_clkgen
+
+.ic v(OUT1)={vdd+(5-vdd)/3} v(OUT2)={vdd+2*(5-vdd)/3}
+.ic v(A1)={vdd} v(B1)={vdd} v(A2)={vdd+(5-vdd)/3} v(B2)={vdd+(5-vdd)/3}
+.ic v(A3)={vdd+2*(5-vdd)/3} v(B3)={vdd+2*(5-vdd)/3}
+
+* charge into the output, forward and backward, over the last two edges
+.meas tran q_fwd_pc   integ par('max(i(vout),0)*1e12')  from=38u to=39u
+.meas tran q_back_pc  integ par('-min(i(vout),0)*1e12') from=38u to=39u
+.meas tran back_pct   param='100*q_back_pc/q_fwd_pc'
+
+* both-low time at the PH1 to PH2 edge
+.meas tran t_ph1_fall when v(PH1)='vdd/2' fall=last
+.meas tran t_ph2_rise when v(PH2)='vdd/2' rise=last
+.meas tran t_ph2_fall when v(PH2)='vdd/2' fall=last
+.meas tran t_ph1_rise when v(PH1)='vdd/2' rise=last
+.meas tran both_low_12_ns param='(t_ph2_rise-t_ph1_fall)*1e9'
+.meas tran both_low_21_ns param='(t_ph1_rise-t_ph2_fall)*1e9'
+
+* largest gate-to-diffusion difference of a stage-3 switch
+.meas tran ab3_max_v  max par('abs(v(A3)-v(B3))') from=35u to=39u
+.meas tran ab2_max_v  max par('abs(v(A2)-v(B2))') from=35u to=39u
+.meas tran ab1_max_v  max par('abs(v(A1)-v(B1))') from=35u to=39u
+
+* source-to-well forward bias, PMOS (node over OUT) and NMOS (IN over node)
+.meas tran fwd_p1_v   max par('max(v(A1),v(B1))-v(OUT1)') from=35u to=39u
+.meas tran fwd_p2_v   max par('max(v(A2),v(B2))-v(OUT2)') from=35u to=39u
+.meas tran fwd_p3_v   max par('max(v(A3),v(B3))-v(VOUT)') from=35u to=39u
+.meas tran fwd_n1_v   max par('v(VDD)-min(v(A1),v(B1))')  from=35u to=39u
+.meas tran fwd_n2_v   max par('v(OUT1)-min(v(A2),v(B2))') from=35u to=39u
+.meas tran fwd_n3_v   max par('v(OUT2)-min(v(A3),v(B3))') from=35u to=39u
+
+.control
+set num_threads=1
+tran 10n 39u
+write waves.raw v(PH1) v(PH2) v(A3) v(B3) v(OUT2) v(VOUT) i(vout)
+.endc
+
+.end

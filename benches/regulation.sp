@@ -1,0 +1,62 @@
+KEDRO regulation at 1 MOhm and 100 pF
+* -----------------------------------------------------------------------------
+* regulation.sp  Whole pump in steady regulation
+* -----------------------------------------------------------------------------
+
+.include $ROOT/cells/kedro.spice
+.include $ROOT/cells/kedro_loads.spice
+.include $ROOT/cells/kedro_stage.spice
+.include $ROOT/cells/kedro_clkgen.spice
+.include $ROOT/cells/kedro_skip.spice
+.include $ROOT/cells/kedro_comp.spice
+.include $ROOT/cells/kedro_div.spice
+
+.param vdd=1.8
+* The plate edges take about 0.1 ns, which the default step control jumps.
+* Trapezoidal ringing drove floating stack nodes a volt past the rails. The
+* skip gate's nodes hold less charge than the default chgtol, and at the
+* default chgtol and reltol the solver flipped its latches between edges.
+.option trtol=1 method=gear reltol=1e-4 chgtol=1e-16
+
+* ============================================================================
+* Sources
+* ============================================================================
+
+* supply
+vdd    VDD   0     {vdd}
+
+* 1 MHz clock, 2 ns edges, 1 kOhm source
+vclk   CLKS  0     pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
+rclk   CLKS  CLK   1k
+
+* enable after the reset has settled, 1 kOhm source
+ven    ENS   0     pwl(0 0 1u 0 1.002u {vdd})
+ren    ENS   EN    1k
+
+* reference, 10 kOhm source
+vref   REFS  0     1.2
+rref   REFS  VREF  10k
+
+* ============================================================================
+* Pump and load
+* ============================================================================
+
+xdut   VDD   0     CLK   EN    VREF  VOUT  kedro
+rload  VOUT  0     1meg
+cres   VOUT  0     100p
+
+* reservoir precharged below the band, stages at k VDD
+.ic v(VOUT)=4.9 v(xdut.TAP)=1.176
+.ic v(xdut.OUT1)={2*vdd} v(xdut.OUT2)={3*vdd}
+.ic v(xdut.A1)={vdd}   v(xdut.B1)={vdd}
+.ic v(xdut.A2)={2*vdd} v(xdut.B2)={2*vdd}
+.ic v(xdut.A3)={3*vdd} v(xdut.B3)={3*vdd}
+
+.control
+set num_threads=1
+save v(VOUT) v(EN) v(CLK) v(xdut.GCLK) v(xdut.PH1) v(xdut.PH2) v(xdut.REQ) i(vdd)
+tran 10n 145u 0 uic
+write waves.raw v(VOUT) v(EN) v(CLK) v(xdut.GCLK) v(xdut.PH1) v(xdut.PH2) v(xdut.REQ) i(vdd)
+.endc
+
+.end

@@ -1,0 +1,50 @@
+# -----------------------------------------------------------------------------
+# stress.py  terminal-pair voltage stress of kit MOS devices
+# -----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from itertools import combinations
+
+import numpy as np
+
+from .errors import MeasureError
+
+TERMINALS = ("d", "g", "s", "b")
+
+
+@dataclass
+class Stress:
+    device: str
+    model: str
+    pair: str
+    volts: float
+    rating: float
+
+    @property
+    def margin(self):
+        return self.rating - self.volts
+
+
+def device_stress(device, waves):
+    """The largest voltage over the run between any two terminals of one device."""
+    levels = {}
+    for terminal, node in zip(TERMINALS, device.nodes):
+        try:
+            levels[terminal] = waves.node(node)
+        except MeasureError:
+            raise MeasureError(f"the node {node} of {device.name} ({terminal}) is not in {waves.source}") from None
+
+    worst = None
+    for first, second in combinations(TERMINALS, 2):
+        volts = float(np.max(np.abs(levels[first] - levels[second])))
+        if worst is None or volts > worst.volts:
+            worst = Stress(device.name, device.model, f"{first}-{second}", volts, device.rating)
+    return worst
+
+
+def stress_margin(devices, waves):
+    """Every device's stress, least margin first."""
+    if not devices:
+        raise MeasureError("the deck holds no kit MOS device")
+    stresses = [device_stress(device, waves) for device in devices]
+    return sorted(stresses, key=lambda stress: stress.margin)
