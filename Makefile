@@ -43,6 +43,10 @@ blocks:
 	    $(PYTHON) scripts/blockrun.py benches/blocks/$$bench.sp $$corner || exit 1; \
 	  done; \
 	done
+	@for corner in $(CORNERS); do \
+	  echo "== clock phases $$corner"; \
+	  $(PYTHON) -m pump_measure clock --dir build/blocks/clock/$$corner --gclk gclk --ph1 ph1 --ph2 ph2 --after 2u || exit 1; \
+	done
 
 clean:
 	rm -rf build

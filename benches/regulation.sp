@@ -55,7 +55,7 @@ cres   VOUT  0     100p
 .control
 set num_threads=1
 save v(VOUT) v(EN) v(CLK) v(xdut.GCLK) v(xdut.PH1) v(xdut.PH2) v(xdut.REQ) i(vdd)
-tran 10n 145u 0 uic
+tran 10n 125u 0 uic
 write waves.raw v(VOUT) v(EN) v(CLK) v(xdut.GCLK) v(xdut.PH1) v(xdut.PH2) v(xdut.REQ) i(vdd)
 .endc
 

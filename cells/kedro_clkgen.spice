@@ -38,10 +38,19 @@ xa3n  PH1  Y1    VSS  VSS  sky130_fd_pr__nfet_01v8  w=5   l=0.15 m=26 ad=1.45 as
 xa3p  PH1  Y1    VDD  VDD  sky130_fd_pr__pfet_01v8  w=5   l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * plate sense, high once PH1 is low
-* Skewed low (threshold near 0.3 VDD), so the other phase starts only once
-* this plate is well down.
-xf1n  F1   PH1   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xf1p  F1   PH1   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The first inverter is skewed low by its long PMOS, so the other phase starts
+* only once this plate is well down. It drives only a small inverter, because
+* the nodes that follow are kicked by the NAND's output, and a weak skewed
+* stage there let its node rise 0.5 V past VDD at fast_hot. The PMOS gate
+* capacitor holds the 0.1 ns plate edge's kick through the inverter to
+* 0.05 V, against 0.15 V below ground without it.
+xf1n  F1A  PH1   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xf1p  F1A  PH1   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xc1   VDD  F1A   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+xg1n  F1B  F1A   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xg1p  F1B  F1A   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xh1n  F1   F1B   VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xh1p  F1   F1B   VDD  VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * ============================================================================
 * PH2 side
@@ -62,7 +71,12 @@ xb3n  PH2  Y2    VSS  VSS  sky130_fd_pr__nfet_01v8  w=5   l=0.15 m=26 ad=1.45 as
 xb3p  PH2  Y2    VDD  VDD  sky130_fd_pr__pfet_01v8  w=5   l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * plate sense
-xf2n  F2   PH2   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xf2p  F2   PH2   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xf2n  F2A  PH2   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xf2p  F2A  PH2   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xc2   VDD  F2A   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+xg2n  F2B  F2A   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xg2p  F2B  F2A   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xh2n  F2   F2B   VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xh2p  F2   F2B   VDD  VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 .ends kedro_clkgen

@@ -29,8 +29,8 @@ xrstn  RST    EN     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.121
 xrstp  RST    EN     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * EN_PUMP = EN and REQ
-xpbn1  PUMPB  EN     PS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpbn2  PS     REQ    VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbn1  PUMPB  REQ    PS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbn2  PS     EN     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpbp1  PUMPB  EN     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xpbp2  PUMPB  REQ    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xpmpn  PUMP   PUMPB  VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -54,15 +54,16 @@ xlip   LX     CK     D      VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.121
 * NOR with RST
 xlnn1  LY     LX     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlnn2  LY     RST    VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlnp1  LN     LX     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xlnp2  LY     RST    LN     VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlnp1  LN     RST    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlnp2  LY     LX     LN     VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* Clocked feedback inverter, driving while CLK is high. A transmission gate in
-* the loop passed the mid-rail level poorly and slowed regeneration at slow_cold.
-xlfp1  LP     LY     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xlfp2  LX     CKB    LP     VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xlfn2  LX     CK     LM     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlfn1  LM     LY     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* feedback inverter and gate, closed while CLK is high
+* A clocked inverter here regenerated faster at slow_cold, but its stack
+* nodes floated and were kicked 0.2 V past the rails at fast_hot.
+xlfn   LF     LY     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlfp   LF     LY     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlkn   LX     CK     LF     VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlkp   LX     CKB    LF     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ============================================================================
 * Latch transparent while CLK is high
@@ -75,14 +76,14 @@ xhip   HX     CKB    D      VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.121
 * NOR with RST
 xhnn1  HY     HX     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhnn2  HY     RST    VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhnp1  HN     HX     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xhnp2  HY     RST    HN     VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xhnp1  HN     RST    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xhnp2  HY     HX     HN     VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* clocked feedback inverter, driving while CLK is low
-xhfp1  HP     HY     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xhfp2  HX     CK     HP     VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xhfn2  HX     CKB    HM     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhfn1  HM     HY     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* feedback inverter and gate, closed while CLK is low
+xhfn   HF     HY     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhfp   HF     HY     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xhkn   HX     CKB    HF     VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhkp   HX     CK     HF     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ============================================================================
 * Multiplexer and output
@@ -109,6 +110,11 @@ xspf   SP     GCLKB  VSS    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 
 xsn2   SN     M      VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn1   GCLKB  M      SN     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsnf   SN     GCLKB  VDD    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Gate capacitors on the stack nodes, inverted where each node is kicked
+* (SN near ground, SP near VDD), hold the kick from M's edge to about 0.05 V.
+xcsn   VDD    SN     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+xcsp   VSS    SP     VSS    VSS  sky130_fd_pr__nfet_01v8  w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * driver, twice the unit inverter, 20 fF and the clock generator input are
 * about nine unit loads

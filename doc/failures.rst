@@ -92,3 +92,69 @@ A 0.42 um wide hysteresis sink ran from 1.8 % of the tail at slow_cold to
 An initial condition on REQ alone, with the internal nodes inconsistent, made
 REQ glitch low about 50 ns into the delay run. The testbench now sets the
 internal decision nodes too, and holds the input for 2 us before the ramp.
+
+11. Skip gate latches flipping between clock edges
+--------------------------------------------------
+
+In the whole pump at tt (``benches/regulation.sp``), GCLK toggled up to five
+times in 145 us at instants up to 380 ns away from any CLK edge, with no
+input of the skip gate moving. Every latch node changed within one time step
+while the comparator output was slewing elsewhere in the circuit, so both
+bursts of two transfers and a 186 mV ripple followed. The skip gate's nodes
+hold less charge than ngspice's default chgtol, so the step control never
+shortened the step for them, and at the default reltol the solver settled the
+latches in their other state. A maximum step of 2 ns did not cure it. The pump
+testbenches now run with ``reltol=1e-4 chgtol=1e-16``, and the regulation runs
+show every GCLK edge within 1 ns of a CLK edge at the three corners. The run
+time doubled, to about 7 minutes for a regulation run on one thread.
+
+12. Skip gate latches losing state in their own testbench
+---------------------------------------------------------
+
+The first skip gate testbench counted 8, 9 or 14 of 16 expected toggles
+depending on the time step, with delays scattered from 0.17 to 0.5 ns. The
+cause was the same chgtol limit as above, and ``trtol=1 chgtol=1e-16`` made
+the results independent of the step.
+
+13. Runt risk from a metastable skip latch
+------------------------------------------
+
+A REQ edge within femtoseconds of a CLK edge leaves a latch stalled within
+6 mV of a plain inverter's threshold at every corner, so a runt could reach
+GCLK. A Schmitt trigger now follows the multiplexer, with thresholds that
+bracket the stalled level at every corner (``benches/blocks/skip.sp``).
+
+14. Plate sense node kicked past VDD
+------------------------------------
+
+After the time step was tightened, the start-up run at fast_hot showed the
+plate sense outputs rising to 2.3 V, and to 2.5 V once the skewed inverter
+was made weaker. The NAND's output edge kicked the sense node through the
+NAND input devices, and the weak skewed PMOS could not hold it. The sense is
+now a chain: a small skewed inverter, then two ordinary inverters that drive
+the NAND. A 1 um by 1 um PMOS gate capacitor on the skewed node holds the
+plate edge's kick to about 0.05 V, against 0.15 V below ground without it.
+The both-low time is 0.69 to 1.35 ns at the three corners
+(``benches/blocks/clock.sp``).
+
+15. Stack nodes kicked past the rails at fast_hot
+-------------------------------------------------
+
+With VDD at 1.98 V a 1.8 V device has 0.12 V of margin, and floating stack
+nodes in the skip gate's clocked feedback inverters, NOR gates and Schmitt
+trigger, and in the clock generator's NAND gates, were kicked 0.15 to 0.2 V
+past the rails by their own gate edges. The clock generator's NAND gates now
+have the fast plate-sense input on the top device. The skip gate's latches
+use an inverter and a transmission gate for feedback, the NOR and NAND gates
+have their static inputs (RST, EN) next to the rail, so their stack nodes are
+held, and the Schmitt trigger's stack nodes carry 1 um by 1 um gate
+capacitors. The transmission-gate feedback regenerates more slowly at
+slow_cold than the clocked inverter did, which the Schmitt trigger covers.
+
+16. Operating point above the supply at start-up
+------------------------------------------------
+
+The start-up run began from an operating point with every stage node held at
+0 V by initial conditions, and PH2 sat at 2.68 V at the first time point at
+fast_hot, which alone failed the stress row. The start-up testbench now ramps
+VDD from 0 V in 0.2 us with every node discharged, which is a real power-up.

@@ -101,10 +101,17 @@ def regulation(args, out):
         out.figure("pce_pct", power.efficiency(time, vout, current, vdd, args.load, args.reservoir, start, stop))
         out.figure("idd_ua", 1e6 * power.supply_current(time, current, start, stop))
 
+    # A pump that never stops, or never starts, has no whole burst. That is a
+    # measured state, so it is counted and said, and the rows judge the rest.
     with out.part():
-        counts = bursts.transfers_per_burst(time, waves.vector(args.gclk), vdd, args.period, start, stop)
-        out.figure("transfers_per_burst_max", max(counts))
-        out.figure("transfers_per_burst_mean", sum(counts) / len(counts))
+        found = bursts.whole_bursts(time, waves.vector(args.gclk), vdd, args.period, start, stop)
+        out.figure("bursts_in_window", len(found))
+        if found:
+            counts = [burst.size for burst in found]
+            out.figure("transfers_per_burst_max", max(counts))
+            out.figure("transfers_per_burst_mean", sum(counts) / len(counts))
+        else:
+            out.note("no whole burst of the gated clock lies in the window, so transfers per burst are not measured")
 
     with out.part():
         report_levels(args, waves, vdd, out)

@@ -59,10 +59,24 @@ def test_regulation(tmp_path):
     pce = 100 * mean_square(4.95, 5.05) / 1e6 / (VDD * 25e-6)
     assert figures == pytest.approx({
         "vout_mean_v": 5.0, "ripple_mv": 100.0, "pce_pct": pce, "idd_ua": 25.0,
-        "transfers_per_burst_max": 3, "transfers_per_burst_mean": 2,
+        "bursts_in_window": 3, "transfers_per_burst_max": 3, "transfers_per_burst_mean": 2,
         "init_gclk_v": 0.0, "init_ph1_v": 0.0, "init_ph2_v": VDD, "init_req_v": VDD,
     }, rel=1e-5)
     assert figures["pce_pct"] == pytest.approx(55.557, abs=0.001)
+
+
+@pytest.mark.parametrize("gclk", [
+    [(0, 0.0), (REGULATION_STOP, 0.0)],
+    toggles([n * 0.5 * US for n in range(1, int(REGULATION_STOP / (0.5 * US)))], VDD, REGULATION_STOP),
+], ids=["never starts", "never stops"])
+def test_regulation_without_a_whole_burst(tmp_path, gclk):
+    folder = run_folder(tmp_path, regulation_waves(**{"v(xdut.gclk)": gclk}))
+    code, figures, errors = run_measure(folder, "regulation", "--load", "1meg", "--reservoir", "100p")
+    assert code == 0, errors
+    assert figures["bursts_in_window"] == 0
+    assert "transfers_per_burst_max" not in figures and "transfers_per_burst_mean" not in figures
+    assert "no whole burst" in errors
+    assert figures["vout_mean_v"] == pytest.approx(5.0)
 
 
 def test_regulation_window_with_reservoir_change(tmp_path):

@@ -33,7 +33,7 @@ rload VOUT 0 {rload}
 cres  VOUT 0 100p
 
 .param rload=1meg
-.option trtol=1 method=gear
+.option trtol=1 method=gear reltol=1e-4 chgtol=1e-16
 .ic v(OUT1)={2*vdd} v(OUT2)={3*vdd} v(VOUT)={4*vdd-1} v(TAP)={0.24*(4*vdd-1)}
 .ic v(A1)={vdd} v(B1)={vdd} v(A2)={2*vdd} v(B2)={2*vdd} v(A3)={3*vdd} v(B3)={3*vdd}
 

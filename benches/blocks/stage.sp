@@ -8,7 +8,7 @@ KEDRO stages at the regulated output, driven by the clock generator
 .include $ROOT/cells/kedro_loads.spice
 
 .param vdd=1.8
-.option trtol=1 method=gear
+.option trtol=1 method=gear reltol=1e-4 chgtol=1e-16
 
 * supply and gated clock, 2 ns edges through 1 kOhm
 vdd    VDD   0     {vdd}
