@@ -9,7 +9,9 @@ They worked concrete cases through the plan by hand calculation and short
 models of the pump. Findings DR1 to DR8 came from the first review and C1 to
 C5 from a second one. The table below gives each failing case, its severity,
 the fix, and the testbench or run that covers it. Figures are from the
-schematic with estimated loads, and name their testbench and corner.
+schematic with estimated loads, and name their testbench and corner. The
+figures of the ``regulation``, ``startup`` and ``loadreg`` testbenches come
+from one ``signoff run`` of the configuration.
 
 .. list-table::
    :header-rows: 1
@@ -28,11 +30,11 @@ schematic with estimated loads, and name their testbench and corner.
      - high
      - All twelve stage switches are g5v0d10v5 devices. The startup bench
        includes the restart.
-     - ``startup`` testbench, ``stress_margin_v``. The 5 V switches see at
-       most 2.21 V (stage 3 NMOS, drain to gate, fast_hot), so their margin
-       is 3.3 V. The row is limited by 1.8 V logic, see section 2.
+     - ``startup`` testbench, ``stress_margin_v``: 0.18 V at tt, 0.32 V at slow_cold and -0.013 V at fast_hot. The 5 V
+       switches see at most 2.20 V (stage 3 NMOS, drain to gate, fast_hot),
+       a margin of 3.3 V, and the row is set by 1.8 V logic at VDD 1.98 V.
        ``benches/blocks/stage.sp`` prints the largest abs(V(A) - V(B)):
-       1.93 V at tt.
+       1.97 V at tt, 1.73 V at slow_cold, 2.20 V at fast_hot.
    * - DR2
      - On a passed edge the rising node starts above OUT and the falling
        node below IN, which forward-biases the switch junctions and drives
@@ -42,18 +44,22 @@ schematic with estimated loads, and name their testbench and corner.
        rising node follows its PMOS switch instead of overshooting. The
        pocket npn and vertical pnp devices are instanced in
        ``kedro_wells_stage``.
-     - ``benches/blocks/stage.sp`` at fast_hot with VOUT held at 5.0 V: PMOS
-       junctions 0.35 V, NMOS junctions 0.64 V. The NMOS side misses the
-       0.4 V budget and stays open (section 2). ``regulation`` runs with the
-       bipolars instanced.
+     - ``benches/blocks/stage.sp`` with VOUT held at 5.0 V, largest over the
+       three stages: NMOS junctions 0.85 V at fast_hot, 0.69 V at tt and
+       0.47 V at slow_cold, PMOS junctions 0.56, 0.34 and 0.23 V. Both miss
+       the 0.4 V budget at fast_hot and stay open (section 2). Every pump
+       testbench runs with the bipolars instanced.
    * - DR3
      - The output step and the trough spread set the ripple at fast_hot
        with high MIM capacitance, while slow_cold with low MIM capacitance
        needs at least 12.3 pF to carry 10.25 uA.
      - high
      - C = 13.5 pF. The split pump is not built (C3).
-     - ``regulation`` ripple 134 mV at fast_hot (cap low). The crossings
-       outside CI have not been run yet and are on the pending list.
+     - ``regulation`` ripple 148 mV at fast_hot (low MIM). Open-loop
+       load capability at 5.0 V, from ``benches/blocks/pump_open.sp`` at two
+       loads: 14.0 uA at slow_cold (high MIM), 19.3 uA at tt, 22.9 uA at
+       fast_hot. The crossings outside CI have not been run and are on the
+       pending list.
    * - DR4
      - The skip gate had no reset, and a 5.000 V precharge put the
        comparator mid-band, so a latch could start at mid-rail.
@@ -70,29 +76,37 @@ schematic with estimated loads, and name their testbench and corner.
      - The comparator releases within 400 ns of a 2 mV step on a 12 mV/us
        ramp at slow_cold, with about 3 mV of hysteresis.
      - ``benches/blocks/comp_step.sp``: 233 ns at slow_cold, 199 ns at tt,
-       171 ns at fast_hot. ``regulation`` at slow_cold: at most 2 transfers
-       in a burst, 1.31 on average.
+       171 ns at fast_hot, with 2.4 to 3.8 mV of hysteresis. ``regulation``
+       at slow_cold: at most 2 transfers in a burst, 1.31 on average.
    * - DR6
      - Both phases low for 10 ns lets the stage-3 PMOS pair return about
        4.5 pC per edge from VOUT.
      - medium
      - Each phase may rise only once the other plate is seen low, and the
-       falling plate is driven hard. Both-low time 0.4 to 0.75 ns.
-     - ``benches/blocks/stage.sp``: backward charge 20 % of the forward
-       charge at tt, above the 10 % budget. ``regulation`` PCE 57.8 % at tt.
+       falling plate is driven hard.
+     - ``benches/blocks/clock.sp`` with ``pump_measure clock``: both-low
+       time 0.88 ns at tt, 1.35 ns at slow_cold, 0.69 ns at fast_hot, no
+       overlap, phase order checked. ``benches/blocks/stage.sp``: backward
+       charge 23 % of the forward charge at tt (25 % slow_cold, 21 %
+       fast_hot), above the 10 % budget. ``regulation`` PCE 55.8 % at tt.
    * - DR7
      - The longest run and the whole CI time were close to their limits,
        and the divider drew 0.34 uA at fast_hot.
      - low
-     - At most 300 us simulated in one run. The divider is 20.4 MOhm.
-     - Run times are recorded in the datasheet with the corner work.
+     - At most 300 us simulated in one run (195 us in ``loadreg``). The
+       divider is 20.3 MOhm at tt and 17.2 MOhm at fast_hot, 0.29 uA at 5 V.
+     - ``signoff run`` on 8 cores: regulation runs took 407 to 581 s
+       each, start-up runs 636 to 809 s and load regulation runs 405 to
+       463 s, each on one thread. The whole run took 34.9 minutes, over the
+       30-minute aim.
    * - DR8
      - ngspice drops the temperature coefficient of res_xhigh_po, so a
        bias resistor of that type runs high when cold.
      - low
      - The comparator bias uses res_high_po.
-     - ``benches/blocks/resistor_tc.sp``: res_high_po 0.972 of its 27 C
-       value at -40 C and 1.034 at 85 C. res_xhigh_po 1.000 at both, which
+     - ``benches/blocks/resistor_tc.sp`` at the three corners: res_high_po
+       0.972 of its 27 C value at -40 C and 1.033 at 85 C. The divider's
+       res_xhigh_po unit (0.811 MOhm at tt) reads 1.000 at both, which
        confirms the dropped coefficient. The divider ratio is unaffected.
    * - C1
      - The pocket bipolars lived only in the estimated load instance, which
@@ -113,8 +127,8 @@ schematic with estimated loads, and name their testbench and corner.
      - No single pump capacitor meets both ripple and load regulation at
        the MIM crossings.
      - high
-     - Not built. The locked corners pair slow_cold with high MIM and
-       fast_hot with low MIM, where 13.5 pF meets both rows.
+     - Not built. The corners of the specification pair slow_cold with high
+       MIM and fast_hot with low MIM, where 13.5 pF meets both rows.
      - Open and listed: the crossing runs are pending.
    * - C4
      - The planned wells rule out well switching, and a 3 ns both-low limit
@@ -123,7 +137,8 @@ schematic with estimated loads, and name their testbench and corner.
      - The plate drivers shape the edge. A plate swings freely until its
        switches conduct, so the edge is fast through the gap and slow once
        charge flows.
-     - As DR2 and DR6.
+     - As DR2 and DR6. The PMOS side meets 0.4 V at tt and slow_cold only,
+       and the NMOS side at slow_cold only, so the case stays open.
    * - C5
      - A passed falling edge after an odd number of held edges moves no
        charge, because the gated clock is already low.
@@ -131,16 +146,16 @@ schematic with estimated loads, and name their testbench and corner.
      - Every CLK edge toggles GCLK when EN and REQ are high, and leaves it
        otherwise (a double-edge toggle flip-flop).
      - ``benches/blocks/skip.sp`` with odd and even held counts, and
-       ``regulation``: every GCLK edge within 1 ns of a CLK edge.
+       ``regulation``: every burst holds whole toggles, at most 2 at
+       slow_cold.
 
 2. Open items
 -------------
 
-The stress row misses by 0.08 V at fast_hot. The limiting devices are 1.8 V
-logic devices whose internal stack nodes undershoot the ground rail by about
-0.2 V while VDD is 1.98 V, in the clock generator's gates and the skip gate's
-clocked inverters. The 5 V switches keep 3.3 V of margin.
-
-The NMOS junction forward bias (0.64 V at fast_hot) and the backward charge
-(20 % at tt) miss their budgets. Neither is a row of the specification, but
-both cost efficiency and set the pocket bipolars' current.
+The NMOS junction forward bias (0.85 V at fast_hot) and the backward charge
+(23 % at tt) miss their budgets. Neither is a row of the specification, but
+both cost efficiency and set the pocket bipolars' current. Holding the 1.8 V
+logic within its 2.1 V rating at VDD 1.98 V is not yet done. The stress row
+misses by 13 mV at fast_hot, where a skip gate latch node is kicked 0.13 V
+above VDD by clock feedthrough during start-up, after the changes listed in
+the design failures brought the miss down from 0.58 V.

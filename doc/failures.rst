@@ -158,3 +158,15 @@ The start-up run began from an operating point with every stage node held at
 0 V by initial conditions, and PH2 sat at 2.68 V at the first time point at
 fast_hot, which alone failed the stress row. The start-up testbench now ramps
 VDD from 0 V in 0.2 us with every node discharged, which is a real power-up.
+
+17. Skip gate latch node above the rating at fast_hot
+-----------------------------------------------------
+
+With the start-up testbench shortened to 150 us, so that the whole sign-off
+run fits its time, the stress margin at fast_hot fell from +6 mV to -13 mV.
+The latch input node LX of the skip gate is kicked 0.13 V above VDD (1.98 V)
+by feedthrough from the clock edges on its two transmission gates, at an
+instant that the longer run did not hit. In the skip gate's own testbench
+the worst node stays 15 mV inside the rating, with or without gate capacitors
+on the latch nodes, so the event needs the whole pump to show. No fix has
+been simulated in the whole pump yet, and the row stays on the pending list.

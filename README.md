@@ -22,25 +22,28 @@ CLK ->[kedro_skip]->[kedro_clkgen]=PH1,PH2=>[stage 1]->[stage 2]->[stage 3]-+-> 
 
 ## 1. Results
 
-The figures below come from the schematic with estimated wire loads, well
-junctions and pocket bipolars, simulated by `signoff sim` on the testbench
-named, one run for each corner. Nothing has been drawn or extracted yet.
+The figures below come from one `signoff run` of `signoff/kedro.toml`, on
+the schematic with estimated wire loads, well junctions and pocket bipolars,
+one ngspice run for each testbench and corner. Nothing has been drawn or
+extracted yet.
 
 | Row | Limit | tt | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
 | Mean output (V) | 4.85 to 5.15 | 5.004 | 4.997 | 5.011 | regulation |
-| Ripple (mV) | at most 150 | 118 | 114 | 134 | regulation |
-| PCE at 5 uA (%) | at least 35 | 57.8 | 57.9 | 44.4 | regulation |
-| Supply current at 5 uA (uA) | at most 60 at tt | 23.9 | 23.9 | 31.2 | regulation |
-| Start-up to 2 % (us) | at most 100 at slow_cold | 32.3 | 41.3 | 24.3 | startup |
-| Stress margin (V) | at least 0 | 0.07 | 0.26 | -0.08 | startup |
-| Load regulation, 0 to 10 uA (%) | at most 2 | 1.56 | 1.21 | 0.65 | loadreg |
-| No-load supply current (uA) | stretch, at most 5 | 1.21 | 1.17 | 9.11 | loadreg |
+| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.976 to 5.021 | | | regulation |
+| Ripple (mV) | at most 150 | 129 | 122 | 148 | regulation |
+| PCE at 5 uA (%) | at least 35 | 55.8 | 61.9 | 39.2 | regulation |
+| Supply current at 5 uA (uA) | at most 60 at tt | 24.7 | 25.0 | 32.3 | regulation |
+| Start-up to 2 % (us) | at most 100 at slow_cold | 30.3 | 42.3 | 25.2 | startup |
+| Stress margin (V) | at least 0 | 0.18 | 0.32 | -0.013 | startup |
+| Load regulation, 0 to 10 uA (%) | at most 2 | 1.73 | 1.33 | 0.65 | loadreg |
+| No-load supply current (uA) | stretch, at most 5 | 1.29 | 0.98 | 9.70 | loadreg |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high
 resistors and MIM) and fast_hot (ff, 1.98 V, 85 C, low resistors and MIM).
-Rows that are not met, and parts that are not built, are listed in
-`signoff/pending`.
+The stress row misses at fast_hot by 13 mV, on a 1.8 V device of the skip
+gate. The model, the drawn stage and the datasheet are not built. These and
+the missed budgets are listed in `signoff/pending`.
 
 ## 2. Set-up and use
 
@@ -75,3 +78,21 @@ The tree is laid out as follows.
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review and the design failures met |
+
+## 4. Run times
+
+Each testbench run takes one ngspice thread. The times below were taken in
+the `signoff run` that gave the results above, on 8 cores with all runs in
+parallel.
+
+| Testbench | Simulated | Time for one run |
+|---|---|---|
+| regulation | 125 us | 407 to 581 s |
+| startup | 150 us | 636 to 809 s |
+| loadreg | 195 us | 405 to 463 s |
+| whole `signoff run`, 19 runs and 2 planted faults | | 34.9 min |
+
+The whole run took 24.1 minutes for the specification rows and 10.7 minutes
+for the two planted faults, with other simulations sharing the machine for
+part of the time. That is over the 30-minute aim, because the solver
+tolerances that keep the skip gate's latches intact doubled the run time.
