@@ -25,11 +25,13 @@ xn1n1 N1   F2    S1   VSS  sky130_fd_pr__nfet_01v8  w=4   l=0.15 ad=1.16  as=1.1
 xn1n2 S1   G     VSS  VSS  sky130_fd_pr__nfet_01v8  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 
 * taper into the plates
-* The plates swing freely until the stage switches conduct, and then load the
+* Four per stage (inverter delay table, 0.055 ns at fan-out 4, tt). The
+* plates swing freely until the stage switches conduct, and then load the
 * driver with 41 pF. The pull-down is strong so the falling plate leaves the
 * both-low gap quickly. The pull-up is kept weak (about 60 Ohm, 180 Ohm for
 * each stage) so the rising node follows its switch instead of overshooting
-* OUT, which holds the PMOS source junction near 0.15 V at tt.
+* OUT. Open loop at tt this held the PMOS source junction to 0.15 V, against
+* 0.33 V with a pull-up of 80 by 5 um.
 xa1n  X1   N1    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4   l=0.15 m=2  ad=1.16 as=1.16 pd=8.58  ps=8.58
 xa1p  X1   N1    VDD  VDD  sky130_fd_pr__pfet_01v8  w=4   l=0.15 m=6  ad=1.16 as=1.16 pd=8.58  ps=8.58
 xa2n  Y1   X1    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4   l=0.15 m=8  ad=1.16 as=1.16 pd=8.58  ps=8.58

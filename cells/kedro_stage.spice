@@ -24,9 +24,9 @@ xmnb  B  A  IN  IN  sky130_fd_pr__nfet_g5v0d10v5  w=10 l=0.5 m=2  ad=2.9 as=2.9 
 
 * transfer switches, n-well at OUT
 * The 5 V PMOS threshold is near 1.1 V at slow_cold, so the end-of-transfer
-* drive is close to threshold there. W 120 um keeps the switch near 1.5 kOhm
-* once the drive passes 1.3 V (ron table, pfet_g5v0d10v5, 150 kOhm um at
-* 1.2 V and 59 kOhm um at 1.3 V, slow_cold) at a top-plate load of about 2%.
+* drive is close to threshold there. W 120 um keeps the switch near 0.5 kOhm
+* once the drive passes 1.3 V (ron table, pfet_g5v0d10v5, 133 kOhm um at
+* 1.2 V and 56 kOhm um at 1.3 V, slow_cold) at a top-plate load of about 2%.
 xmpa  A  B  OUT  OUT  sky130_fd_pr__pfet_g5v0d10v5  w=10 l=0.5 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpb  B  A  OUT  OUT  sky130_fd_pr__pfet_g5v0d10v5  w=10 l=0.5 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
