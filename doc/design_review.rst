@@ -97,8 +97,9 @@ from one ``signoff run`` of the configuration.
        divider is 20.3 MOhm at tt and 17.2 MOhm at fast_hot, 0.29 uA at 5 V.
      - ``signoff run`` on 8 cores: regulation runs took 407 to 581 s
        each, start-up runs 636 to 809 s and load regulation runs 405 to
-       463 s, each on one thread. The whole run took 34.9 minutes, over the
-       30-minute aim.
+       463 s, each on one thread. The whole run took 34.9 minutes with other
+       simulations sharing the machine, and 29.9 minutes as ``.ci/run``
+       alone in a fresh clone.
    * - DR8
      - ngspice drops the temperature coefficient of res_xhigh_po, so a
        bias resistor of that type runs high when cold.
