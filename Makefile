@@ -7,14 +7,14 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS  := tt slow_cold fast_hot
 BLOCKS   := comp_step comp_dc resistor_tc skip clock stage pump_open
 
-.PHONY: pump test pytest signoff tables blocks clean
+.PHONY: pump test pytest signoff layout layout-png tables blocks clean
 
 # ============================================================================
 # Main job and tests
 # ============================================================================
 
 # Whole pump in regulation at the typical corner, with its figures
-pump:
+pump: layout
 	signoff sim signoff/kedro.toml regulation --corner tt --samples 0
 
 # Measurement tests, then every sign-off configuration whole
@@ -23,11 +23,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Drawn stage, and its picture for the documents
+layout:
+	$(PYTHON) layout/kedro_stage.py
+
+layout-png: layout
+	$(PYTHON) layout/kedro_stage_png.py
 
 # ============================================================================
 # Design work, outside CI

@@ -49,10 +49,13 @@ iload  VOUT  0     pwl(0 0 125u 0 125.1u 10u)
 
 * reservoir precharged below the band, stages at k VDD
 .ic v(VOUT)=4.9 v(xdut.TAP)=1.176
-.ic v(xdut.OUT1)={2*vdd} v(xdut.OUT2)={3*vdd}
-.ic v(xdut.A1)={vdd}   v(xdut.B1)={vdd}
-.ic v(xdut.A2)={2*vdd} v(xdut.B2)={2*vdd}
-.ic v(xdut.A3)={3*vdd} v(xdut.B3)={3*vdd}
+.ic v(xdut.OUT1)={2*vdd} v(xdut.OUT2)={3*vdd} v(xdut.OUT4)={2*vdd} v(xdut.OUT5)={3*vdd}
+.ic v(xdut.A1)={vdd}   v(xdut.B1)={vdd}   v(xdut.PW1)={vdd}
+.ic v(xdut.A2)={2*vdd} v(xdut.B2)={2*vdd} v(xdut.PW2)={2*vdd}
+.ic v(xdut.A3)={3*vdd} v(xdut.B3)={3*vdd} v(xdut.PW3)={3*vdd}
+.ic v(xdut.A4)={vdd}   v(xdut.B4)={vdd}   v(xdut.PW4)={vdd}
+.ic v(xdut.A5)={2*vdd} v(xdut.B5)={2*vdd} v(xdut.PW5)={2*vdd}
+.ic v(xdut.A6)={3*vdd} v(xdut.B6)={3*vdd} v(xdut.PW6)={3*vdd}
 
 .control
 set num_threads=1

@@ -12,6 +12,7 @@ KEDRO regulation at 1 MOhm and 100 pF
 .include $ROOT/cells/kedro_div.spice
 
 .param vdd=1.8
+.param tstop=125u
 * The plate edges take about 0.1 ns, which the default step control jumps.
 * Trapezoidal ringing drove floating stack nodes a volt past the rails. The
 * skip gate's nodes hold less charge than the default chgtol, and at the
@@ -47,15 +48,20 @@ cres   VOUT  0     100p
 
 * reservoir precharged below the band, stages at k VDD
 .ic v(VOUT)=4.9 v(xdut.TAP)=1.176
-.ic v(xdut.OUT1)={2*vdd} v(xdut.OUT2)={3*vdd}
-.ic v(xdut.A1)={vdd}   v(xdut.B1)={vdd}
-.ic v(xdut.A2)={2*vdd} v(xdut.B2)={2*vdd}
-.ic v(xdut.A3)={3*vdd} v(xdut.B3)={3*vdd}
+.ic v(xdut.OUT1)={2*vdd} v(xdut.OUT2)={3*vdd} v(xdut.OUT4)={2*vdd} v(xdut.OUT5)={3*vdd}
+.ic v(xdut.A1)={vdd}   v(xdut.B1)={vdd}   v(xdut.PW1)={vdd}
+.ic v(xdut.A2)={2*vdd} v(xdut.B2)={2*vdd} v(xdut.PW2)={2*vdd}
+.ic v(xdut.A3)={3*vdd} v(xdut.B3)={3*vdd} v(xdut.PW3)={3*vdd}
+.ic v(xdut.A4)={vdd}   v(xdut.B4)={vdd}   v(xdut.PW4)={vdd}
+.ic v(xdut.A5)={2*vdd} v(xdut.B5)={2*vdd} v(xdut.PW5)={2*vdd}
+.ic v(xdut.A6)={3*vdd} v(xdut.B6)={3*vdd} v(xdut.PW6)={3*vdd}
+
+.tran 10n {tstop} 0 uic
 
 .control
 set num_threads=1
 save v(VOUT) v(EN) v(CLK) v(xdut.GCLK) v(xdut.PH1) v(xdut.PH2) v(xdut.REQ) i(vdd)
-tran 10n 125u 0 uic
+run
 write waves.raw v(VOUT) v(EN) v(CLK) v(xdut.GCLK) v(xdut.PH1) v(xdut.PH2) v(xdut.REQ) i(vdd)
 .endc
 

@@ -46,8 +46,10 @@ rload  VOUT  0     1meg
 cres   VOUT  0     100p
 
 * every node discharged at power-up
-.ic v(VOUT)=0 v(xdut.TAP)=0 v(xdut.OUT1)=0 v(xdut.OUT2)=0
+.ic v(VOUT)=0 v(xdut.TAP)=0 v(xdut.OUT1)=0 v(xdut.OUT2)=0 v(xdut.OUT4)=0 v(xdut.OUT5)=0
 .ic v(xdut.A1)=0 v(xdut.B1)=0 v(xdut.A2)=0 v(xdut.B2)=0 v(xdut.A3)=0 v(xdut.B3)=0
+.ic v(xdut.A4)=0 v(xdut.B4)=0 v(xdut.A5)=0 v(xdut.B5)=0 v(xdut.A6)=0 v(xdut.B6)=0
+.ic v(xdut.PW1)=0 v(xdut.PW2)=0 v(xdut.PW3)=0 v(xdut.PW4)=0 v(xdut.PW5)=0 v(xdut.PW6)=0
 
 .control
 set num_threads=1

@@ -1,84 +1,79 @@
 * -----------------------------------------------------------------------------
-* kedro_clkgen.spice  Non-overlapping phases with tapered plate drivers
+* kedro_clkgen.spice  Non-overlapping phases with split plate drivers
 * -----------------------------------------------------------------------------
-* Each phase may rise only once the other has been seen low at its own plate
-* node, so the phases never overlap whatever the driver delays.
+* Each plate driver is enabled by a NOR of its own clock release and the other
+* plate, so a phase starts to rise only once the other plate is below the NOR
+* threshold (0.43 to 0.47 VDD at every corner), whatever the driver delays. The
+* plate drives the NOR directly, which leaves no weak sense node for the gate
+* edges to kick. Delays below are from the inverter delay tables at tt (0.055
+* ns at fan-out 4), with fan-out taken as gate width driven over gate width.
 
 .subckt kedro_clkgen VDD VSS GCLK PH1 PH2
 
-* input buffer
-xi0n  GB   GCLK  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi0p  GB   GCLK  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xi1n  G    GB    VSS  VSS  sky130_fd_pr__nfet_01v8  w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xi1p  G    GB    VDD  VDD  sky130_fd_pr__pfet_01v8  w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-
 * ============================================================================
-* PH1 side
+* Clock buffer
 * ============================================================================
 
-* gate: G high and PH2 seen low
-* The plate sense input is on top. It falls fast while G is low, and on the
-* bottom device it kicked the stack node 0.2 V below ground.
-xn1p1 N1   G     VDD  VDD  sky130_fd_pr__pfet_01v8  w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xn1p2 N1   F2    VDD  VDD  sky130_fd_pr__pfet_01v8  w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xn1n1 N1   F2    S1   VSS  sky130_fd_pr__nfet_01v8  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-xn1n2 S1   G     VSS  VSS  sky130_fd_pr__nfet_01v8  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-
-* taper into the plates
-* Four per stage (inverter delay table, 0.055 ns at fan-out 4, tt). The
-* plates swing freely until the stage switches conduct, and then load the
-* driver with 41 pF. The pull-down is strong so the falling plate leaves the
-* both-low gap quickly. The pull-up is kept weak (about 60 Ohm, 180 Ohm for
-* each stage) so the rising node follows its switch instead of overshooting
-* OUT. Open loop at tt this held the PMOS source junction to 0.15 V, against
-* 0.33 V with a pull-up of 80 by 5 um.
-xa1n  X1   N1    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4   l=0.15 m=2  ad=1.16 as=1.16 pd=8.58  ps=8.58
-xa1p  X1   N1    VDD  VDD  sky130_fd_pr__pfet_01v8  w=4   l=0.15 m=6  ad=1.16 as=1.16 pd=8.58  ps=8.58
-xa2n  Y1   X1    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4   l=0.15 m=8  ad=1.16 as=1.16 pd=8.58  ps=8.58
-xa2p  Y1   X1    VDD  VDD  sky130_fd_pr__pfet_01v8  w=5   l=0.15 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xa3n  PH1  Y1    VSS  VSS  sky130_fd_pr__nfet_01v8  w=5   l=0.15 m=26 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xa3p  PH1  Y1    VDD  VDD  sky130_fd_pr__pfet_01v8  w=5   l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* plate sense, high once PH1 is low
-* The first inverter is skewed low by its long PMOS, so the other phase starts
-* only once this plate is well down. It drives only a small inverter, because
-* the nodes that follow are kicked by the NAND's output, and a weak skewed
-* stage there let its node rise 0.5 V past VDD at fast_hot. The PMOS gate
-* capacitor holds the 0.1 ns plate edge's kick through the inverter to
-* 0.05 V, against 0.15 V below ground without it.
-xf1n  F1A  PH1   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xf1p  F1A  PH1   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc1   VDD  F1A   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-xg1n  F1B  F1A   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xg1p  F1B  F1A   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xh1n  F1   F1B   VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xh1p  F1   F1B   VDD  VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* input and one release for each phase (RL1 high holds PH1 low)
+* High-threshold PMOS here, because these edges come before the plate edges and
+* set no gap.
+xi0n   GB    GCLK  VSS  VSS  sky130_fd_pr__nfet_01v8         w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi0p   GB    GCLK  VDD  VDD  sky130_fd_pr__pfet_01v8_hvt     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n   G     GB    VSS  VSS  sky130_fd_pr__nfet_01v8         w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1p   G     GB    VDD  VDD  sky130_fd_pr__pfet_01v8_hvt     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1n   RL1   G     VSS  VSS  sky130_fd_pr__nfet_01v8         w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1p   RL1   G     VDD  VDD  sky130_fd_pr__pfet_01v8_hvt     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr2n   RL2   GB    VSS  VSS  sky130_fd_pr__nfet_01v8         w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2p   RL2   GB    VDD  VDD  sky130_fd_pr__pfet_01v8_hvt     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ============================================================================
-* PH2 side
+* PH1 driver
 * ============================================================================
 
-* gate: G low and PH1 seen low
-xn2p1 N2   GB    VDD  VDD  sky130_fd_pr__pfet_01v8  w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xn2p2 N2   F1    VDD  VDD  sky130_fd_pr__pfet_01v8  w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xn2n1 N2   F1    S2   VSS  sky130_fd_pr__nfet_01v8  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-xn2n2 S2   GB    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+* enable: RL1 low and PH2 low
+* The plate input is next to the output, so the stack node drains to about
+* one threshold through it before that plate rises and kicks it upward.
+xe1p1  M1    RL1   VDD  VDD  sky130_fd_pr__pfet_01v8         w=10   l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xe1p2  X1    PH2   M1   VDD  sky130_fd_pr__pfet_01v8         w=10   l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xe1n1  X1    PH2   VSS  VSS  sky130_fd_pr__nfet_01v8         w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xe1n2  X1    RL1   VSS  VSS  sky130_fd_pr__nfet_01v8         w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* taper
-xb1n  X2   N2    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4   l=0.15 m=2  ad=1.16 as=1.16 pd=8.58  ps=8.58
-xb1p  X2   N2    VDD  VDD  sky130_fd_pr__pfet_01v8  w=4   l=0.15 m=6  ad=1.16 as=1.16 pd=8.58  ps=8.58
-xb2n  Y2   X2    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4   l=0.15 m=8  ad=1.16 as=1.16 pd=8.58  ps=8.58
-xb2p  Y2   X2    VDD  VDD  sky130_fd_pr__pfet_01v8  w=5   l=0.15 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xb3n  PH2  Y2    VSS  VSS  sky130_fd_pr__nfet_01v8  w=5   l=0.15 m=26 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xb3p  PH2  Y2    VDD  VDD  sky130_fd_pr__pfet_01v8  w=5   l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* gate drivers, one for each output device
+* Fan-out 3 into the pull-up and 4.6 into the pull-down. The pull-down gate
+* rises on 6 um only, which slows the falling plate just enough for the held
+* plate to absorb the kick. With 12 um the falling edge, coupled through the
+* stage switches, pulled the held plate 80 mV below ground at fast_hot.
+xu1n   UP1   X1    VSS  VSS  sky130_fd_pr__nfet_01v8         w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu1p   UP1   X1    VDD  VDD  sky130_fd_pr__pfet_01v8         w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd1n   DN1   X1    VSS  VSS  sky130_fd_pr__nfet_01v8         w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd1p   DN1   X1    VDD  VDD  sky130_fd_pr__pfet_01v8         w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* plate sense
-xf2n  F2A  PH2   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xf2p  F2A  PH2   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc2   VDD  F2A   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-xg2n  F2B  F2A   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xg2p  F2B  F2A   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xh2n  F2   F2B   VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xh2p  F2   F2B   VDD  VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* plate driver
+* Three plates of 6.75 pF and the 40 fF bus. The pull-down is half of the
+* former 130 um. The pull-up, about 120 Ohm or 360 Ohm for each stage, holds
+* the PMOS drains within 0.39 V of OUT at fast_hot. Regular PMOS, because a
+* high-threshold one raised the backward charge from 6.9 to 9.1 % there.
+xo1n   PH1   DN1   VSS  VSS  sky130_fd_pr__nfet_01v8         w=5    l=0.15 m=13 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xo1p   PH1   UP1   VDD  VDD  sky130_fd_pr__pfet_01v8         w=5    l=0.15 m=6  ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ============================================================================
+* PH2 driver
+* ============================================================================
+
+* enable
+xe2p1  M2    RL2   VDD  VDD  sky130_fd_pr__pfet_01v8         w=10   l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xe2p2  X2    PH1   M2   VDD  sky130_fd_pr__pfet_01v8         w=10   l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xe2n1  X2    PH1   VSS  VSS  sky130_fd_pr__nfet_01v8         w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xe2n2  X2    RL2   VSS  VSS  sky130_fd_pr__nfet_01v8         w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* gate drivers
+xu2n   UP2   X2    VSS  VSS  sky130_fd_pr__nfet_01v8         w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu2p   UP2   X2    VDD  VDD  sky130_fd_pr__pfet_01v8         w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd2n   DN2   X2    VSS  VSS  sky130_fd_pr__nfet_01v8         w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd2p   DN2   X2    VDD  VDD  sky130_fd_pr__pfet_01v8         w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* plate driver
+xo2n   PH2   DN2   VSS  VSS  sky130_fd_pr__nfet_01v8         w=5    l=0.15 m=13 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xo2p   PH2   UP2   VDD  VDD  sky130_fd_pr__pfet_01v8         w=5    l=0.15 m=6  ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends kedro_clkgen

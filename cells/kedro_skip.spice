@@ -1,124 +1,229 @@
 * -----------------------------------------------------------------------------
-* kedro_skip.spice  Double-edge pulse-skip gate
+* kedro_skip.spice  Double-edge pulse-skip gate for two pump chains
 * -----------------------------------------------------------------------------
-* Two latches of opposite transparency and a multiplexer on the buffered clock
-* form a double-edge flip-flop that toggles GCLK when EN_PUMP is high. EN low
-* clears both latch outputs through their NOR gates, which sets every node.
+* Three double-edge flip-flops, each two latches of opposite transparency and
+* a multiplexer on the buffered clock, hold GCLK, the request seen at the last
+* CLK edge, and GCLK2. EN low sets the storage node of every latch high,
+* which clears every output.
+*
+* Each latch stores on its input node, which a weak inverter drives at all
+* times and the input transmission gate overpowers while the latch is open.
+* A latch closed by a clocked feedback gate left that node floating during
+* the clock edge, and feedthrough lifted it 0.13 V above VDD at fast_hot.
 *
 * Decks that contain this cell need `.option trtol=1 chgtol=1e-16`. With the
 * defaults ngspice steps across a clock edge in one step, because every node
 * here holds less charge than chgtol, and the latches then lose their state.
 
-.subckt kedro_skip VDD VSS CLK EN REQ GCLK
+.subckt kedro_skip VDD VSS CLK EN REQ GCLK GCLK2
 
 * ============================================================================
 * Clock, enable and request
 * ============================================================================
 
 * Unit gates (nfet 0.42/0.15, pfet 1.0/0.15) are the inverter of the delay
-* tables, 0.077 ns at fan-out 4 in the slow_cold table, ample for 1 MHz.
+* tables, 0.077 ns at fan-out 4 in the slow_cold table. The latch gates use
+* the hvt PMOS at the unit width against leakage at fast_hot.
+* The request path keeps the standard PMOS to hold its setup time short.
 
-* clock buffer
-xckbn  CKB    CLK    VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xckbp  CKB    CLK    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xckn   CK     CKB    VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xckp   CK     CKB    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* clock delay, two inverters of 0.5 um length
+* The delay moves the latches' sampling instant after the request path, so a
+* REQ edge 0.5 ns ahead of a CLK edge is seen at that edge in either
+* direction. Without it the latches closed before a falling REQ arrived.
+xcd1n  CD1    CLK    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcd1p  CD1    CLK    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+xcd2n  CD2    CD1    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcd2p  CD2    CD1    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* reset
-xrstn  RST    EN     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrstp  RST    EN     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* clock buffer, three units
+* CKB drives 11 um of gate and CK 7 um, fan-out 2.6 and 1.6.
+xckbn  CKB    CD2    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xckbp  CKB    CD2    VDD    VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
+xckn   CK     CKB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xckp   CK     CKB    VDD    VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
 
 * EN_PUMP = EN and REQ
-xpbn1  PUMPB  REQ    PS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpbn2  PS     EN     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpbp1  PUMPB  EN     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xpbp2  PUMPB  REQ    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xpmpn  PUMP   PUMPB  VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpmpp  PUMP   PUMPB  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-
-* next-state select, D = GCLK when EN_PUMP is high, else GCLKB
-* Minimum transmission gates, because D only has to settle within half a period.
-xdgn   D      PUMP   GCLK   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdgp   D      PUMPB  GCLK   VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdbn   D      PUMPB  GCLKB  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdbp   D      PUMP   GCLKB  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbn1  PUMPB  REQ    PS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbn2  PS     EN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbp1  PUMPB  EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xpbp2  PUMPB  REQ    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xpmpn  PUMP   PUMPB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmpp  PUMP   PUMPB  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * ============================================================================
-* Latch transparent while CLK is low
+* GCLK toggle
 * ============================================================================
 
-* input gate, minimum
-xlin   LX     CKB    D      VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlip   LX     CK     D      VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* next-state select, D = GCLK when EN_PUMP is high, else its inverse GN
+* The PMOS is a unit wide, because D writes the latches against their keepers.
+* GN comes from its own inverter, because the Schmitt output's stacked pull-up
+* wrote the latches too slowly for a REQ edge 0.5 ns ahead of CLK at slow_cold.
+xgnn   GN     GCLK   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgnp   GN     GCLK   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xdgn   D      PUMP   GCLK   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdgp   D      PUMPB  GCLK   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xdbn   D      PUMPB  GN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdbp   D      PUMP   GN     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* NOR with RST
-xlnn1  LY     LX     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlnn2  LY     RST    VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlnp1  LN     RST    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xlnp2  LY     LX     LN     VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* latch transparent while CLK is low
+* The keeper is a unit inverter behind an always-on long transmission gate
+* (nfet 0.42/2, hvt pfet 0.42/1), weak enough that one transmission gate from
+* a driven node writes LX at slow_cold. Long keeper devices switched by LY
+* coupled LY's edges onto LX, 0.75 V below ground when EN fell at slow_cold.
+* The input PMOS is a unit wide because it pulls LX up against the keeper.
+* EN low pulls LX high directly rather than through a NOR on LY, whose
+* stack node floated in reset and was kicked 0.16 V above VDD as EN fell.
+xlin   LX     CKB    D      VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlip   LX     CK     D      VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlsp   LX     EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlyn   LY     LX     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlyp   LY     LX     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlkn   LK     LY     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlkp   LK     LY     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlrn   LX     VDD    LK     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlrp   LX     VSS    LK     VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* feedback inverter and gate, closed while CLK is high
-* A clocked inverter here regenerated faster at slow_cold, but its stack
-* nodes floated and were kicked 0.2 V past the rails at fast_hot.
-xlfn   LF     LY     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlfp   LF     LY     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xlkn   LX     CK     LF     VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlkp   LX     CKB    LF     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* ============================================================================
-* Latch transparent while CLK is high
-* ============================================================================
-
-* input gate, minimum
-xhin   HX     CK     D      VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhip   HX     CKB    D      VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* NOR with RST
-xhnn1  HY     HX     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhnn2  HY     RST    VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhnp1  HN     RST    VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xhnp2  HY     HX     HN     VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-
-* feedback inverter and gate, closed while CLK is low
-xhfn   HF     HY     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhfp   HF     HY     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xhkn   HX     CKB    HF     VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhkp   HX     CK     HF     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* ============================================================================
-* Multiplexer and output
-* ============================================================================
+* latch transparent while CLK is high
+xhin   HX     CK     D      VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhip   HX     CKB    D      VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xhsp   HX     EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xhyn   HY     HX     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhyp   HY     HX     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xhkn   HK     HY     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhkp   HK     HY     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xhrn   HX     VDD    HK     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhrp   HX     VSS    HK     VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * selects the latch that holds, minimum gates
-xmln   M      CK     LY     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlp   M      CKB    LY     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmhn   M      CKB    HY     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmhp   M      CK     HY     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmln   M      CK     LY     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlp   M      CKB    LY     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhn   M      CKB    HY     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhp   M      CK     HY     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Schmitt trigger on M. A latch left metastable by a REQ edge at a CLK edge
-* holds M within 6 mV of a unit inverter's threshold at every corner, so a
-* plain inverter here could pass a runt. The hysteresis keeps GCLK at its old
-* level until the latch has resolved. Feedback widths set the thresholds:
-*
-*   corner      low      high     stalled latch
-*   tt          0.64 V   1.20 V   0.89 V
-*   slow_cold   0.47 V   1.16 V   0.78 V
-*   fast_hot    0.75 V   1.30 V   0.98 V
-xsp2   SP     M      VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xsp1   GCLKB  M      SP     VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xspf   SP     GCLKB  VSS    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xsn2   SN     M      VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn1   GCLKB  M      SN     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsnf   SN     GCLKB  VDD    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Schmitt trigger on M
+* A latch left metastable by a REQ edge at a CLK edge holds M near a plain
+* inverter's threshold, so the hysteresis keeps GCLK at its old level until
+* the latch has resolved. Feedback widths set the thresholds, and the gate
+* capacitors hold the kick on the stack nodes from M's edge.
+xsp2   SP     M      VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xsp1   GCLKB  M      SP     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xspf   SP     GCLKB  VSS    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xsn2   SN     M      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn1   GCLKB  M      SN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsnf   SN     GCLKB  VDD    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcsn   VDD    SN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+xcsp   VSS    SP     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* Gate capacitors on the stack nodes, inverted where each node is kicked
-* (SN near ground, SP near VDD), hold the kick from M's edge to about 0.05 V.
-xcsn   VDD    SN     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
-xcsp   VSS    SP     VSS    VSS  sky130_fd_pr__nfet_01v8  w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+* driver, twice the unit inverter, for 5 fF and the clock generator input
+xodn   GCLK   GCLKB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xodp   GCLK   GCLKB  VDD    VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
-* driver, twice the unit inverter, 20 fF and the clock generator input are
-* about nine unit loads
-xodn   GCLK   GCLKB  VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xodp   GCLK   GCLKB  VDD    VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* ============================================================================
+* Request at the previous edge
+* ============================================================================
+
+* request select, a copy of the GCLK select with the rails as inputs
+* A REQ edge at a CLK edge can still be seen by this bit and missed by the
+* GCLK latches, because each write races its own keeper. GCLK2 then gains or
+* loses one toggle.
+xqsn   DQ     PUMP   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqsp   DQ     PUMPB  VSS    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqzn   DQ     PUMPB  VDD    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqzp   DQ     PUMP   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* latch transparent while CLK is low
+xqlin  QLX    CKB    DQ     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqlip  QLX    CK     DQ     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqlsp  QLX    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqlyn  QLY    QLX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqlyp  QLY    QLX    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqlkn  QLK    QLY    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqlkp  QLK    QLY    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqlrn  QLX    VDD    QLK    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqlrp  QLX    VSS    QLK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* latch transparent while CLK is high
+xqhin  QHX    CK     DQ     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqhip  QHX    CKB    DQ     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqhsp  QHX    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqhyn  QHY    QHX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqhyp  QHY    QHX    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqhkn  QHK    QHY    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqhkp  QHK    QHY    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqhrn  QHX    VDD    QHK    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqhrp  QHX    VSS    QHK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* multiplexer, QM high when EN_PUMP was high at the last edge
+xqmln  QM     CK     QLY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqmlp  QM     CKB    QLY    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqmhn  QM     CKB    QHY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqmhp  QM     CK     QHY    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* two inverters, so the GCLK2 select changes well after its latches close
+xqbn   QB     QM     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqbp   QB     QM     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqan   QA     QB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqap   QA     QB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* ============================================================================
+* GCLK2 toggle
+* ============================================================================
+
+* next-state select, D2 = GCLK2 when EN_PUMP is high now and at the last
+* edge, else its inverse G2N
+* Transmission gates in a chain, because the stack node of a NAND here would
+* float while the clock moves.
+xg2nn  G2N    GCLK2  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg2np  G2N    GCLK2  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xe2gn  E2     QA     GCLK2  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xe2gp  E2     QB     GCLK2  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xe2bn  E2     QB     G2N    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xe2bp  E2     QA     G2N    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xd2gn  D2     PUMP   E2     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2gp  D2     PUMPB  E2     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xd2bn  D2     PUMPB  G2N    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2bp  D2     PUMP   G2N    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* latch transparent while CLK is low
+x2lin  L2X    CKB    D2     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2lip  L2X    CK     D2     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2lsp  L2X    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2lyn  L2Y    L2X    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2lyp  L2Y    L2X    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2lkn  L2K    L2Y    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2lkp  L2K    L2Y    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2lrn  L2X    VDD    L2K    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2lrp  L2X    VSS    L2K    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* latch transparent while CLK is high
+x2hin  H2X    CK     D2     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2hip  H2X    CKB    D2     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2hsp  H2X    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2hyn  H2Y    H2X    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2hyp  H2Y    H2X    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2hkn  H2K    H2Y    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2hkp  H2K    H2Y    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2hrn  H2X    VDD    H2K    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2hrp  H2X    VSS    H2K    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* multiplexer
+x2mln  M2     CK     L2Y    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2mlp  M2     CKB    L2Y    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2mhn  M2     CKB    H2Y    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2mhp  M2     CK     H2Y    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Schmitt trigger on M2, as on M
+x2sp2  SP2    M2     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2sp1  GCLK2B M2     SP2    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2spf  SP2    GCLK2B VSS    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2sn2  SN2    M2     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2sn1  GCLK2B M2     SN2    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2snf  SN2    GCLK2B VDD    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2csn  VDD    SN2    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2csp  VSS    SP2    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* driver
+x2odn  GCLK2  GCLK2B VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+x2odp  GCLK2  GCLK2B VDD    VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 .ends kedro_skip

@@ -26,7 +26,12 @@ class Stress:
 
 
 def device_stress(device, waves):
-    """The largest voltage over the run between any two terminals of one device."""
+    """The largest voltage over the run between any two terminals of one device.
+
+    A PMOS n-well also meets the grounded substrate ("sub"), so its body is held
+    to the rating against ground too. NMOS pockets sit in a deep n-well, whose
+    junction to the substrate is not a device terminal and is not judged.
+    """
     levels = {}
     for terminal, node in zip(TERMINALS, device.nodes):
         try:
@@ -34,8 +39,13 @@ def device_stress(device, waves):
         except MeasureError:
             raise MeasureError(f"the node {node} of {device.name} ({terminal}) is not in {waves.source}") from None
 
+    pairs = list(combinations(TERMINALS, 2))
+    if "pfet" in device.model:
+        levels["sub"] = np.zeros_like(levels["b"])
+        pairs.append(("b", "sub"))
+
     worst = None
-    for first, second in combinations(TERMINALS, 2):
+    for first, second in pairs:
         volts = float(np.max(np.abs(levels[first] - levels[second])))
         if worst is None or volts > worst.volts:
             worst = Stress(device.name, device.model, f"{first}-{second}", volts, device.rating)

@@ -2,9 +2,10 @@
 # -----------------------------------------------------------------------------
 # blockrun.py  Run a block testbench at one KEDRO corner
 # -----------------------------------------------------------------------------
-"""Usage: blockrun.py DECK CORNER [--out DIR] [--param NAME=VALUE ...]
+"""Usage: blockrun.py DECK CORNER [--config FILE] [--out DIR] [--param NAME=VALUE ...]
 
-The corner is read from signoff/kedro.limits.toml. The deck may use $ROOT for
+The corner is read from signoff/kedro.limits.toml, or from the [[corner]]
+tables of another configuration such as signoff/crossings.toml. The deck may use $ROOT for
 the project folder. Output lines 'name = value' are echoed to stdout, and the
 whole log is kept in the run folder.
 """
@@ -21,12 +22,12 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
-def corner(name):
-    limits = tomllib.loads((ROOT / "signoff/kedro.limits.toml").read_text())
-    for entry in limits["corner"]:
+def corner(name, config="signoff/kedro.limits.toml"):
+    limits = tomllib.loads((ROOT / config).read_text())
+    for entry in limits.get("corner", []):
         if entry["name"] == name:
             return entry
-    raise SystemExit(f"blockrun: no corner {name} in signoff/kedro.limits.toml")
+    raise SystemExit(f"blockrun: no corner {name} in {config}")
 
 
 def section(path, name):
@@ -58,12 +59,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("corner")
+    parser.add_argument("--config", default="signoff/kedro.limits.toml")
     parser.add_argument("--out", default=None)
     parser.add_argument("--param", action="append", default=[])
     parser.add_argument("--seed", type=int, default=None)
     arguments = parser.parse_args()
 
-    entry = corner(arguments.corner)
+    entry = corner(arguments.corner, arguments.config)
     deck = Path(arguments.deck).resolve()
     folder = Path(arguments.out or ROOT / "build/blocks" / deck.stem / arguments.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -73,7 +75,8 @@ def main():
     header = [f"* {deck.name} at {arguments.corner}", model_lines(entry, arguments.seed is not None),
               f".option seed={arguments.seed or 1}", f".temp {entry['temp']}"]
     # The last .param wins, so the overrides go after the deck's defaults.
-    body += [f".param vdd={entry['vdd']}"] + [f".param {item}" for item in arguments.param]
+    body += [f".param vdd={entry['vdd']}"] + [f".param {name}={value}" for name, value in entry.get("params", {}).items()]
+    body += [f".param {item}" for item in arguments.param]
     run = folder / "run.sp"
     run.write_text("\n".join(header + body) + "\n.end\n")
 

@@ -2,6 +2,9 @@
 # test_raw.py  raw file reader cases
 # -----------------------------------------------------------------------------
 
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 from conftest import CASES, write_raw
@@ -9,8 +12,19 @@ from conftest import CASES, write_raw
 from pump_measure import MeasureError, read_raw
 from pump_measure.window import mean
 
-RC = CASES / "rc"
 TAU = 1e-6
+
+
+@pytest.fixture(scope="module")
+def rc(tmp_path_factory):
+    """A folder with the raw files that ngspice writes for tests/cases/rc/rc.sp."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, and the real raw files come from it")
+    folder = tmp_path_factory.mktemp("rc")
+    shutil.copy(CASES / "rc" / "rc.sp", folder)
+    done = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
 
 
 # =============================================================================
@@ -18,8 +32,8 @@ TAU = 1e-6
 # =============================================================================
 
 @pytest.mark.parametrize("name", ["rc.raw", "rc_ascii.raw"])
-def test_ngspice_rc_step(name):
-    waves = read_raw(RC / name)
+def test_ngspice_rc_step(name, rc):
+    waves = read_raw(rc / name)
     assert len(waves.time) == 267
     assert waves.time[0] == 0 and waves.time[-1] == pytest.approx(5e-6)
 
@@ -31,8 +45,8 @@ def test_ngspice_rc_step(name):
     assert waves.vector("v1#branch")[-1] == pytest.approx(-(1 - final) / 1000, rel=0.01)
 
 
-def test_binary_and_ascii_agree():
-    binary, ascii = read_raw(RC / "rc.raw"), read_raw(RC / "rc_ascii.raw")
+def test_binary_and_ascii_agree(rc):
+    binary, ascii = read_raw(rc / "rc.raw"), read_raw(rc / "rc_ascii.raw")
     assert np.allclose(binary.time, ascii.time, rtol=1e-14, atol=0)
     for name in binary.vectors:
         assert np.allclose(binary.vectors[name], ascii.vectors[name], rtol=1e-12, atol=1e-18)
@@ -67,13 +81,13 @@ def test_missing_file(tmp_path):
         read_raw(tmp_path / "waves.raw")
 
 
-def test_missing_vector():
+def test_missing_vector(rc):
     with pytest.raises(MeasureError, match="no vector xdut.req"):
-        read_raw(RC / "rc.raw").vector("xdut.req")
+        read_raw(rc / "rc.raw").vector("xdut.req")
 
 
-def test_truncated_binary(tmp_path):
-    data = (RC / "rc.raw").read_bytes()
+def test_truncated_binary(tmp_path, rc):
+    data = (rc / "rc.raw").read_bytes()
     (tmp_path / "cut.raw").write_bytes(data[:-8])
     with pytest.raises(MeasureError, match="shorter"):
         read_raw(tmp_path / "cut.raw")
@@ -92,22 +106,22 @@ def test_point_count_too_large(tmp_path, binary):
         read_raw(path)
 
 
-def test_truncated_ascii(tmp_path):
-    lines = (RC / "rc_ascii.raw").read_text().splitlines()
+def test_truncated_ascii(tmp_path, rc):
+    lines = (rc / "rc_ascii.raw").read_text().splitlines()
     (tmp_path / "cut.raw").write_text("\n".join(lines[:-3]) + "\n")
     with pytest.raises(MeasureError, match="values"):
         read_raw(tmp_path / "cut.raw")
 
 
-def test_garbled_ascii_value(tmp_path):
-    text = (RC / "rc_ascii.raw").read_text().replace("1.000000000000000e-02", "1.0000x0000000000e-02", 1)
+def test_garbled_ascii_value(tmp_path, rc):
+    text = (rc / "rc_ascii.raw").read_text().replace("1.000000000000000e-02", "1.0000x0000000000e-02", 1)
     (tmp_path / "bad.raw").write_text(text)
     with pytest.raises(MeasureError, match="not a number"):
         read_raw(tmp_path / "bad.raw")
 
 
-def test_garbled_header(tmp_path):
-    data = (RC / "rc.raw").read_bytes().replace(b"No. Points: 267", b"No. Points: 2x7")
+def test_garbled_header(tmp_path, rc):
+    data = (rc / "rc.raw").read_bytes().replace(b"No. Points: 267", b"No. Points: 2x7")
     (tmp_path / "bad.raw").write_bytes(data)
     with pytest.raises(MeasureError, match="no. points"):
         read_raw(tmp_path / "bad.raw")

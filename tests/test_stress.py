@@ -30,14 +30,15 @@ NODES = {
     "xdut.xstage2.dnw":  [0.0, 8.0, 8.0],
 }
 
-# Largest pair voltage of each device, worked by hand from NODES
+# Largest pair voltage of each device, worked by hand from NODES. A PMOS body
+# is also judged against the substrate at ground (pair b-sub).
 EXPECTED = {
     "xdut.xinv.xmn":     (1.95, 2.1, "d-s"),
     "xdut.xinv.xmp":     (1.8,  2.1, "d-g"),
     "xdut.xstage1.xmn1": (3.5,  5.5, "d-b"),
-    "xdut.xstage1.xmp1": (2.0,  5.5, "d-g"),
+    "xdut.xstage1.xmp1": (3.0,  5.5, "b-sub"),
     "xdut.xstage2.xmn1": (3.05, 5.5, "d-g"),
-    "xdut.xstage2.xmp1": (3.1,  5.5, "d-g"),
+    "xdut.xstage2.xmp1": (5.1,  5.5, "b-sub"),
 }
 
 
@@ -141,6 +142,31 @@ def test_worst_is_a_5v_device(tmp_path, order):
     assert (ranked[0].device, ranked[0].pair) == ("xdut.xstage2.xmp1", "d-g")
     assert ranked[0].margin == pytest.approx(0.05)
     assert ranked[1].device == "xdut.xinv.xmn"
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_nwell_to_substrate(tmp_path, order):
+    # vout is the stage-2 PMOS n-well: 5.6 V against ground is over the 5.5 V
+    # rating, while its drain, gate and source stay within 2.1 V of it.
+    nodes = dict(NODES, **{"v(vout)": [0.0, 4.0, 5.6], "xdut.xstage2.a": [0.0, 5.0, 4.0],
+                           "v(xdut.mid)": [0.0, 2.0, 4.5]})
+    folder = run_folder(tmp_path, order, nodes)
+    ranked = stress_margin(mos_devices(folder / "run.sp"), read_raw(folder / "waves.raw"))
+    assert (ranked[0].device, ranked[0].pair) == ("xdut.xstage2.xmp1", "b-sub")
+    assert ranked[0].margin == pytest.approx(-0.1)
+
+
+def test_nmos_body_not_judged_against_substrate(tmp_path):
+    # The stage-2 NMOS rides at 6 V in its deep n-well pocket, and only the
+    # 1.8 V gate step at 0 us counts; its p-well is not judged against ground.
+    level = [0.0, 6.0, 6.0]
+    nodes = dict(NODES, **{"xdut.xstage2.pw": level, "xdut.xstage2.a": level,
+                           "v(xdut.mid)": level, "v(xdut.ph)": [1.8, 6.0, 6.0]})
+    folder = run_folder(tmp_path, "stress", nodes)
+    ranked = {stress.device: stress for stress in
+              stress_margin(mos_devices(folder / "run.sp"), read_raw(folder / "waves.raw"))}
+    assert ranked["xdut.xstage2.xmn1"].pair != "b-sub"
+    assert ranked["xdut.xstage2.xmn1"].volts == pytest.approx(1.8)
 
 
 def test_missing_node_fails(tmp_path):

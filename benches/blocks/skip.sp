@@ -21,7 +21,9 @@ ren    ENS   EN  1k
 cen    EN    0  10f
 
 * REQ pattern. CLK edges (50%) lie at 501 ns + k * 500 ns, rising for even k.
-* The 16 expected GCLK edges are 15 passed CLK edges and the EN reset.
+* The 16 expected GCLK edges are 15 passed CLK edges and the EN reset. GCLK2
+* toggles at k = 4, 7, 8, 11, 12 and 28, where the edge before also passed,
+* and falls at the EN reset, 7 edges in all.
 *
 *   k          REQ                                           GCLK after
 *   1          high for one edge (falling)                   high
@@ -55,12 +57,15 @@ creq   REQ   0  5f
 * Gate and load
 * ============================================================================
 
-xskip  VDD   0     CLK   EN    REQ   GCLK  kedro_skip
+xskip  VDD   0     CLK   EN    REQ   GCLK  GCLK2  kedro_skip
 
-* first gate of the clock generator on its own supply
-cgclk  GCLK  0  20f
-xldn   GB    GCLK  0     0     sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xldp   GB    GCLK  VDDL  VDDL  sky130_fd_pr__pfet_01v8  w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* first gate of each clock generator on its own supply
+cgclk  GCLK   0  20f
+xldn   GB     GCLK   0     0     sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xldp   GB     GCLK   VDDL  VDDL  sky130_fd_pr__pfet_01v8  w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+cgclk2 GCLK2  0  20f
+xld2n  GB2    GCLK2  0     0     sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xld2p  GB2    GCLK2  VDDL  VDDL  sky130_fd_pr__pfet_01v8  w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * ============================================================================
 * Run and figures
@@ -71,7 +76,9 @@ xldp   GB    GCLK  VDDL  VDDL  sky130_fd_pr__pfet_01v8  w=1   l=0.15 ad=0.29  as
 
 .control
 set num_threads=1
-save v(VDD) v(GCLK) v(CLK) v(EN) i(vdd) v(xskip.lx) v(xskip.ly) v(xskip.hx) v(xskip.hy) v(xskip.m) v(xskip.d) v(xskip.gclkb)
+save v(VDD) v(GCLK) v(GCLK2) v(CLK) v(EN) i(vdd) v(xskip.lx) v(xskip.ly) v(xskip.hx) v(xskip.hy) v(xskip.m) v(xskip.d) v(xskip.gclkb)
+save v(xskip.qlx) v(xskip.qly) v(xskip.qhx) v(xskip.qhy) v(xskip.qm) v(xskip.e2) v(xskip.d2)
+save v(xskip.l2x) v(xskip.l2y) v(xskip.h2x) v(xskip.h2y) v(xskip.m2) v(xskip.gclk2b)
 tran 0.1n 15u 0 5n
 
 let supply = v(VDD)[0]
@@ -80,8 +87,9 @@ let failures = 0
 
 * initial levels
 let gclk_init_v = v(GCLK)[0]
+let gclk2_init_v = v(GCLK2)[0]
 let midrail = 0
-foreach node xskip.lx xskip.ly xskip.hx xskip.hy xskip.m xskip.d xskip.gclkb GCLK
+foreach node xskip.lx xskip.ly xskip.hx xskip.hy xskip.m xskip.d xskip.gclkb GCLK xskip.qlx xskip.qly xskip.qhx xskip.qhy xskip.qm xskip.e2 xskip.d2 xskip.l2x xskip.l2y xskip.h2x xskip.h2y xskip.m2 xskip.gclk2b GCLK2
   let level = v($node)[0]
   if level > 0.2 * supply
     if level < 0.8 * supply
@@ -97,6 +105,10 @@ let points = length(high)
 let change = abs(high[1,points - 1] - high[0,points - 2])
 let toggles = floor(mean(change) * length(change) + 0.5)
 let toggles_expected = 16
+let high2 = v(GCLK2) gt half
+let change2 = abs(high2[1,points - 1] - high2[0,points - 2])
+let toggles2 = floor(mean(change2) * length(change2) + 0.5)
+let toggles2_expected = 7
 
 * pulse widths and CLK to GCLK delay
 let shortest = 1
@@ -146,6 +158,46 @@ let delay_ns = delay_max * 1e9
 let delay_min_ns = delay_min * 1e9
 let clocked_toggles = clocked
 
+* GCLK2 pulse widths and CLK to GCLK2 delay
+let shortest = 1
+let delay_max = 0
+let index = 1
+while index <= toggles2
+  let crossing = -1
+  meas tran crossing when v(GCLK2)=$&half cross=$&index > /dev/null
+  if crossing < 0
+    let failures = failures + 1
+  end
+  if index > 1
+    let width = -1
+    let before = index - 1
+    meas tran width trig v(GCLK2) val=$&half cross=$&before targ v(GCLK2) val=$&half cross=$&index > /dev/null
+    if width < 0
+      let failures = failures + 1
+    end
+    if width < shortest
+      let shortest = width
+    end
+  end
+  let edge = floor((crossing - 501n) / 500n)
+  if edge >= 0
+    let count = edge + 1
+    let lag = -1
+    meas tran lag trig v(CLK) val=$&half cross=$&count targ v(GCLK2) val=$&half cross=$&index > /dev/null
+    if lag < 0
+      let failures = failures + 1
+    end
+    if lag < 100n
+      if lag > delay_max
+        let delay_max = lag
+      end
+    end
+  end
+  let index = index + 1
+end
+let gclk2_min_pulse_ns = shortest * 1e9
+let delay2_ns = delay_max * 1e9
+
 * reset
 let gclk_after_reset_v = -1
 let gclk_max_reset_v = -1
@@ -154,6 +206,10 @@ meas tran gclk_max_reset_v max v(GCLK) from=12310n to=13751n > /dev/null
 let reset_delay = -1
 meas tran reset_delay trig v(EN) val=$&half fall=1 targ v(GCLK) val=$&half fall=1 td=12290n > /dev/null
 let reset_delay_ns = reset_delay * 1e9
+let gclk2_after_reset_v = -1
+let gclk2_max_reset_v = -1
+meas tran gclk2_after_reset_v find v(GCLK2) at=12351n > /dev/null
+meas tran gclk2_max_reset_v max v(GCLK2) from=12310n to=13751n > /dev/null
 
 * supply
 let idd_avg = 1
@@ -162,6 +218,7 @@ let idd_ua = -idd_avg * 1e6
 
 let meas_failures = failures
 print gclk_init_v init_midrail_nodes toggles toggles_expected clocked_toggles
+print gclk2_init_v toggles2 toggles2_expected gclk2_min_pulse_ns delay2_ns gclk2_after_reset_v gclk2_max_reset_v
 print gclk_min_pulse_ns delay_ns delay_min_ns gclk_after_reset_v gclk_max_reset_v reset_delay_ns idd_ua meas_failures
 .endc
 .end

@@ -20,20 +20,21 @@ vout   VOUTS 0     5.0
 rprobe VOUTS VOUT  1
 
 xclkgen  VDD   0     GCLK  PH1   PH2   kedro_clkgen
-xstage1  VDD   OUT1  PH1   PH2   A1    B1    0  kedro_stage
-xstage2  OUT1  OUT2  PH1   PH2   A2    B2    0  kedro_stage
-xstage3  OUT2  VOUT  PH1   PH2   A3    B3    0  kedro_stage
+xstage1  VDD   OUT1  PH1   PH2   A1    B1    PW1  0  kedro_stage
+xstage2  OUT1  OUT2  PH1   PH2   A2    B2    PW2  0  kedro_stage
+xstage3  OUT2  VOUT  PH1   PH2   A3    B3    PW3  0  kedro_stage
 xload1   VDD   OUT1  PH1   PH2   A1    B1    0  kedro_loads_stage
 xload2   OUT1  OUT2  PH1   PH2   A2    B2    0  kedro_loads_stage
 xload3   OUT2  VOUT  PH1   PH2   A3    B3    0  kedro_loads_stage
-xwell1   VDD   OUT1  A1    B1    0  kedro_wells_stage
-xwell2   OUT1  OUT2  A2    B2    0  kedro_wells_stage
-xwell3   OUT2  VOUT  A3    B3    0  kedro_wells_stage
+xwell1   PW1   OUT1  A1    B1    0  kedro_wells_stage
+xwell2   PW2   OUT2  A2    B2    0  kedro_wells_stage
+xwell3   PW3   VOUT  A3    B3    0  kedro_wells_stage
 xloadck  PH1   PH2   GCLK  0     kedro_loads_clkgen
 
 .ic v(OUT1)={vdd+(5-vdd)/3} v(OUT2)={vdd+2*(5-vdd)/3}
 .ic v(A1)={vdd} v(B1)={vdd} v(A2)={vdd+(5-vdd)/3} v(B2)={vdd+(5-vdd)/3}
 .ic v(A3)={vdd+2*(5-vdd)/3} v(B3)={vdd+2*(5-vdd)/3}
+.ic v(PW1)={vdd} v(PW2)={vdd+(5-vdd)/3} v(PW3)={vdd+2*(5-vdd)/3}
 
 * charge into the output, forward and backward, over the last two edges
 .meas tran q_fwd_pc   integ par('max(i(vout),0)*1e12')  from=38u to=39u
@@ -53,18 +54,19 @@ xloadck  PH1   PH2   GCLK  0     kedro_loads_clkgen
 .meas tran ab2_max_v  max par('abs(v(A2)-v(B2))') from=35u to=39u
 .meas tran ab1_max_v  max par('abs(v(A1)-v(B1))') from=35u to=39u
 
-* source-to-well forward bias, PMOS (node over OUT) and NMOS (IN over node)
+* forward bias of each diffusion against its own well: PMOS drains on the
+* n-well at OUT, NMOS drains and sources on the switched p-well
 .meas tran fwd_p1_v   max par('max(v(A1),v(B1))-v(OUT1)') from=35u to=39u
 .meas tran fwd_p2_v   max par('max(v(A2),v(B2))-v(OUT2)') from=35u to=39u
 .meas tran fwd_p3_v   max par('max(v(A3),v(B3))-v(VOUT)') from=35u to=39u
-.meas tran fwd_n1_v   max par('v(VDD)-min(v(A1),v(B1))')  from=35u to=39u
-.meas tran fwd_n2_v   max par('v(OUT1)-min(v(A2),v(B2))') from=35u to=39u
-.meas tran fwd_n3_v   max par('v(OUT2)-min(v(A3),v(B3))') from=35u to=39u
+.meas tran fwd_n1_v   max par('v(PW1)-min(min(v(A1),v(B1)),v(VDD))')  from=35u to=39u
+.meas tran fwd_n2_v   max par('v(PW2)-min(min(v(A2),v(B2)),v(OUT1))') from=35u to=39u
+.meas tran fwd_n3_v   max par('v(PW3)-min(min(v(A3),v(B3)),v(OUT2))') from=35u to=39u
 
 .control
 set num_threads=1
 tran 10n 39u
-write waves.raw v(PH1) v(PH2) v(A3) v(B3) v(OUT2) v(VOUT) i(vout)
+write waves.raw v(PH1) v(PH2) v(A3) v(B3) v(PW3) v(OUT2) v(VOUT) i(vout)
 .endc
 
 .end

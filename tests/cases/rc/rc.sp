@@ -1,6 +1,6 @@
 RC step response for the raw reader tests
 * -----------------------------------------------------------------------------
-* rc.sp  RC step deck behind rc.raw and rc_ascii.raw
+* rc.sp  RC step deck for the raw reader tests
 * -----------------------------------------------------------------------------
 
 .subckt rcpair in out

@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# kedro_stage.py  Drawn KEDRO pump stage, written as GDS
+# -----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build" / "gds" / "kedro_stage.gds"
+
+# =============================================================================
+# Layers (GDS layer, datatype)
+# =============================================================================
+
+DNWELL = (64, 18)
+NWELL  = (64, 20)
+HVI    = (75, 20)
+DIFF   = (65, 20)
+TAP    = (65, 44)
+POLY   = (66, 20)
+NPC    = (95, 20)
+NSDM   = (93, 44)
+PSDM   = (94, 20)
+HVNTM  = (125, 20)
+LICON  = (66, 44)
+LI     = (67, 20)
+MCON   = (67, 44)
+MET1   = (68, 20)
+VIA1   = (68, 44)
+MET2   = (69, 20)
+VIA2   = (69, 44)
+MET3   = (70, 20)
+VIA3   = (70, 44)
+MET4   = (71, 20)
+CAPM   = (89, 44)
+
+# pin shape and text purposes of each metal
+PIN  = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+TEXT = {MET1: (68, 5),  MET2: (69, 5),  MET3: (70, 5),  MET4: (71, 5)}
+
+# =============================================================================
+# Dimensions (um)
+# =============================================================================
+
+GATE_L     = 0.50    # thick-oxide minimum length
+STRIPE     = 0.40    # source or drain between gates, one contact column
+PITCH      = GATE_L + STRIPE
+POLY_END   = 0.20    # gate poly past the diffusion, far end
+BAR_GAP    = 0.35    # diffusion to the gate poly bar
+BAR        = 0.50    # gate poly bar height
+TAP_W      = 0.50    # tap strips and rings
+TRUNK      = 0.80    # m3 trunks
+STRAP      = 0.80    # m2 straps
+
+UNIT       = 28.9    # MIM unit side, four per branch
+UNIT_GAP   = 1.20
+PLATE_OVER = 0.20    # m3 bottom plate past capm
+TOP_INSET  = 0.30    # m4 inside capm
+SPINE      = 0.80    # m4 and two via3 columns at each unit edge
+
+cell = gdstk.Cell("kedro_stage")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def mirrored(layer, x0, y0, x1, y1):
+    box(layer, x0, y0, x1, y1)
+    box(layer, -x0, y0, -x1, y1)
+
+
+def cuts(layer, x0, y0, x1, y1, size, pitch):
+    """Centre an array of square cuts in a box; return the array's extent."""
+    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            box(layer, x, y, x + size, y + size)
+    return (left, bottom, left + (columns - 1) * pitch + size, bottom + (rows - 1) * pitch + size)
+
+
+def via1(x, y, count=2):
+    for row in range(count):
+        yc = y + (row - (count - 1) / 2) * 0.32
+        box(VIA1, x - 0.075, yc - 0.075, x + 0.075, yc + 0.075)
+
+
+def via2(x, y):
+    cuts(VIA2, x - 0.3, y - 0.3, x + 0.3, y + 0.3, 0.2, 0.4)
+
+
+def stripe(x, y0, y1):
+    """Source or drain column from diffusion up to m1."""
+    area = cuts(LICON, x - 0.085, y0 + 0.2, x + 0.085, y1 - 0.2, 0.17, 0.34)
+    box(LI, x - 0.165, area[1] - 0.08, x + 0.165, area[3] + 0.08)
+    area = cuts(MCON, x - 0.085, area[1], x + 0.085, area[3], 0.17, 0.36)
+    box(MET1, x - 0.16, area[1] - 0.06, x + 0.16, area[3] + 0.06)
+
+
+def transistor_row(x0, y0, width, gates):
+    """Diffusion with vertical gates; return stripe and gate centres."""
+    box(DIFF, x0, y0, x0 + gates * PITCH + STRIPE, y0 + width)
+    stripes = [x0 + STRIPE / 2 + k * PITCH for k in range(gates + 1)]
+    centres = [x0 + STRIPE + GATE_L / 2 + k * PITCH for k in range(gates)]
+    for x in stripes:
+        stripe(x, y0, y0 + width)
+    for x in centres:
+        box(POLY, x - GATE_L / 2, y0 - POLY_END, x + GATE_L / 2, y0 + width + BAR_GAP)
+    return stripes, centres
+
+
+def gate_bar(centres, y_top):
+    """Poly bar over the diffusion top edge, contacted at every gate to an m1 bar."""
+    first, last = min(centres), max(centres)
+    y0 = y_top + BAR_GAP
+    box(POLY, first - GATE_L / 2, y0, last + GATE_L / 2, y0 + BAR)
+    yc = y0 + BAR / 2
+    for x in centres:
+        box(LICON, x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+        box(MCON, x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+    box(NPC, first - 0.185, yc - 0.185, last + 0.185, yc + 0.185)
+    box(LI, first - 0.165, yc - 0.165, last + 0.165, yc + 0.165)
+    box(MET1, first - 0.16, yc - 0.16, last + 0.16, yc + 0.16)
+    return yc
+
+
+def tap_ring(x0, y0, x1, y1, middle=None):
+    """Tap ring with li and m1 over it; optional horizontal bar at y middle."""
+    w = TAP_W
+    rows = sorted([y0, y1 - w] + ([middle] if middle is not None else []))
+    for y in rows:
+        for layer in (TAP, LI, MET1):
+            box(layer, x0, y, x1, y + w)
+        for layer in (LICON, MCON):
+            cuts(layer, x0 + 0.1, y, x1 - 0.1, y + w, 0.17, 0.5)
+    for low, high in zip(rows, rows[1:]):
+        for x in (x0, x1 - w):
+            for layer in (TAP, LI, MET1):
+                box(layer, x, low, x + w, high + w)
+            for layer in (LICON, MCON):
+                cuts(layer, x, low + w + 0.15, x + w, high - 0.15, 0.17, 0.5)
+
+
+def implant_ring(layer, x0, y0, x1, y1, middle=None, over=0.125):
+    w = TAP_W
+    box(layer, x0 - over, y0 - over, x1 + over, y0 + w + over)
+    box(layer, x0 - over, y1 - w - over, x1 + over, y1 + over)
+    box(layer, x0 - over, y0 - over, x0 + w + over, y1 + over)
+    box(layer, x1 - w - over, y0 - over, x1 + over, y1 + over)
+    if middle is not None:
+        box(layer, x0 - over, middle - over, x1 + over, middle + w + over)
+
+
+def label(layer, name, x, y, half=0.15):
+    box(PIN[layer], x - half, y - half, x + half, y + half)
+    for purpose in (PIN[layer], TEXT[layer]):
+        cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=purpose[0], texttype=purpose[1]))
+
+
+# =============================================================================
+# Floor plan
+# =============================================================================
+
+# Node A is drawn left of the axis x = 0 and node B right of it, each device,
+# strap and capacitor unit of B the mirror of its A twin. Only the two m2 bars
+# that cross the axis differ, by their height.
+
+# NMOS pocket: recharge pair and p-well switches, diffusion y 0 to 10
+NMOS_W    = 10.0
+WELL_W    = 1.0
+PW_RING   = (-3.9, -1.0, 3.9, 12.0)
+NW_RING   = (-5.9, -3.0, 5.9, 14.0)      # nwell ring, 1.6 wide
+NW_TAP    = (-5.2, -2.3, 5.2, 13.3)      # n-tap ring inside it
+DEEP      = (-5.4, -2.5, 5.4, 13.5)      # deep n-well, 1.1 under the ring
+
+# PMOS transfer pair in its own n-well, at least 4.5 above the deep n-well
+PMOS_Y    = 18.7
+PMOS_W    = 30.0
+P_GATES   = 4                            # two fingers a side
+P_TAP_X   = 2.4
+P_WELL    = (-3.3, 18.2, 3.3, 50.0)
+
+# grounded ring round both wells, with a bar between them
+VSS_RING  = (-7.8, -3.7, 7.8, 50.7)
+VSS_BAR   = 14.2
+
+# m3 trunks: drains outside, cross-coupled gates inside
+DRAIN_X   = 9.8
+GATE_X    = 8.6
+
+# m2 straps and crossing bars
+N_STRAP_Y = 5.0
+P_OUT_Y   = 20.0
+P_DRAIN_Y = 47.0
+A_CROSS_Y = 15.6
+B_CROSS_Y = 17.0
+
+# capacitor arrays, centred on the device column from IN trunk to HV marker
+CAP_X     = 11.8                         # inner capm edge
+CAP_Y     = 23.35
+
+# =============================================================================
+# NMOS pocket
+# =============================================================================
+
+# Magic draws the pocket's p-well only round taps and diffusions, closing gaps
+# under 1.1 um. The PW ring stays 0.5 from the NMOS diffusions, so that every
+# body lands on the one PW net.
+box(DNWELL, *DEEP)
+for x0, y0, x1, y1 in [
+    (NW_RING[0], NW_RING[1], NW_RING[2], NW_RING[1] + 1.6),
+    (NW_RING[0], NW_RING[3] - 1.6, NW_RING[2], NW_RING[3]),
+    (NW_RING[0], NW_RING[1], NW_RING[0] + 1.6, NW_RING[3]),
+    (NW_RING[2] - 1.6, NW_RING[1], NW_RING[2], NW_RING[3]),
+]:
+    box(NWELL, x0, y0, x1, y1)
+tap_ring(*NW_TAP)
+implant_ring(NSDM, *NW_TAP)
+tap_ring(*PW_RING)
+implant_ring(PSDM, *PW_RING)
+
+# recharge pair, sources joined at IN on the axis
+stripes, gates = transistor_row(-1.1, 0.0, NMOS_W, 2)
+box(NSDM, -3.025, -0.125, 3.025, NMOS_W + 0.125)
+
+# HV n-tip implant as Magic would write it, 0.185 round the n-diffusions
+box(HVNTM, -3.085, -0.185, 3.085, NMOS_W + 0.185)
+
+# p-well switches, drain beside the recharge drain, source to the PW ring
+for side in (-1, 1):
+    x0 = -2.9 if side < 0 else 1.6
+    well_stripes, well_gates = transistor_row(x0, NMOS_W - WELL_W, WELL_W, 1)
+    inner, outer = sorted(well_stripes, key=abs)
+    jumper_y = NMOS_W - WELL_W / 2
+    box(MET1, inner + 0.16 * side, jumper_y - 0.2, 0.9 * side - 0.16 * side, jumper_y + 0.2)
+    box(MET1, outer - 0.16 * side, jumper_y - 0.2, PW_RING[2] * side, jumper_y + 0.2)
+    main_gate = gates[0] if side < 0 else gates[1]
+    bar_y = gate_bar([well_gates[0], main_gate], NMOS_W)
+    exit_x = well_gates[0]
+    via1(exit_x, bar_y, 1)
+    box(MET2, exit_x - 0.2 * side, bar_y - STRAP / 2, (GATE_X + TRUNK / 2) * side, bar_y + STRAP / 2)
+    via2(GATE_X * side, bar_y)
+
+# drains to the outer trunks, IN down the axis
+for side in (-1, 1):
+    x = 0.9 * side
+    via1(x, N_STRAP_Y)
+    box(MET2, x - 0.2 * side, N_STRAP_Y - STRAP / 2, (DRAIN_X + TRUNK / 2) * side, N_STRAP_Y + STRAP / 2)
+    via2(DRAIN_X * side, N_STRAP_Y)
+via1(0.0, N_STRAP_Y)
+box(MET2, -0.35, N_STRAP_Y - STRAP / 2, 0.35, N_STRAP_Y + STRAP / 2)
+via2(0.0, N_STRAP_Y)
+box(MET3, -TRUNK / 2, -4.5, TRUNK / 2, N_STRAP_Y + STRAP / 2)
+
+# =============================================================================
+# PMOS pair
+# =============================================================================
+
+box(NWELL, *P_WELL)
+pmos_half = (P_GATES * PITCH + STRIPE) / 2
+stripes, gates = transistor_row(-pmos_half, PMOS_Y, PMOS_W, P_GATES)
+box(PSDM, -pmos_half - 0.125, PMOS_Y - 0.125, pmos_half + 0.125, PMOS_Y + PMOS_W + 0.125)
+for side in (-1, 1):
+    x0 = P_TAP_X * side
+    box(TAP, x0, PMOS_Y, x0 + TAP_W * side, PMOS_Y + PMOS_W)
+    box(NSDM, x0 - 0.125 * side, PMOS_Y - 0.125, x0 + (TAP_W + 0.125) * side, PMOS_Y + PMOS_W + 0.125)
+    stripe(x0 + TAP_W / 2 * side, PMOS_Y, PMOS_Y + PMOS_W)
+
+# sources and n-well taps to one OUT strap
+for x in stripes[::2] + [(P_TAP_X + TAP_W / 2) * s for s in (-1, 1)]:
+    via1(x, P_OUT_Y)
+out_end = P_TAP_X + TAP_W / 2 + 0.2
+box(MET2, -out_end, P_OUT_Y - STRAP / 2, out_end, P_OUT_Y + STRAP / 2)
+
+# drains to the outer trunks, gates to the inner ones
+for side in (-1, 1):
+    drains = [x for x in stripes[1::2] if x * side > 0]
+    for x in drains:
+        via1(x, P_DRAIN_Y)
+    inner = min(drains, key=abs)
+    box(MET2, inner - 0.2 * side, P_DRAIN_Y - STRAP / 2, (DRAIN_X + TRUNK / 2) * side, P_DRAIN_Y + STRAP / 2)
+    via2(DRAIN_X * side, P_DRAIN_Y)
+    half = [x for x in gates if x * side > 0]
+    bar_y = gate_bar(half, PMOS_Y + PMOS_W)
+    exit_x = max(half, key=abs)
+    via1(exit_x, bar_y, 1)
+    box(MET2, exit_x - 0.2 * side, bar_y - STRAP / 2, (GATE_X + TRUNK / 2) * side, bar_y + STRAP / 2)
+    via2(GATE_X * side, bar_y)
+
+# OUT trunk from the source strap down to the pocket's n-well ring
+out_ring_y = (NW_TAP[3] - TAP_W / 2)
+via1(0.0, out_ring_y, 1)
+box(MET2, -TRUNK / 2, out_ring_y - STRAP / 2, TRUNK / 2, out_ring_y + STRAP / 2)
+via2(0.0, out_ring_y)
+via2(0.0, P_OUT_Y)
+box(MET3, -TRUNK / 2, out_ring_y - STRAP / 2, TRUNK / 2, P_OUT_Y + STRAP / 2)
+
+# =============================================================================
+# Ground ring, HV marker and trunks
+# =============================================================================
+
+tap_ring(*VSS_RING, middle=VSS_BAR)
+implant_ring(PSDM, *VSS_RING, middle=VSS_BAR)
+box(HVI, VSS_RING[0] - 0.5, VSS_RING[1] - 0.5, VSS_RING[2] + 0.5, VSS_RING[3] + 0.5)
+
+gate_span = (NMOS_W + BAR_GAP + BAR / 2, PMOS_Y + PMOS_W + BAR_GAP + BAR / 2)
+mirrored(MET3, -DRAIN_X - TRUNK / 2, N_STRAP_Y - STRAP / 2, -DRAIN_X + TRUNK / 2, P_DRAIN_Y + STRAP / 2)
+mirrored(MET3, -GATE_X - TRUNK / 2, gate_span[0] - STRAP / 2, -GATE_X + TRUNK / 2, gate_span[1] + STRAP / 2)
+
+# A joins its gates on the right at one height, B its gates on the left at another
+box(MET2, -DRAIN_X - TRUNK / 2, A_CROSS_Y - STRAP / 2, GATE_X + TRUNK / 2, A_CROSS_Y + STRAP / 2)
+via2(-DRAIN_X, A_CROSS_Y)
+via2(GATE_X, A_CROSS_Y)
+box(MET2, -GATE_X - TRUNK / 2, B_CROSS_Y - STRAP / 2, DRAIN_X + TRUNK / 2, B_CROSS_Y + STRAP / 2)
+via2(-GATE_X, B_CROSS_Y)
+via2(DRAIN_X, B_CROSS_Y)
+
+# =============================================================================
+# Pump capacitors: 2 x 2 units a side
+# =============================================================================
+
+span = 2 * UNIT + UNIT_GAP
+for side in (-1, 1):
+    inner = CAP_X * side
+    outer = (CAP_X + span) * side
+    bottom = CAP_Y - span / 2
+    box(MET3, inner - PLATE_OVER * side, bottom - PLATE_OVER, outer + PLATE_OVER * side, bottom + span + PLATE_OVER)
+    for column in range(2):
+        for row in range(2):
+            x0 = (CAP_X + column * (UNIT + UNIT_GAP)) * side
+            y0 = bottom + row * (UNIT + UNIT_GAP)
+            x1 = x0 + UNIT * side
+            box(CAPM, x0, y0, x1, y0 + UNIT)
+
+            # Magic counts m4 over capm as coupling to the bottom plate, which a
+            # full m4 plate would add as 0.25 pF of false A to PH1 capacitance.
+            # The top plate is therefore contacted along two edge spines only.
+            lo, hi = sorted((x0, x1))
+            lo, hi, y_lo, y_hi = lo + TOP_INSET, hi - TOP_INSET, y0 + TOP_INSET, y0 + UNIT - TOP_INSET
+            for x in (lo, hi - SPINE):
+                box(MET4, x, y_lo, x + SPINE, y_hi)
+                cuts(VIA3, x + 0.1, y_lo + 0.1, x + SPINE - 0.1, y_hi - 0.1, 0.2, 0.4)
+
+    # top plates joined across the unit gaps, then to the drain trunk
+    link = (CAP_X + UNIT) * side
+    for row in range(2):
+        yc = bottom + UNIT / 2 + row * (UNIT + UNIT_GAP)
+        box(MET4, link - 0.6 * side, yc - 1.5, link + (UNIT_GAP + 0.6) * side, yc + 1.5)
+    box(MET4, (CAP_X + 0.6) * side, CAP_Y - 2.0, (DRAIN_X - TRUNK / 2) * side, CAP_Y + 2.0)
+    cuts(VIA3, DRAIN_X * side - 0.3, CAP_Y - 1.8, DRAIN_X * side + 0.3, CAP_Y + 1.8, 0.2, 0.4)
+
+# =============================================================================
+# Ports and output
+# =============================================================================
+
+label(MET3, "IN",  0.0, -4.1)
+label(MET3, "OUT", 0.0, 18.5)
+label(MET1, "PW",  -2.0, PW_RING[1] + TAP_W / 2)
+label(MET1, "VSS", -5.0, VSS_RING[1] + TAP_W / 2)
+label(MET4, "A",   -(CAP_X - 0.2), CAP_Y)
+label(MET4, "B",   CAP_X - 0.2, CAP_Y)
+label(MET3, "PH1", -(CAP_X + UNIT + UNIT_GAP / 2), CAP_Y - 10.0)
+label(MET3, "PH2", CAP_X + UNIT + UNIT_GAP / 2, CAP_Y - 10.0)
+
+OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+library = gdstk.Library("kedro", unit=1e-6, precision=1e-9)
+library.add(cell)
+library.write_gds(OUTPUT)
+print(f"wrote {OUTPUT.relative_to(ROOT)}")
