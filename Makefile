@@ -23,11 +23,20 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so the short ones fill the cores
+# while the long pump runs finish. Each log is printed whole at the end.
 signoff: layout
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/$$name.signoff.log"; \
+	  signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 # Drawn stage, and its picture for the documents
 layout:

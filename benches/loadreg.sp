@@ -44,8 +44,8 @@ rref   REFS  VREF  10k
 xdut   VDD   0     CLK   EN    VREF  VOUT  kedro
 cres   VOUT  0     100p
 
-* 10 uA from 125 us
-iload  VOUT  0     pwl(0 0 125u 0 125.1u 10u)
+* 10 uA from 90 us
+iload  VOUT  0     pwl(0 0 90u 0 90.1u 10u)
 
 * reservoir precharged below the band, stages at k VDD
 .ic v(VOUT)=4.9 v(xdut.TAP)=1.176
@@ -60,7 +60,7 @@ iload  VOUT  0     pwl(0 0 125u 0 125.1u 10u)
 .control
 set num_threads=1
 save v(VOUT) v(EN) v(CLK) v(xdut.GCLK) v(xdut.PH1) v(xdut.PH2) v(xdut.REQ) i(vdd)
-tran 10n 195u 0 uic
+tran 10n 140u 0 uic
 write waves.raw v(VOUT) v(EN) v(CLK) v(xdut.GCLK) v(xdut.PH1) v(xdut.PH2) v(xdut.REQ) i(vdd)
 .endc
 

@@ -12,7 +12,7 @@ KEDRO regulation at 1 MOhm and 100 pF
 .include $ROOT/cells/kedro_div.spice
 
 .param vdd=1.8
-.param tstop=125u
+.param tstop=70u
 * The plate edges take about 0.1 ns, which the default step control jumps.
 * Trapezoidal ringing drove floating stack nodes a volt past the rails. The
 * skip gate's nodes hold less charge than the default chgtol, and at the

@@ -1,15 +1,22 @@
 * -----------------------------------------------------------------------------
 * kedro_skip.spice  Double-edge pulse-skip gate for two pump chains
 * -----------------------------------------------------------------------------
-* Three double-edge flip-flops, each two latches of opposite transparency and
+* Four double-edge flip-flops, each two latches of opposite transparency and
 * a multiplexer on the buffered clock, hold GCLK, the request seen at the last
-* CLK edge, and GCLK2. EN low sets the storage node of every latch high,
+* two CLK edges, and GCLK2. EN low sets the storage node of every latch high,
 * which clears every output.
 *
 * Each latch stores on its input node, which a weak inverter drives at all
 * times and the input transmission gate overpowers while the latch is open.
 * A latch closed by a clocked feedback gate left that node floating during
 * the clock edge, and feedthrough lifted it 0.13 V above VDD at fast_hot.
+*
+* Every node that its own clock or input edges kicked past a rail at fast_hot
+* carries a MOS gate capacitor, drain and source tied to a rail and inverted
+* at the level where the node is kicked. The figures beside them come from
+* the block with two clock generators and 20 pF phases at fast_hot, where
+* VDD is 1.98 V and the rating allows every node -0.07 to 2.05 V. Together
+* they add 0.7 ns to the CLK to GCLK delay at slow_cold.
 *
 * Decks that contain this cell need `.option trtol=1 chgtol=1e-16`. With the
 * defaults ngspice steps across a clock edge in one step, because every node
@@ -35,6 +42,10 @@ xcd1p  CD1    CLK    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.5  ad=0.
 xcd2n  CD2    CD1    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcd2p  CD2    CD1    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
+* CD1's slow edge kicked CD2 to 2.066 and -0.067 V, now 2.039 and -0.052 V.
+xccdn  VSS    CD2    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+xccdp  VDD    CD2    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
 * clock buffer, three units
 * CKB drives 11 um of gate and CK 7 um, fan-out 2.6 and 1.6.
 xckbn  CKB    CD2    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
@@ -50,6 +61,10 @@ xpbp2  PUMPB  REQ    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xpmpn  PUMP   PUMPB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpmpp  PUMP   PUMPB  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
+* PS floats while EN is low, and EN's fall kicked it to -0.113 V, now -0.022 V.
+* With EN and REQ swapped in the stack, REQ's fall kicked it to -0.125 V.
+xcps   VDD    PS     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+
 * ============================================================================
 * GCLK toggle
 * ============================================================================
@@ -64,6 +79,9 @@ xdgn   D      PUMP   GCLK   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.
 xdgp   D      PUMPB  GCLK   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xdbn   D      PUMPB  GN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdbp   D      PUMP   GN     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* D, 2.058 V max, now 2.021 V
+xcd    VSS    D      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * latch transparent while CLK is low
 * The keeper is a unit inverter behind an always-on long transmission gate
@@ -83,6 +101,9 @@ xlkp   LK     LY     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xlrn   LX     VDD    LK     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlrp   LX     VSS    LK     VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* The write gate's clock edges kicked LX to 2.078 V, now 2.030 V.
+xclx   VSS    LX     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
 * latch transparent while CLK is high
 xhin   HX     CK     D      VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhip   HX     CKB    D      VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -94,25 +115,37 @@ xhkp   HK     HY     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xhrn   HX     VDD    HK     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhrp   HX     VSS    HK     VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* HX, 2.096 V max, now 2.033 V
+xchx   VSS    HX     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=1.1  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
 * selects the latch that holds, minimum gates
 xmln   M      CK     LY     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlp   M      CKB    LY     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmhn   M      CKB    HY     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmhp   M      CK     HY     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* M, 2.061 V max, now 2.025 V
+xcm    VSS    M      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.75 ad=0.145  as=0.145  pd=1.58 ps=1.58
+
 * Schmitt trigger on M
 * A latch left metastable by a REQ edge at a CLK edge holds M near a plain
 * inverter's threshold, so the hysteresis keeps GCLK at its old level until
 * the latch has resolved. Feedback widths set the thresholds, and the gate
 * capacitors hold the kick on the stack nodes from M's edge.
+* While M crosses the hysteresis zone both stacks are nearly off, so M's edge
+* kicked GCLKB to 2.116 and -0.089 V and dragged SP to 2.111 V and SN to
+* -0.086 V. The capacitors on GCLKB and the larger stack capacitors give
+* 2.029 and -0.038 V on GCLKB, 2.043 V on SP and -0.052 V on SN.
 xsp2   SP     M      VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xsp1   GCLKB  M      SP     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xspf   SP     GCLKB  VSS    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xsn2   SN     M      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn1   GCLKB  M      SN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsnf   SN     GCLKB  VDD    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcsn   VDD    SN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
-xcsp   VSS    SP     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+xcsn   VDD    SN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5  l=1    ad=0.435  as=0.435  pd=3.58 ps=3.58
+xcsp   VSS    SP     VSS    VSS  sky130_fd_pr__nfet_01v8     w=2    l=1.2  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xcgbn  VSS    GCLKB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=1.1  ad=0.435  as=0.435  pd=3.58 ps=3.58
+xcgbp  VDD    GCLKB  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * driver, twice the unit inverter, for 5 fF and the clock generator input
 xodn   GCLK   GCLKB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -142,6 +175,9 @@ xqlkp  QLK    QLY    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xqlrn  QLX    VDD    QLK    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqlrp  QLX    VSS    QLK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* QLX, 2.085 V max, now 2.034 V
+xcqlx  VSS    QLX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
 * latch transparent while CLK is high
 xqhin  QHX    CK     DQ     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqhip  QHX    CKB    DQ     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -153,11 +189,17 @@ xqhkp  QHK    QHY    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xqhrn  QHX    VDD    QHK    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqhrp  QHX    VSS    QHK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* QHX, 2.085 V max, now 2.035 V
+xcqhx  VSS    QHX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
 * multiplexer, QM high when EN_PUMP was high at the last edge
 xqmln  QM     CK     QLY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqmlp  QM     CKB    QLY    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqmhn  QM     CKB    QHY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqmhp  QM     CK     QHY    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* QM, 2.087 V max, now 2.019 V
+xcqm   VSS    QM     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.8  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * two inverters, so the GCLK2 select changes well after its latches close
 xqbn   QB     QM     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -165,24 +207,95 @@ xqbp   QB     QM     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.
 xqan   QA     QB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqap   QA     QB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
+* QB and QA, 2.057 and 2.078 V max, now 2.022 V
+xcqb   VSS    QB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58
+xcqa   VSS    QA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* ============================================================================
+* Request two edges back
+* ============================================================================
+
+* third inverter after QM, so QM2's latches close before the new QM arrives
+xqcn   QC     QA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqcp   QC     QA     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* latch transparent while CLK is low
+xrlin  RLX    CKB    QC     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrlip  RLX    CK     QC     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrlsp  RLX    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrlyn  RLY    RLX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrlyp  RLY    RLX    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrlkn  RLK    RLY    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrlkp  RLK    RLY    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrlrn  RLX    VDD    RLK    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrlrp  RLX    VSS    RLK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrlx  VSS    RLX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* latch transparent while CLK is high
+xrhin  RHX    CK     QC     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrhip  RHX    CKB    QC     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrhsp  RHX    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrhyn  RHY    RHX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrhyp  RHY    RHX    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrhkn  RHK    RHY    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrhkp  RHK    RHY    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrhrn  RHX    VDD    RHK    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrhrp  RHX    VSS    RHK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrhx  VSS    RHX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* multiplexer, RM high when EN_PUMP was high two edges back
+xrmln  RM     CK     RLY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrmlp  RM     CKB    RLY    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrmhn  RM     CKB    RHY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrmhp  RM     CK     RHY    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrm   VSS    RM     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.8  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* two inverters, as after QM
+xrbn   RB     RM     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbp   RB     RM     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xran   RA     RB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrap   RA     RB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xcrb   VSS    RB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58
+xcra   VSS    RA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
 * ============================================================================
 * GCLK2 toggle
 * ============================================================================
 
+* both earlier requests, AND = QM and RM, buffered
+* A transmission gate passes QA while RM is high and an NMOS holds AND low
+* otherwise, so no stack node floats. The select below then writes the
+* latches through two gates, as for GCLK. A third gate in series wrote them
+* too weakly against their keepers at slow_cold.
+xandgn AND    RA     QA     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xandgp AND    RB     QA     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xandln AND    RB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xabn   AB     AND    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xabp   AB     AND    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xaan   AA     AB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xaap   AA     AB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xcand  VSS    AND    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+xcab   VSS    AB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58
+xcaa   VSS    AA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
 * next-state select, D2 = GCLK2 when EN_PUMP is high now and at the last
-* edge, else its inverse G2N
-* Transmission gates in a chain, because the stack node of a NAND here would
-* float while the clock moves.
+* two edges, else its inverse G2N
+* Chain 2 joins only from the third edge of a burst, so a burst of two edges
+* moves two half packets.
 xg2nn  G2N    GCLK2  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xg2np  G2N    GCLK2  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xe2gn  E2     QA     GCLK2  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xe2gp  E2     QB     GCLK2  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xe2bn  E2     QB     G2N    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xe2bp  E2     QA     G2N    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xe2gn  E2     AA     GCLK2  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xe2gp  E2     AB     GCLK2  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xe2bn  E2     AB     G2N    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xe2bp  E2     AA     G2N    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xd2gn  D2     PUMP   E2     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2gp  D2     PUMPB  E2     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xd2bn  D2     PUMPB  G2N    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2bp  D2     PUMP   G2N    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* E2 and D2, 2.070 and 2.068 V max, now 2.026 and 2.024 V
+xce2   VSS    E2     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+xcd2   VSS    D2     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * latch transparent while CLK is low
 x2lin  L2X    CKB    D2     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -195,6 +308,9 @@ x2lkp  L2K    L2Y    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 x2lrn  L2X    VDD    L2K    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2lrp  L2X    VSS    L2K    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* L2X, 2.081 V max, now 2.031 V
+xcl2x  VSS    L2X    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
 * latch transparent while CLK is high
 x2hin  H2X    CK     D2     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2hip  H2X    CKB    D2     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -206,11 +322,17 @@ x2hkp  H2K    H2Y    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 x2hrn  H2X    VDD    H2K    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2hrp  H2X    VSS    H2K    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* H2X, 2.103 V max, now 2.035 V
+xch2x  VSS    H2X    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=1.1  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
 * multiplexer
 x2mln  M2     CK     L2Y    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2mlp  M2     CKB    L2Y    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2mhn  M2     CKB    H2Y    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2mhp  M2     CK     H2Y    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* M2, 2.064 V max, now 2.027 V
+xcm2   VSS    M2     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.75 ad=0.145  as=0.145  pd=1.58 ps=1.58
 
 * Schmitt trigger on M2, as on M
 x2sp2  SP2    M2     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -219,8 +341,10 @@ x2spf  SP2    GCLK2B VSS    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 x2sn2  SN2    M2     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2sn1  GCLK2B M2     SN2    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2snf  SN2    GCLK2B VDD    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-x2csn  VDD    SN2    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
-x2csp  VSS    SP2    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+x2csn  VDD    SN2    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5  l=1    ad=0.435  as=0.435  pd=3.58 ps=3.58
+x2csp  VSS    SP2    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2    l=1.2  ad=0.58   as=0.58   pd=4.58 ps=4.58
+x2cgbn VSS    GCLK2B VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=1.1  ad=0.435  as=0.435  pd=3.58 ps=3.58
+x2cgbp VDD    GCLK2B VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * driver
 x2odn  GCLK2  GCLK2B VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -168,5 +168,73 @@ The latch input node LX of the skip gate is kicked 0.13 V above VDD (1.98 V)
 by feedthrough from the clock edges on its two transmission gates, at an
 instant that the longer run did not hit. In the skip gate's own testbench
 the worst node stays 15 mV inside the rating, with or without gate capacitors
-on the latch nodes, so the event needs the whole pump to show. No fix has
-been simulated in the whole pump yet, and the row stays on the pending list.
+on the latch nodes, so the event needs the whole pump to show. The fix is
+item 21.
+
+18. Ripple at the high-MIM crossings
+------------------------------------
+
+With one chain of 13.5 pF the whole pump gave 171 mV of ripple at ff,
+1.98 V, 85 C with high MIM and low resistors, and 176 mV at ss, 1.98 V,
+-40 C with high MIM (``regulation`` under ``signoff sim`` at those corners).
+Every burst was a single transfer, so the packet itself was too large. A
+single smaller capacitor could not keep the weak crossing (ss, 1.62 V,
+-40 C, low MIM), whose 10 uA load needs at least 12.3 pF. The pump is now two
+chains of three stages of 6.75 pF. The skip gate clocks the second chain only
+from the third passed edge of a burst, so a short burst moves half a packet
+and a long one the full charge (items 19 and 20).
+
+19. Second chain joining on the second edge
+-------------------------------------------
+
+The first two-chain skip gate clocked chain 2 from the second passed edge of
+a burst. At ff, 1.98 V, 85 C with high MIM, a third of the bursts needed a
+second edge, because half a packet from a low trough did not lift the tap
+past the upper trip before the next edge. That second edge then moved a full
+packet, and the ripple was 166 mV (``signoff/crossings.toml``, schematic
+stage). Chain 2 now joins from the third edge, so a two-edge burst moves two
+half packets.
+
+20. Backward charge in the both-low gap
+---------------------------------------
+
+``benches/blocks/stage.sp`` showed 21 to 25 % of the forward charge flowing
+back from VOUT on every edge. Switching the p-well to the lower pumped node
+moved it by under 1 %, so the pocket npn was not the cause. The waveforms at
+tt showed 3 to 7 mA from VOUT into both pumped nodes of stage 3 during the
+0.8 ns after the falling plate had reached ground and before the other plate
+started to rise, while both PMOS switches were fully on. The gap came from
+the skewed plate-sense chain and the NAND gate. Each phase is now released by
+a NOR gate whose input is the other plate itself, and the pull-up and
+pull-down of each plate driver have their own gate drivers. The both-low time
+fell to 0.20 to 0.36 ns and the backward charge to 6.9 to 8.4 % at the three
+corners. The phases do not overlap at any of the five corners run.
+
+21. Skip gate latch nodes floating during a clock edge
+------------------------------------------------------
+
+The latch input node LX was left floating while the clock moved (item 17).
+Every latch now stores on a node that a weak inverter drives at all times,
+behind an always-on long transmission gate, and the input gate overpowers it
+while the latch is open. EN low sets every storage node high directly. The
+remaining kicks from gate overlap capacitance, up to 0.14 V above VDD on the
+Schmitt outputs, are held by MOS gate capacitors on each kicked node.
+
+22. NMOS junctions forward biased against the p-well
+----------------------------------------------------
+
+With the p-well tied to the stage input, a falling pumped node sat up to
+0.85 V below it at fast_hot (``benches/blocks/stage.sp``) and drove the
+pocket npn. The p-well is now a stage port held at the lower pumped node by
+two 1 um cross-gated NMOS switches. In the both-low gap both are off, so the
+falling node charges only the small p-well. The forward bias fell to 0.49 V
+with the old clock generator, and 0.41 to 0.50 V with the new one.
+
+23. Extracted stage slowing the pump runs
+-----------------------------------------
+
+The first drawn stage had twelve PMOS fingers of 10 um, which extraction
+returns as twelve devices. The stage testbench ran 1.7 times slower on the
+extracted netlist than on the schematic, and a whole-pump regulation run took
+23 minutes. Each transfer switch is now drawn as two fingers of 30 um, and the
+extracted stage runs 1.15 times slower than the schematic.

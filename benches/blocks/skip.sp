@@ -22,8 +22,8 @@ cen    EN    0  10f
 
 * REQ pattern. CLK edges (50%) lie at 501 ns + k * 500 ns, rising for even k.
 * The 16 expected GCLK edges are 15 passed CLK edges and the EN reset. GCLK2
-* toggles at k = 4, 7, 8, 11, 12 and 28, where the edge before also passed,
-* and falls at the EN reset, 7 edges in all.
+* toggles only where the two edges before also passed, at k = 8 and 12, so it
+* is low again before the EN reset and the burst at k = 27 and 28 leaves it.
 *
 *   k          REQ                                           GCLK after
 *   1          high for one edge (falling)                   high
@@ -89,7 +89,7 @@ let failures = 0
 let gclk_init_v = v(GCLK)[0]
 let gclk2_init_v = v(GCLK2)[0]
 let midrail = 0
-foreach node xskip.lx xskip.ly xskip.hx xskip.hy xskip.m xskip.d xskip.gclkb GCLK xskip.qlx xskip.qly xskip.qhx xskip.qhy xskip.qm xskip.e2 xskip.d2 xskip.l2x xskip.l2y xskip.h2x xskip.h2y xskip.m2 xskip.gclk2b GCLK2
+foreach node xskip.lx xskip.ly xskip.hx xskip.hy xskip.m xskip.d xskip.gclkb GCLK xskip.qlx xskip.qly xskip.qhx xskip.qhy xskip.qm xskip.rm xskip.and xskip.e2 xskip.d2 xskip.l2x xskip.l2y xskip.h2x xskip.h2y xskip.m2 xskip.gclk2b GCLK2
   let level = v($node)[0]
   if level > 0.2 * supply
     if level < 0.8 * supply
@@ -108,7 +108,7 @@ let toggles_expected = 16
 let high2 = v(GCLK2) gt half
 let change2 = abs(high2[1,points - 1] - high2[0,points - 2])
 let toggles2 = floor(mean(change2) * length(change2) + 0.5)
-let toggles2_expected = 7
+let toggles2_expected = 2
 
 * pulse widths and CLK to GCLK delay
 let shortest = 1
