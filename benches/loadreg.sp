@@ -15,8 +15,9 @@ KEDRO load regulation, divider only then 10 uA
 * The plate edges take about 0.1 ns, which the default step control jumps.
 * Trapezoidal ringing drove floating stack nodes a volt past the rails. The
 * skip gate's nodes hold less charge than the default chgtol, and at the
-* default chgtol and reltol the solver flipped its latches between edges.
-.option trtol=1 method=gear reltol=1e-4 chgtol=1e-16
+* default chgtol the solver flipped its latches between edges. Now that every
+* latch node is driven, reltol 1e-4 is no longer needed, which halves the run.
+.option trtol=1 method=gear chgtol=1e-16
 
 * ============================================================================
 * Sources

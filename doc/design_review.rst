@@ -7,11 +7,13 @@ KEDRO design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through the plan by hand calculation and short
 models of the pump. Findings DR1 to DR8 came from the first review and C1 to
-C5 from a second one. The table below gives each failing case, its severity,
-the fix, and the testbench or run that covers it. Figures are from the
-schematic with estimated loads, and name their testbench and corner. The
-figures of the ``regulation``, ``startup`` and ``loadreg`` testbenches come
-from one ``signoff run`` of the configuration.
+C5 from a second one. Their results are those of the first cut, one chain of
+three 13.5 pF stages on the schematic with estimated loads. R1 to R6 came
+from a review of that first cut, and their results are those of the present
+pump: two chains of 6.75 pF stages, the stages drawn and extracted, the rest
+on the schematic. The table below gives each failing case, its severity, the
+fix, and the testbench or run that covers it, and each figure names its
+testbench and corner.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +151,65 @@ from one ``signoff run`` of the configuration.
      - ``benches/blocks/skip.sp`` with odd and even held counts, and
        ``regulation``: every burst holds whole toggles, at most 2 at
        slow_cold.
+   * - R1
+     - Stress at fast_hot, -0.013 V in start-up: the skip gate latch node
+       LX floated while the clock moved and was kicked 0.13 V above VDD.
+     - high
+     - Every latch stores on a node that a weak inverter drives at all
+       times, EN low sets every storage node, and each node kicked past a
+       rail carries a MOS gate capacitor. The stress measure also judges
+       each PMOS n-well against the substrate.
+     - Skip gate with two clock generators at fast_hot: every node within
+       -0.052 and 2.043 V, margin 0.057 V (-0.017 V before the
+       capacitors). ``startup``: @@R1@@. ``tests/test_stress.py``
+       covers the n-well pair.
+   * - R2
+     - Ripple at the high-MIM crossings: 171 mV at ff, 1.98 V, 85 C and
+       176 mV at ss, 1.98 V, -40 C, one transfer per burst.
+     - high
+     - Two chains of three 6.75 pF stages. Chain 2 is clocked from the
+       third passed edge of a burst, so short bursts move half a packet.
+     - ``signoff/crossings.toml``: @@R2@@.
+   * - R3
+     - The weak crossing (ss, 1.62 V, -40 C, low MIM) must keep its
+       strength while the packet shrinks.
+     - high
+     - Kept as rows: mean output and ripple at every crossing, load
+       regulation at the weak crossing.
+     - Before, one chain: load regulation 1.09 %. After: @@R3@@.
+       Open-loop capability at 5.0 V, both chains on every edge
+       (``benches/blocks/pump_open.sp``, schematic stages): 11.0 uA.
+   * - R4
+     - NMOS junctions forward biased by 0.85 V and PMOS by 0.56 V at
+       fast_hot, backward charge 21 to 25 % of the forward charge.
+     - high
+     - The p-well is a stage port held at the lower pumped node by two
+       cross-gated NMOS; the n-well and deep n-well stay at OUT. The
+       backward charge came from both PMOS conducting in the both-low gap,
+       not from the pocket npn, so each phase is now released by the other
+       plate directly.
+     - ``benches/blocks/stage.sp`` (schematic stages): backward charge
+       7.5 % at tt, 8.4 % at slow_cold, 6.9 % at fast_hot (8.2 % at tt
+       with the extracted stage). NMOS forward bias 0.41, 0.28 and 0.50 V,
+       PMOS 0.31, 0.23 and 0.39 V. The NMOS side still misses 0.4 V at
+       fast_hot. ``regulation`` PCE: @@R4@@.
+   * - R5
+     - No-load supply current 9.7 uA at fast_hot, from leakage of the
+       plate drivers and logic.
+     - low
+     - hvt PMOS in the skip gate latches and in the clock generator's
+       input and release gates. The output stages stay unstacked and at
+       minimum length, because hvt output PMOS raised the backward charge
+       from 6.9 to 9.1 % at fast_hot.
+     - Clock generator static current at fast_hot 1.46 uA (6.5 uA
+       before). ``loadreg`` no-load current: @@R5@@.
+   * - R6
+     - CI took 31.5 minutes before the drawn stages and crossing rows.
+     - medium
+     - Testbenches end once their figures settle (regulation 70 us,
+       start-up 130 us, load regulation 140 us), each transfer switch is
+       drawn as two fingers, and the configurations run side by side.
+     - @@R6@@
 
 2. Open items
 -------------
