@@ -15,10 +15,10 @@ KEDRO regulation at 1 MOhm and 100 pF
 .param tstop=70u
 * The plate edges take about 0.1 ns, which the default step control jumps.
 * Trapezoidal ringing drove floating stack nodes a volt past the rails. The
-* skip gate's nodes hold less charge than the default chgtol, and at the
-* default chgtol the solver flipped its latches between edges. Now that every
-* latch node is driven, reltol 1e-4 is no longer needed, which halves the run.
-.option trtol=1 method=gear chgtol=1e-16
+* comparator's hysteresis is a few millivolts at the tap, so reltol stays at
+* 1e-4. Every skip gate latch node is now driven, so chgtol is left at its
+* default, which makes the run three times faster.
+.option trtol=1 method=gear reltol=1e-4
 
 * ============================================================================
 * Sources

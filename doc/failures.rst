@@ -238,3 +238,20 @@ returns as twelve devices. The stage testbench ran 1.7 times slower on the
 extracted netlist than on the schematic, and a whole-pump regulation run took
 23 minutes. Each transfer switch is now drawn as two fingers of 30 um, and the
 extracted stage runs 1.15 times slower than the schematic.
+
+24. Pump runs past their time limit
+-----------------------------------
+
+With two chains, the extracted stages and the larger skip gate, a 70 us
+regulation run took more than 30 minutes on a loaded machine, and the
+sign-off command stopped every run of the crossings and the first regulation
+runs at its 30-minute limit. A 6 us profile of the regulation testbench at tt
+took 46 s of simulation with ``reltol=1e-4 chgtol=1e-16``, 11 s with the
+default chgtol and 5 s with the default reltol. Whole 70 us runs at tt gave
+84.1 mV of ripple and 4.982 V of mean output with both tight tolerances
+(1140 s, three runs sharing the machine), 84.2 mV and 4.983 V with the
+default chgtol (351 s), and 135 mV with the default reltol, whose step error
+is comparable to the comparator's hysteresis. In all three every GCLK edge
+lay within 2.2 ns of a CLK edge, because every skip gate latch node is now
+driven. The pump testbenches now run with ``reltol=1e-4`` and the default
+chgtol, and each testbench may take up to 60 minutes.
