@@ -48,7 +48,9 @@ run there ends after 60 us.
 
 | Row | Limit | weak | hot_mim_high | cold_mim_high | hot_low_supply | View |
 |---|---|---|---|---|---|---|
-@@CROSS@@
+| Mean output (V) | 4.85 to 5.15 | 4.989 | 4.999 | 5.001 | 4.987 | extracted stages |
+| Ripple (mV) | at most 150 | 85.9 | 101.8 | 91.5 | 89.3 | extracted stages |
+| Load regulation, 0 to 10 uA (%) | at most 2 | 0.89 | | | | extracted stages |
 
 The crossing corners are weak (ss, 1.62 V, -40 C, high resistors, low MIM),
 hot_mim_high (ff, 1.98 V, 85 C, low resistors, high MIM), cold_mim_high (ss,
@@ -58,7 +60,8 @@ low resistors and MIM).
 The drawn stage has a configuration of its own, `signoff/kedro_stage.toml`,
 with zero DRC errors in Magic and KLayout, an LVS match in netgen, and one
 row on the extracted stage alone: its mean output over VDD with IN at VDD and
-a 5 uA load, at least 1.6, gives @@STAGE@@ at tt, slow_cold and fast_hot.
+a 5 uA load, at least 1.6, gives 1.743, 1.790 and 1.693 at tt, slow_cold and
+fast_hot.
 
 ![Drawn stage](doc/kedro_stage.png)
 
