@@ -161,7 +161,7 @@ testbench and corner.
        each PMOS n-well against the substrate.
      - Skip gate with two clock generators at fast_hot: every node within
        -0.052 and 2.043 V, margin 0.057 V (-0.017 V before the
-       capacitors). ``startup``: @@R1@@. ``tests/test_stress.py``
+       capacitors). ``startup``: stress margin 0.216 V at tt, 0.375 V at slow_cold and 0.0049 V at fast_hot, set at fast_hot by a plate driver PMOS of the clock generator (drain to gate 2.095 V) and no longer by the skip gate. The 50 mV aim is not reached at fast_hot. ``tests/test_stress.py``
        covers the n-well pair.
    * - R2
      - Ripple at the high-MIM crossings: 171 mV at ff, 1.98 V, 85 C and
@@ -169,14 +169,14 @@ testbench and corner.
      - high
      - Two chains of three 6.75 pF stages. Chain 2 is clocked from the
        third passed edge of a burst, so short bursts move half a packet.
-     - ``signoff/crossings.toml``: @@R2@@.
+     - ``signoff/crossings.toml``: ripple 101.8 mV at ff, 1.98 V, 85 C with high MIM and 91.5 mV at ss, 1.98 V, -40 C with high MIM (171 and 176 mV with one chain, 166 mV at the first of them with chain 2 joining on the second edge), 85.9 mV at the weak crossing and 89.3 mV at ff, 1.62 V, 85 C.
    * - R3
      - The weak crossing (ss, 1.62 V, -40 C, low MIM) must keep its
        strength while the packet shrinks.
      - high
      - Kept as rows: mean output and ripple at every crossing, load
        regulation at the weak crossing.
-     - Before, one chain: load regulation 1.09 %. After: @@R3@@.
+     - Before, one chain: load regulation 1.09 %. After: load regulation 0.89 % and mean output 4.989 V at the weak crossing.
        Open-loop capability at 5.0 V, both chains on every edge
        (``benches/blocks/pump_open.sp``, schematic stages): 11.0 uA.
    * - R4
@@ -192,7 +192,7 @@ testbench and corner.
        7.5 % at tt, 8.4 % at slow_cold, 6.9 % at fast_hot (8.2 % at tt
        with the extracted stage). NMOS forward bias 0.41, 0.28 and 0.50 V,
        PMOS 0.31, 0.23 and 0.39 V. The NMOS side still misses 0.4 V at
-       fast_hot. ``regulation`` PCE: @@R4@@.
+       fast_hot. ``regulation`` PCE: 57.8 % at tt, 64.7 % at slow_cold and 44.4 % at fast_hot (55.8, 61.9 and 39.2 % with one chain).
    * - R5
      - No-load supply current 9.7 uA at fast_hot, from leakage of the
        plate drivers and logic.
@@ -202,22 +202,28 @@ testbench and corner.
        minimum length, because hvt output PMOS raised the backward charge
        from 6.9 to 9.1 % at fast_hot.
      - Clock generator static current at fast_hot 1.46 uA (6.5 uA
-       before). ``loadreg`` no-load current: @@R5@@.
+       before). ``loadreg`` no-load current: 6.14 uA at fast_hot, 1.62 uA at tt and 1.24 uA at slow_cold; the stretch row still misses at fast_hot.
    * - R6
      - CI took 31.5 minutes before the drawn stages and crossing rows.
      - medium
      - Testbenches end once their figures settle (regulation 70 us,
        start-up 130 us, load regulation 140 us), each transfer switch is
        drawn as two fingers, and the configurations run side by side.
-     - @@R6@@
+     - ``.ci/run`` in a fresh clone with an empty HOME, at commit c638286:
+       49.8 minutes on 8 cores (276 CPU minutes), with another sign-off
+       run sharing the machine for its first 30 minutes. The pump
+       configuration took 42 minutes for its rows and 7.5 minutes for the
+       two planted faults, the crossings 18 minutes beside it.
 
 2. Open items
 -------------
 
-The NMOS junction forward bias (0.85 V at fast_hot) and the backward charge
-(23 % at tt) miss their budgets. Neither is a row of the specification, but
-both cost efficiency and set the pocket bipolars' current. Holding the 1.8 V
-logic within its 2.1 V rating at VDD 1.98 V is not yet done. The stress row
-misses by 13 mV at fast_hot, where a skip gate latch node is kicked 0.13 V
-above VDD by clock feedthrough during start-up, after the changes listed in
-the design failures brought the miss down from 0.58 V.
+The NMOS source-to-p-well forward bias still reaches 0.50 V at fast_hot and
+0.57 V at ss, 1.98 V, -40 C against its 0.4 V budget. It follows the falling
+plate's speed, and a slower pull-down would return the backward charge. The
+stress row holds at every corner, but at fast_hot by 4.9 mV, on a plate
+driver PMOS of the clock generator whose plate dips 66 mV below ground at
+start-up while its gate sits 49 mV above VDD, so the 50 mV aim is open. The
+model, its planted fault, the datasheet, the mismatch design runs of the
+output offset and the crossings of the passives against the transistors are
+not built. All of these are on the pending list.

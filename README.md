@@ -26,7 +26,7 @@ CLK ->[kedro_skip]-GCLK-->[kedro_clkgen]=PH1,PH2=>[stage 1]->[stage 2]->[stage 3
 
 ## 1. Results
 
-The figures below come from one `make signoff` run at commit 145b59e (every
+The figures below come from one `make signoff` run at commit 6fb40af (every
 configuration in `signoff/`, one ngspice run for each testbench, corner and
 sample). The stages are drawn and simulated from their extracted netlist
 (capacitance only), with the well junctions and pocket bipolars beside them.
@@ -35,12 +35,25 @@ schematic with estimated wire loads. The view column says which.
 
 | Row | Limit | tt | slow_cold | fast_hot | View | Testbench |
 |---|---|---|---|---|---|---|
-@@TABLE@@
+| Mean output (V) | 4.85 to 5.15 | 4.993 | 4.999 | 4.996 | extracted stages | regulation |
+| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.980 to 5.021 | | | extracted stages | regulation |
+| Ripple (mV) | at most 150 | 84.2 | 101.2 | 92.3 | extracted stages | regulation |
+| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 57.8 | 64.7 | 44.4 | extracted stages | regulation |
+| Supply current at 5 uA (uA) | at most 60 at tt | 23.9 | | | extracted stages | regulation |
+| Start-up to 2 % (us) | at most 100 at slow_cold | 38.5 | 38.8 | 23.8 | extracted stages | startup |
+| Stress margin (V) | at least 0 | 0.216 | 0.375 | 0.0049 | extracted stages | startup |
+| Load regulation, 0 to 10 uA (%) | at most 2 | 0.91 | 1.02 | 0.56 | extracted stages | loadreg |
+| No-load supply current (uA) | stretch, at most 5 | 1.62 | 1.24 | 6.14 | extracted stages | loadreg |
+| Model agreement (%) | at most 2 | | | | not built | model |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high
 resistors and MIM) and fast_hot (ff, 1.98 V, 85 C, low resistors and MIM).
-The model and the datasheet are not built. These and the missed budgets are
-listed in `signoff/pending`.
+The start-up figures at tt and fast_hot are printed for information, as the
+row is set at slow_cold. The stress row is met at fast_hot by 4.9 mV, on a
+plate driver PMOS of the clock generator. The no-load current misses its
+stretch goal at fast_hot, where the plate drivers leak. The model and the
+datasheet are not built. These and the missed budgets are listed in
+`signoff/pending`.
 
 The crossings of the specification's ranges are rows of their own in
 `signoff/crossings.toml`, with the specification's limits. Each regulation
@@ -105,11 +118,21 @@ The tree is laid out as follows.
 
 Each testbench run takes one ngspice thread. The times below were taken in
 the `make signoff` run that gave the results above, on 8 cores with the
-three configurations running side by side.
+three configurations running side by side, so up to 13 runs shared the
+cores. In that run `signoff/kedro.toml` took 50 minutes for its rows,
+`signoff/crossings.toml` 18 minutes and `signoff/kedro_stage.toml` 8
+seconds, and the two planted circuit faults ran after the rows. A run of
+`.ci/run` in a fresh clone with an empty HOME, at commit c638286, took 49.8
+minutes on 8 cores with the same figures, while another sign-off run shared
+the machine for its first 30 minutes.
 
 | Testbench | Simulated | Time for one run |
 |---|---|---|
-@@TIMES@@
+| regulation (kedro) | 70 us | 487 to 876 s |
+| regulation (crossings) | 60 us | 723 to 804 s |
+| startup | 130 us | 1281 to 1548 s |
+| loadreg | 140 us | 1054 to 1579 s |
+| stage_alone, with DRC, LVS and extraction | 20 us | 8 s for the configuration |
 
 ## 5. Area
 
