@@ -1,9 +1,10 @@
 * -----------------------------------------------------------------------------
 * kedro_loads.spice  Estimated wiring, plate parasitics and well devices
 * -----------------------------------------------------------------------------
-* Each kedro_loads_* subcircuit is an estimate that extraction replaces, and is
-* deleted once its block is drawn. kedro_loads_stage now serves only the
-* schematic block testbenches. Each kedro_wells_* subcircuit holds devices
+* Each kedro_loads_* subcircuit is an estimate that extraction replaces, and
+* leaves the top cell once its block is drawn. The stage is drawn, so the top
+* cell has only kedro_loads_route between stages, and kedro_loads_stage stays
+* for the schematic block testbenches. Each kedro_wells_* subcircuit holds devices
 * that extraction does not return (well junctions and the pocket bipolars), so
 * it stays beside the drawn block.
 
