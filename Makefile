@@ -5,9 +5,9 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS  := tt slow_cold fast_hot
-BLOCKS   := comp_step comp_dc resistor_tc skip clock stage pump_open
+BLOCKS   := comp_step comp_dc resistor_tc skip clock stage pump_open offset
 
-.PHONY: pump test pytest signoff layout layout-png tables blocks clean
+.PHONY: pump test pytest signoff layout layout-png tables blocks offset sweeps curves datasheet clean
 
 # ============================================================================
 # Main job and tests
@@ -63,6 +63,23 @@ blocks:
 	  echo "== clock phases $$corner"; \
 	  $(PYTHON) -m pump_measure clock --dir build/blocks/clock/$$corner --gclk gclk --ph1 ph1 --ph2 ph2 --after 2u || exit 1; \
 	done
+
+# Output offset from comparator and divider mismatch, 40 samples a corner
+offset:
+	$(PYTHON) scripts/offset_runs.py $(CORNERS) --samples 40
+
+# Model sweeps and the ripple estimate, from the model testbench at each corner
+sweeps: layout
+	signoff sim signoff/kedro.toml model --out build/sweeps
+	$(PYTHON) -m pump_model.sweeps build/sweeps doc
+
+# Start-up and burst curves from the pump testbenches at tt
+curves: layout
+	signoff sim signoff/kedro.toml regulation startup --corner tt --samples 0 --out build/curves
+	$(PYTHON) scripts/plot_curves.py build/curves doc
+
+# Every plot of the datasheet
+datasheet: layout-png sweeps curves
 
 clean:
 	rm -rf build

@@ -48,7 +48,15 @@ rload  VOUT  0     1meg
 cres   VOUT  0     100p
 
 * reservoir precharged below the band, stages at k VDD
-.ic v(VOUT)=4.9 v(xdut.TAP)=1.176
+* The precharge sits just below the band, and every divider node starts at
+* its share of it. The string's node capacitance shares charge with the tap
+* as the output rises, and that error settles with the divider's 19 us time
+* constant, so a 4.9 V start shifted the trip points through the window.
+.ic v(VOUT)=4.98 v(xdut.TAP)=1.1952
+.ic v(xdut.xdiv.R1)=0.1992 v(xdut.xdiv.R2)=0.3984 v(xdut.xdiv.R3)=0.5976 v(xdut.xdiv.R4)=0.7968 v(xdut.xdiv.R5)=0.996 v(xdut.xdiv.R7)=1.3944
+.ic v(xdut.xdiv.R8)=1.5936 v(xdut.xdiv.R9)=1.7928 v(xdut.xdiv.R10)=1.992 v(xdut.xdiv.R11)=2.1912 v(xdut.xdiv.R12)=2.3904 v(xdut.xdiv.R13)=2.5896
+.ic v(xdut.xdiv.R14)=2.7888 v(xdut.xdiv.R15)=2.988 v(xdut.xdiv.R16)=3.1872 v(xdut.xdiv.R17)=3.3864 v(xdut.xdiv.R18)=3.5856 v(xdut.xdiv.R19)=3.7848
+.ic v(xdut.xdiv.R20)=3.984 v(xdut.xdiv.R21)=4.1832 v(xdut.xdiv.R22)=4.3824 v(xdut.xdiv.R23)=4.5816 v(xdut.xdiv.R24)=4.7808
 .ic v(xdut.OUT1)={2*vdd} v(xdut.OUT2)={3*vdd} v(xdut.OUT4)={2*vdd} v(xdut.OUT5)={3*vdd}
 .ic v(xdut.A1)={vdd}   v(xdut.B1)={vdd}   v(xdut.PW1)={vdd}
 .ic v(xdut.A2)={2*vdd} v(xdut.B2)={2*vdd} v(xdut.PW2)={2*vdd}

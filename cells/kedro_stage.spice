@@ -26,11 +26,18 @@ xmnb  B  A  IN  PW  sky130_fd_pr__nfet_g5v0d10v5  w=10 l=0.5      ad=4    as=2  
 
 * p-well switches
 * Each ties PW to the node that is low while the other is high. In the
-* both-low gap both are off, so the falling node's junction charges only the
-* small p-well instead of drawing from IN. This halved the source-to-well
-* forward bias at fast_hot.
-xmwa  A  B  PW  PW  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5      ad=0.4  as=0.4  pd=2.8   ps=2.8
-xmwb  B  A  PW  PW  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5      ad=0.4  as=0.4  pd=2.8   ps=2.8
+* both-low gap the falling node drops below PW before the other node is a
+* threshold above it, so PW follows only through the junction. W 4 um brings
+* PW down sooner once the switch turns on (stage 3 at fast_hot 0.50 -> 0.43 V).
+xmwa  A  B  PW  PW  sky130_fd_pr__nfet_g5v0d10v5  w=4  l=0.5      ad=1.6  as=1.6  pd=8.8   ps=8.8
+xmwb  B  A  PW  PW  sky130_fd_pr__nfet_g5v0d10v5  w=4  l=0.5      ad=1.6  as=1.6  pd=8.8   ps=8.8
+
+* p-well coupling to the plates
+* The falling plate pulls PW down by about 0.6 V through the gap, where no
+* switch holds it, and the rising plate returns it. 0.1 pF each against about
+* 0.1 pF of p-well junction.
+xcpa  PW  PH1  sky130_fd_pr__cap_mim_m3_1  w=20 l=2.35
+xcpb  PW  PH2  sky130_fd_pr__cap_mim_m3_1  w=20 l=2.35
 
 * transfer switches, n-well at OUT
 * The 5 V PMOS threshold is near 1.1 V at slow_cold, so the end-of-transfer

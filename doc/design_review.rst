@@ -48,8 +48,8 @@ testbench and corner.
        ``kedro_wells_stage``.
      - ``benches/blocks/stage.sp`` with VOUT held at 5.0 V, largest over the
        three stages: NMOS junctions 0.85 V at fast_hot, 0.69 V at tt and
-       0.47 V at slow_cold, PMOS junctions 0.56, 0.34 and 0.23 V. Both miss
-       the 0.4 V budget at fast_hot and stay open (section 2). Every pump
+       0.47 V at slow_cold, PMOS junctions 0.56, 0.34 and 0.23 V. Both
+       missed the 0.4 V budget at fast_hot and were mended under R4. Every pump
        testbench runs with the bipolars instanced.
    * - DR3
      - The output step and the trough spread set the ripple at fast_hot
@@ -60,8 +60,7 @@ testbench and corner.
      - ``regulation`` ripple 148 mV at fast_hot (low MIM). Open-loop
        load capability at 5.0 V, from ``benches/blocks/pump_open.sp`` at two
        loads: 14.0 uA at slow_cold (high MIM), 19.3 uA at tt, 22.9 uA at
-       fast_hot. The crossings outside CI have not been run and are on the
-       pending list.
+       fast_hot. The crossings are in R2 and R3 and in section 3.
    * - DR4
      - The skip gate had no reset, and a 5.000 V precharge put the
        comparator mid-band, so a latch could start at mid-rail.
@@ -132,7 +131,8 @@ testbench and corner.
      - high
      - Not built. The corners of the specification pair slow_cold with high
        MIM and fast_hot with low MIM, where 13.5 pF meets both rows.
-     - Open and listed: the crossing runs are pending.
+     - Built as R2: two chains of 6.75 pF, the second joining from the
+       fourth edge of a burst.
    * - C4
      - The planned wells rule out well switching, and a 3 ns both-low limit
        leaves edge shaping to nobody.
@@ -168,7 +168,8 @@ testbench and corner.
        176 mV at ss, 1.98 V, -40 C, one transfer per burst.
      - high
      - Two chains of three 6.75 pF stages. Chain 2 is clocked from the
-       third passed edge of a burst, so short bursts move half a packet.
+       fourth passed edge of a burst, so short bursts move half packets
+       (from the third edge at first, see item 30 of the failures list).
      - ``signoff/crossings.toml``: ripple 101.8 mV at ff, 1.98 V, 85 C with high MIM and 91.5 mV at ss, 1.98 V, -40 C with high MIM (171 and 176 mV with one chain, 166 mV at the first of them with chain 2 joining on the second edge), 85.9 mV at the weak crossing and 89.3 mV at ff, 1.62 V, 85 C.
    * - R3
      - The weak crossing (ss, 1.62 V, -40 C, low MIM) must keep its
@@ -191,8 +192,12 @@ testbench and corner.
      - ``benches/blocks/stage.sp`` (schematic stages): backward charge
        7.5 % at tt, 8.4 % at slow_cold, 6.9 % at fast_hot (8.2 % at tt
        with the extracted stage). NMOS forward bias 0.41, 0.28 and 0.50 V,
-       PMOS 0.31, 0.23 and 0.39 V. The NMOS side still misses 0.4 V at
-       fast_hot. ``regulation`` PCE: 57.8 % at tt, 64.7 % at slow_cold and 44.4 % at fast_hot (55.8, 61.9 and 39.2 % with one chain).
+       PMOS 0.31, 0.23 and 0.39 V. The NMOS side still missed 0.4 V at
+       fast_hot and at ss, 1.98 V, -40 C (0.57 V), so the p-well switches
+       were widened to 4 um and each p-well couples to both plates through
+       0.1 pF. After that, NMOS 0.29, 0.19 and 0.38 V, PMOS 0.29, 0.22 and
+       0.36 V, at most 0.39 V at the four crossings and the two passive
+       extremes, and backward charge 8.0, 9.1 and 7.3 %. ``regulation`` PCE: 57.8 % at tt, 64.7 % at slow_cold and 44.4 % at fast_hot (55.8, 61.9 and 39.2 % with one chain).
    * - R5
      - No-load supply current 9.7 uA at fast_hot, from leakage of the
        plate drivers and logic.
@@ -218,12 +223,92 @@ testbench and corner.
 2. Open items
 -------------
 
-The NMOS source-to-p-well forward bias still reaches 0.50 V at fast_hot and
-0.57 V at ss, 1.98 V, -40 C against its 0.4 V budget. It follows the falling
-plate's speed, and a slower pull-down would return the backward charge. The
-stress row holds at every corner, but at fast_hot by 4.9 mV, on a plate
-driver PMOS of the clock generator whose plate dips 66 mV below ground at
-start-up while its gate sits 49 mV above VDD, so the 50 mV aim is open. The
-model, its planted fault, the datasheet, the mismatch design runs of the
-output offset and the crossings of the passives against the transistors are
-not built. All of these are on the pending list.
+The stress row holds at every corner, but at fast_hot by a few millivolts, on
+a plate driver PMOS of the clock generator whose plate dips below ground at
+start-up while its gate sits above VDD, so the 50 mV aim is open. The
+no-load current misses its stretch goal at fast_hot. The model, its planted
+fault and the datasheet are not built. All of these are on the pending
+list.
+
+3. Crossing and mismatch runs
+-----------------------------
+
+Each block's shortest testbench was run once, outside CI, with tt devices at
+1.8 V and 27 C and both passives at their high or their low corner
+(``scripts/blockrun.py`` and ``signoff sim`` on a copy of the crossing rows
+with these two corners, schematic stages). Every block works and every row
+is met, so no row was added. The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Testbench and figure
+     - passives high
+     - passives low
+   * - ``regulation``: mean output (V)
+     - 4.999
+     - 4.998
+   * - ``regulation``: ripple (mV)
+     - 92.9
+     - 127.2
+   * - ``loadreg``: load regulation (%)
+     - 1.01
+     - 0.81
+   * - ``clock``: both-low time (ns)
+     - 0.232
+     - 0.232
+   * - ``comp_step``: hysteresis (mV), release delay (ns)
+     - 3.12, 217
+     - 3.06, 179
+   * - ``comp_dc``: supply current (uA)
+     - 0.90
+     - 1.18
+   * - ``skip``: toggles of GCLK and GCLK2 against expected
+     - 16 of 16, 2 of 2
+     - 16 of 16, 2 of 2
+   * - ``stage``: largest forward bias, NMOS and PMOS (V)
+     - 0.30, 0.29
+     - 0.29, 0.29
+   * - ``stage``: backward charge (%)
+     - 7.3
+     - 8.9
+
+With low passives the ripple is set by the bursts that reach their third
+edge, where both chains move a full packet (5.075 V peak) before a long
+droop to 4.948 V. The regulation and load regulation runs of this table
+were made before items 25 to 30 of the failures list, with 1 um p-well
+switches, no p-well coupling, 0.35 um divider units, the former plate driver
+and chain 2 joining on the third edge. The stage runs were made with the
+stage of item 25.
+
+The output offset was found from 40 mismatch samples at each corner, seeds 1
+to 40 (``make offset``, ``benches/blocks/offset.sp``, schematic). The
+testbench ramps the output through the divider and comparator at 2 mV/us and
+takes the centre of the two trip points, so the divider's lag cancels. The
+budget is 40 mV at 3 sigma and the mean-output window is 150 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Figure (mV)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Sigma, 0.35 um divider units
+     - 16.5
+     - 15.9
+     - 17.2
+   * - Sigma, 0.69 um divider units
+     - 11.6
+     - 10.9
+     - 12.5
+   * - 3 sigma, 0.69 um divider units
+     - 34.8
+     - 32.8
+     - 37.5
+   * - Mean of the centre less 5.0 V
+     - -6.0
+     - -5.5
+     - -6.2

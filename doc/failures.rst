@@ -255,3 +255,79 @@ is comparable to the comparator's hysteresis. In all three every GCLK edge
 lay within 2.2 ns of a CLK edge, because every skip gate latch node is now
 driven. The pump testbenches now run with ``reltol=1e-4`` and the default
 chgtol, and each testbench may take up to 60 minutes.
+
+25. Stage-3 p-well forward biased in the both-low gap
+-----------------------------------------------------
+
+After the p-well switches, the NMOS junctions of stage 3 still reached
+0.50 V at fast_hot and 0.57 V at ss, 1.98 V, -40 C
+(``benches/blocks/stage.sp``). In the gap the falling node drops about 0.9 V
+below the stage input, while the switch that would tie the p-well to it is
+gated by the other node, which still sits at the input. That switch turns on
+only once the drop exceeds its threshold, so until then the p-well follows
+through the junction. Switches 4 um wide instead of 1 um gave 0.43 and
+0.49 V. Each p-well now also couples to both plates through a 0.1 pF MIM
+capacitor, so the falling plate pulls the p-well down through the gap and
+the rising plate returns it. The largest forward bias is 0.39 V over the
+three corners and the four crossings, and the backward charge rose from
+7.5 to 8.0 % at tt.
+
+26. Output offset above its budget
+----------------------------------
+
+Design runs of the output trip points with 40 mismatch samples
+(``benches/blocks/offset.sp``, ``make offset``) gave a 3-sigma offset of
+49 mV at tt against the 40 mV budget. The divider's 0.35 um units gave
+13 mV of the 16.5 mV sigma. The units are now 0.69 um by 257 um, 4.6 times
+the area for the same 0.81 MOhm, and the 3-sigma offset is 32.8 to 37.5 mV
+over the three corners.
+
+27. Skip gate testbench reading nodes it did not save
+-----------------------------------------------------
+
+After the skip gate was rebuilt, the mid-rail check of
+``benches/blocks/skip.sp`` listed two storage nodes that its save lines did
+not keep, and ngspice printed an error for each while the count read zero.
+The save lines now hold every node that the check reads, and the check
+covers the rebuilt gate's four flip-flops.
+
+28. Divider nodes left at zero by the precharge
+-----------------------------------------------
+
+The regulation and load regulation testbenches start from initial conditions
+and set only the output and the tap. With the larger divider units, whose
+poly holds about 17 fF to the substrate at every node, the other 23 string
+nodes started at zero and drew enough charge from the tap to hold it low, so
+the pump regulated near 5.10 V and drifted down with the divider's 19 us time
+constant. At ff, 1.98 V, 85 C with high MIM, a 60 us run gave 143.7 mV of
+ripple and 5.033 V of mean output, most of it from the drift. Every string
+node now starts at its share of the precharge.
+
+29. Held plate kicked below ground through the p-well capacitors
+----------------------------------------------------------------
+
+With the p-well coupling capacitors of item 25, each falling plate also
+reached the held plate through the two capacitors in series, and at
+fast_hot the held plate dipped 98 mV below ground while the Miller kick of
+its enable lifted the pull-up gate 45 mV above VDD. The stress margin in
+start-up fell from 4.4 mV to -22.5 mV, on the plate driver's pull-up PMOS
+(``startup``, fast_hot). A slower pull-down gate alone gave -14.1 mV. The
+pull-down output device now holds its plate with 160 um instead of 65 um,
+and its gate rises on 4 um while a 12 um NMOS turns it off, so the falling
+edge is no faster than before. Its size was set by start-up runs at
+fast_hot with 90, 110, 130 and 140 um: 13.4, 28.7, 39.5 and 45.5 mV of
+margin.
+
+30. Full packet at the end of a short burst
+-------------------------------------------
+
+With chain 2 joining on the third edge of a burst, the regulation testbench
+at tt gave 158.6 mV of ripple on the extracted stages (161 mV with the
+clock generator of item 29), and mismatch samples at tt gave 84 to 185 mV.
+At tt each half packet lifts the output about 20 mV more than a half period
+of droop takes, and a burst starts up to 51 mV below the upper trip, so two
+half packets sometimes left the output just short of it. The third edge
+then moved a full packet of about 90 mV from there, to 5.10 V. Chain 2 now
+joins from the fourth edge, which needs a fifth double-edge flip-flop in the
+skip gate. Three half packets always pass the upper trip at tt, and the
+ripple is 99.3, 111.3 and 98.2 mV at tt, slow_cold and fast_hot.

@@ -180,7 +180,7 @@ def label(layer, name, x, y, half=0.15):
 
 # NMOS pocket: recharge pair and p-well switches, diffusion y 0 to 10
 NMOS_W    = 10.0
-WELL_W    = 1.0
+WELL_W    = 4.0
 PW_RING   = (-3.9, -1.0, 3.9, 12.0)
 NW_RING   = (-5.9, -3.0, 5.9, 14.0)      # nwell ring, 1.6 wide
 NW_TAP    = (-5.2, -2.3, 5.2, 13.3)      # n-tap ring inside it
@@ -211,6 +211,11 @@ B_CROSS_Y = 17.0
 # capacitor arrays, centred on the device column from IN trunk to HV marker
 CAP_X     = 11.8                         # inner capm edge
 CAP_Y     = 23.35
+
+# p-well coupling capacitors under the arrays, top plates to the PW ring
+COUPLE_W  = 20.0
+COUPLE_L  = 2.35
+COUPLE_X  = 2.4                          # m2 riser to the PW ring
 
 # =============================================================================
 # NMOS pocket
@@ -361,6 +366,34 @@ for side in (-1, 1):
         box(MET4, link - 0.6 * side, yc - 1.5, link + (UNIT_GAP + 0.6) * side, yc + 1.5)
     box(MET4, (CAP_X + 0.6) * side, CAP_Y - 2.0, (DRAIN_X - TRUNK / 2) * side, CAP_Y + 2.0)
     cuts(VIA3, DRAIN_X * side - 0.3, CAP_Y - 1.8, DRAIN_X * side + 0.3, CAP_Y + 1.8, 0.2, 0.4)
+
+# =============================================================================
+# P-well coupling capacitors
+# =============================================================================
+
+# Each sits on its own array's bottom plate, widened to the array's full width
+# so that the plate stays one rectangle, one unit gap below it. Its top
+# plate runs on m4 under the array to an m2 riser that lands on the PW ring.
+for side in (-1, 1):
+    inner = CAP_X * side
+    top = CAP_Y - span / 2 - UNIT_GAP
+    bottom = top - COUPLE_L
+    box(MET3, inner - PLATE_OVER * side, bottom - PLATE_OVER, (CAP_X + span + PLATE_OVER) * side, top + UNIT_GAP)
+    box(CAPM, inner, bottom, inner + COUPLE_W * side, top)
+    spine = inner + TOP_INSET * side
+    box(MET4, spine, bottom + TOP_INSET, spine + SPINE * side, top - TOP_INSET)
+    lo, hi = sorted((spine, spine + SPINE * side))
+    cuts(VIA3, lo + 0.1, bottom + TOP_INSET + 0.1, hi - 0.1, top - TOP_INSET - 0.1, 0.2, 0.4)
+
+    riser = COUPLE_X * side
+    yc = (top + bottom) / 2
+    box(MET4, riser - 0.4 * side, yc - 0.4, spine + SPINE * side, yc + 0.4)
+    box(MET3, riser - 0.4, yc - 0.4, riser + 0.4, yc + 0.4)
+    cuts(VIA3, riser - 0.3, yc - 0.3, riser + 0.3, yc + 0.3, 0.2, 0.4)
+    via2(riser, yc)
+    ring_y = PW_RING[1] + TAP_W / 2
+    box(MET2, riser - 0.4, yc - 0.4, riser + 0.4, ring_y + 0.2)
+    via1(riser, ring_y, 1)
 
 # =============================================================================
 # Ports and output

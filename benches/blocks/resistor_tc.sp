@@ -13,7 +13,7 @@ KEDRO poly resistor units over temperature
 vhigh       HIGH      0         0.08
 xhigh       HIGH      0    0    sky130_fd_pr__res_high_po   w=0.35  l=400
 vxhigh      XHIGH     0         0.2
-xxhigh      XHIGH     0    0    sky130_fd_pr__res_xhigh_po  w=0.35  l=110
+xxhigh      XHIGH     0    0    sky130_fd_pr__res_xhigh_po  w=0.69  l=257
 
 * res_xhigh_po can settle at a false operating point, so the inner nodes of
 * both units start from their expected voltages.

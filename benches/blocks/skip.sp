@@ -21,16 +21,16 @@ ren    ENS   EN  1k
 cen    EN    0  10f
 
 * REQ pattern. CLK edges (50%) lie at 501 ns + k * 500 ns, rising for even k.
-* The 16 expected GCLK edges are 15 passed CLK edges and the EN reset. GCLK2
-* toggles only where the two edges before also passed, at k = 8 and 12, so it
-* is low again before the EN reset and the burst at k = 27 and 28 leaves it.
+* The 18 expected GCLK edges are 17 passed CLK edges and the EN reset. GCLK2
+* toggles only where the three edges before also passed, at k = 9 to 13, and
+* the EN reset returns it low, so the burst at k = 27 and 28 leaves it. The
+* short low pulses at 4.75 and 6.25 us fall between edges.
 *
 *   k          REQ                                           GCLK after
 *   1          high for one edge (falling)                   high
 *   3, 4       high for two edges                            high
-*   6 to 8     high for three edges                          low
-*   10, 11     high for two edges, low at 6.25 us            low
-*   12         rose at 6.35 us, GCLK low after k = 11        high
+*   6 to 13    high for eight edges, low at 4.75 and 6.25 us high
+*   12         rose at 6.35 us, GCLK high after k = 11       low
 *   15         high for one edge, k = 16 skipped             low
 *   17         rose at 8.75 us, GCLK low after k = 15        high
 *   19         rises 0.5 ns before the edge                  low
@@ -43,8 +43,8 @@ vreq   REQS  0  pwl(0 0
 +                   750n 0      751n {vdd}   1250n {vdd}   1251n 0
 +                  1750n 0     1751n {vdd}   2750n {vdd}   2751n 0
 +                  3250n 0     3251n {vdd}   4750n {vdd}   4751n 0
-+                  5250n 0     5251n {vdd}   6250n {vdd}   6251n 0
-+                  6350n 0     6351n {vdd}   6750n {vdd}   6751n 0
++                  4850n 0     4851n {vdd}   6250n {vdd}   6251n 0
++                  6350n 0     6351n {vdd}   7250n {vdd}   7251n 0
 +                  7750n 0     7751n {vdd}   8250n {vdd}   8251n 0
 +                  8750n 0     8751n {vdd}   9250n {vdd}   9251n 0
 +                 10000n 0    10001n {vdd}  10500n {vdd}  10501n 0
@@ -79,6 +79,8 @@ set num_threads=1
 save v(VDD) v(GCLK) v(GCLK2) v(CLK) v(EN) i(vdd) v(xskip.lx) v(xskip.ly) v(xskip.hx) v(xskip.hy) v(xskip.m) v(xskip.d) v(xskip.gclkb)
 save v(xskip.qlx) v(xskip.qly) v(xskip.qhx) v(xskip.qhy) v(xskip.qm) v(xskip.e2) v(xskip.d2)
 save v(xskip.l2x) v(xskip.l2y) v(xskip.h2x) v(xskip.h2y) v(xskip.m2) v(xskip.gclk2b)
+save v(xskip.rlx) v(xskip.rly) v(xskip.rhx) v(xskip.rhy) v(xskip.rm) v(xskip.and)
+save v(xskip.slx) v(xskip.sly) v(xskip.shx) v(xskip.shy) v(xskip.sm) v(xskip.qr)
 tran 0.1n 15u 0 5n
 
 let supply = v(VDD)[0]
@@ -89,7 +91,7 @@ let failures = 0
 let gclk_init_v = v(GCLK)[0]
 let gclk2_init_v = v(GCLK2)[0]
 let midrail = 0
-foreach node xskip.lx xskip.ly xskip.hx xskip.hy xskip.m xskip.d xskip.gclkb GCLK xskip.qlx xskip.qly xskip.qhx xskip.qhy xskip.qm xskip.rm xskip.and xskip.e2 xskip.d2 xskip.l2x xskip.l2y xskip.h2x xskip.h2y xskip.m2 xskip.gclk2b GCLK2
+foreach node xskip.lx xskip.ly xskip.hx xskip.hy xskip.m xskip.d xskip.gclkb GCLK xskip.qlx xskip.qly xskip.qhx xskip.qhy xskip.qm xskip.rlx xskip.rly xskip.rhx xskip.rhy xskip.rm xskip.slx xskip.sly xskip.shx xskip.shy xskip.sm xskip.qr xskip.and xskip.e2 xskip.d2 xskip.l2x xskip.l2y xskip.h2x xskip.h2y xskip.m2 xskip.gclk2b GCLK2
   let level = v($node)[0]
   if level > 0.2 * supply
     if level < 0.8 * supply
@@ -104,11 +106,11 @@ let high = v(GCLK) gt half
 let points = length(high)
 let change = abs(high[1,points - 1] - high[0,points - 2])
 let toggles = floor(mean(change) * length(change) + 0.5)
-let toggles_expected = 16
+let toggles_expected = 18
 let high2 = v(GCLK2) gt half
 let change2 = abs(high2[1,points - 1] - high2[0,points - 2])
 let toggles2 = floor(mean(change2) * length(change2) + 0.5)
-let toggles2_expected = 2
+let toggles2_expected = 6
 
 * pulse widths and CLK to GCLK delay
 let shortest = 1

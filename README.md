@@ -5,11 +5,11 @@ optical-link receiver, on SKY130. It runs from 1.62 to 1.98 V and -40 to 85 C.
 Two parallel chains of three cross-coupled charge-transfer stages multiply
 the supply by four. Each stage keeps its NMOS pair in a deep n-well pocket
 whose p-well follows the lower pumped node, so the upper stages see no body
-effect and the source junctions stay near zero bias. A comparator with about
+effect and the source junctions stay within 0.4 V of forward bias. A comparator with about
 3 mV of hysteresis watches a res_xhigh_po divider of the output against a
 1.2 V reference. A pulse-skip gate passes a clock edge to the first chain's
 phase generator whenever charge is wanted, and to the second chain's only
-from the third edge of a burst, so a short burst moves half a packet. Every
+from the fourth edge of a burst, so a short burst moves half packets. Every
 block is hand-written SPICE on the kit's devices, and the stage is drawn by
 `layout/kedro_stage.py`.
 
@@ -95,7 +95,7 @@ installed on the build machines, not by this repository. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 the pending list. The other tools are ngspice 45 with the SKY130 kit under
 `$PDK_ROOT`, Magic, netgen and KLayout for the drawn stage, and Python 3.11
-with numpy, gdstk and pytest. `.ci/run` installs what is missing and runs
+with numpy, gdstk, matplotlib and pytest. `.ci/run` installs what is missing and runs
 `make test`, which draws the stage first.
 
 ## 3. Files
@@ -106,13 +106,15 @@ The tree is laid out as follows.
 |---|---|
 | `cells/` | one subcircuit a file: `kedro_stage`, `kedro_clkgen`, `kedro_skip`, `kedro_div`, `kedro_comp`, the top cell `kedro`, and the estimated loads and well devices |
 | `benches/` | the sign-off testbenches `regulation`, `startup`, `loadreg` and `stage_alone` |
+| `benches/model/` | the stage and free-running chain decks of the model testbench |
 | `benches/blocks/` | block testbenches for design work, run by `make blocks` |
 | `pump_measure/` | waveform measurements used after each testbench run |
-| `scripts/` | `gmid_tables.py`, which writes `tables/`, and `blockrun.py` for block runs |
+| `pump_model/` | the charge-transfer model, its testbench `model` and its sweeps (`make sweeps`) |
+| `scripts/` | `gmid_tables.py`, which writes `tables/`, `blockrun.py` for block runs, `offset_runs.py` for the mismatch runs of the output offset, `plot_curves.py` and `datasheet_table.py` for the datasheet |
 | `layout/` | `kedro_stage.py`, which draws the stage as GDS, and the script for its picture |
 | `signoff/` | the configurations (`kedro`, `crossings`, `kedro_stage`), the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review and the design failures met |
+| `doc/` | the datasheet, the design review and the design failures met |
 
 ## 4. Run times
 
