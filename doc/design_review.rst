@@ -161,7 +161,13 @@ testbench and corner.
        each PMOS n-well against the substrate.
      - Skip gate with two clock generators at fast_hot: every node within
        -0.052 and 2.043 V, margin 0.057 V (-0.017 V before the
-       capacitors). ``startup``: stress margin 0.216 V at tt, 0.375 V at slow_cold and 0.0049 V at fast_hot, set at fast_hot by a plate driver PMOS of the clock generator (drain to gate 2.095 V) and no longer by the skip gate. The 50 mV aim is not reached at fast_hot. ``tests/test_stress.py``
+       capacitors). ``startup`` in the clean-clone ``.ci/run`` at commit e909dc9: stress
+       margin 0.212 V at tt, 0.285 V at slow_cold and 0.049 V at fast_hot.
+       At fast_hot the plate driver pull-up set it first (4.9 mV), and after
+       the p-well capacitors of R4 it went to -22.5 mV. The larger held-plate
+       pull-down of item 29 of the failures list gives 49 mV, now set by a
+       release NMOS of the clock generator (drain to source 2.051 V), 1 mV
+       short of the 50 mV aim. ``tests/test_stress.py``
        covers the n-well pair.
    * - R2
      - Ripple at the high-MIM crossings: 171 mV at ff, 1.98 V, 85 C and
@@ -170,16 +176,21 @@ testbench and corner.
      - Two chains of three 6.75 pF stages. Chain 2 is clocked from the
        fourth passed edge of a burst, so short bursts move half packets
        (from the third edge at first, see item 30 of the failures list).
-     - ``signoff/crossings.toml``: ripple 101.8 mV at ff, 1.98 V, 85 C with high MIM and 91.5 mV at ss, 1.98 V, -40 C with high MIM (171 and 176 mV with one chain, 166 mV at the first of them with chain 2 joining on the second edge), 85.9 mV at the weak crossing and 89.3 mV at ff, 1.62 V, 85 C.
+     - ``signoff/crossings.toml`` in the clean-clone ``.ci/run`` at commit
+       e909dc9: ripple 92.4 mV at ff, 1.98 V, 85 C with high MIM and 96.0 mV
+       at ss, 1.98 V, -40 C with high MIM (171 and 176 mV with one chain,
+       166 mV at the first of them with chain 2 joining on the second
+       edge), 87.8 mV at the weak crossing and 95.1 mV at ff, 1.62 V, 85 C.
    * - R3
      - The weak crossing (ss, 1.62 V, -40 C, low MIM) must keep its
        strength while the packet shrinks.
      - high
      - Kept as rows: mean output and ripple at every crossing, load
        regulation at the weak crossing.
-     - Before, one chain: load regulation 1.09 %. After: load regulation 0.89 % and mean output 4.989 V at the weak crossing.
-       Open-loop capability at 5.0 V, both chains on every edge
-       (``benches/blocks/pump_open.sp``, schematic stages): 11.0 uA.
+     - Before, one chain: load regulation 1.09 %. After, in the same
+       ``.ci/run``: load regulation 1.03 % and mean output 4.977 V at the
+       weak crossing. Open-loop capability at 5.0 V, both chains on every
+       edge (``benches/blocks/pump_open.sp``, schematic stages): 11.0 uA.
    * - R4
      - NMOS junctions forward biased by 0.85 V and PMOS by 0.56 V at
        fast_hot, backward charge 21 to 25 % of the forward charge.
@@ -207,7 +218,10 @@ testbench and corner.
        minimum length, because hvt output PMOS raised the backward charge
        from 6.9 to 9.1 % at fast_hot.
      - Clock generator static current at fast_hot 1.46 uA (6.5 uA
-       before). ``loadreg`` no-load current: 6.14 uA at fast_hot, 1.62 uA at tt and 1.24 uA at slow_cold; the stretch row still misses at fast_hot.
+       before). ``loadreg`` no-load current in the clean-clone ``.ci/run``:
+       6.45 uA at fast_hot, 1.59 uA at tt and 1.22 uA at slow_cold. The
+       larger held-plate pull-down of item 29 added about 0.3 uA, and the
+       stretch row still misses at fast_hot.
    * - R6
      - CI took 31.5 minutes before the drawn stages and crossing rows.
      - medium
@@ -215,20 +229,30 @@ testbench and corner.
        start-up 130 us, load regulation 140 us), each transfer switch is
        drawn as two fingers, and the configurations run side by side.
      - ``.ci/run`` in a fresh clone with an empty HOME, at commit c638286:
-       49.8 minutes on 8 cores (276 CPU minutes), with another sign-off
-       run sharing the machine for its first 30 minutes. The pump
-       configuration took 42 minutes for its rows and 7.5 minutes for the
-       two planted faults, the crossings 18 minutes beside it.
+       49.8 minutes on 8 cores, with another sign-off run sharing the
+       machine for its first 30 minutes. At commit e909dc9, with the model
+       testbench, the fifth skip gate flip-flop and the third planted fault,
+       58.7 minutes alone on 8 cores. Each pump run is now about
+       1.7 times slower (crossing regulation runs 1244 to 1363 s against 723
+       to 804 s).
 
 2. Open items
 -------------
 
-The stress row holds at every corner, but at fast_hot by a few millivolts, on
-a plate driver PMOS of the clock generator whose plate dips below ground at
-start-up while its gate sits above VDD, so the 50 mV aim is open. The
-no-load current misses its stretch goal at fast_hot. The model, its planted
-fault and the datasheet are not built. All of these are on the pending
-list.
+The stress margin at fast_hot is 49 mV, 1 mV short of the 50 mV aim. The
+no-load current misses its stretch goal at fast_hot and is on the pending
+list. Mismatch sample 1 at tt gave 189.5 mV of ripple in one burst early in
+the regulation window, against 92.8 to 103.0 mV for the other nine samples.
+The ripple row is judged at the corners only, and the cause of that burst is
+not yet found.
+
+In the clean-clone ``.ci/run`` at commit e909dc9 every row was met, but the
+planted fault ``divider_tap_7`` gave no value: the testbenches now precharge
+every divider node by name, and the patch had renamed the node R7, so
+ngspice voided the run over an initial condition on a missing node. The
+patch now keeps that name. The fault was run again alone with
+``signoff run signoff/kedro.toml --only faults``; the whole ``.ci/run`` has
+not been repeated since.
 
 3. Crossing and mismatch runs
 -----------------------------

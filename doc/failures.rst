@@ -331,3 +331,13 @@ then moved a full packet of about 90 mV from there, to 5.10 V. Chain 2 now
 joins from the fourth edge, which needs a fifth double-edge flip-flop in the
 skip gate. Three half packets always pass the upper trip at tt, and the
 ripple is 99.3, 111.3 and 98.2 mV at tt, slow_cold and fast_hot.
+
+31. Planted fault voided by a precharge on a renamed node
+---------------------------------------------------------
+
+The pump testbenches precharge every divider node by name (item 28). The
+``divider_tap_7`` fault patch moved the tap by renaming the node R7, and
+ngspice warned of an initial condition on a missing node, which the
+sign-off command counts as a failed run. The fault then gave no value
+instead of failing ``function_tt``. The patch now keeps every node name
+that the testbenches precharge.

@@ -178,7 +178,7 @@ def ripple_spectrum(models, folder):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     top.semilogy(frequency[1:] * 1e-6, amplitude[1:] * 1e3)
     top.set_ylabel("VOUT ripple (mV)")
-    top.set_title("Estimate from the model at tt, 5 uA, 100 pF (not a noise analysis)")
+    top.set_title("Model estimate at tt, 5 uA, 100 pF")
     bottom.semilogy(frequency[1:] * 1e-6, current[1:] * 1e9)
     bottom.set_ylabel("TIA input current (nA)")
     bottom.set_xlabel(f"frequency (MHz); {PHOTODIODE * 1e12:g} pF photodiode into {TIA_INPUT:g} Ohm")

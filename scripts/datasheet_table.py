@@ -54,8 +54,9 @@ def rows(runs):
             for record in csv.DictReader(handle):
                 spec = specs[record["row"]]
                 value = float(record["value"])
+                shown = "model and extracted stages" if record["row"] == "model_agreement" else view
                 yield (spec.get("about", record["row"]), limit_text(spec), record["where"],
-                       f"{value:.4g} {record['unit']}", f"{margin(spec, value):.3g} {record['unit']}", view)
+                       f"{value:.4g} {record['unit']}", f"{margin(spec, value):.3g} {record['unit']}", shown)
     for corner in ("tt", "slow_cold", "fast_hot"):
         log = (runs / "kedro" / "spec" / "model" / corner / "command.log").read_text()
         for figure, about, unit in MODEL_FIGURES:

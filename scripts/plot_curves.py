@@ -32,7 +32,7 @@ def startup(runs, folder):
     top.plot(time, waves.node("VOUT"))
     top.axhspan(4.9, 5.1, color="green", alpha=0.15, label="5.0 V within 2 %")
     top.set_ylabel("VOUT (V)")
-    top.set_title("Start-up and restart at tt, 1 MOhm and 100 pF (schematic, stages extracted)")
+    top.set_title("Start-up and restart at tt, 1 MOhm and 100 pF")
     top.legend(loc="lower right")
     bottom.plot(time, waves.node("EN"))
     bottom.set_ylabel("EN (V)")
@@ -60,7 +60,7 @@ def bursts(runs, folder):
         row.grid(True, alpha=0.3)
         if len(names) > 1:
             row.legend(loc="upper right", fontsize=7)
-    axes[0].set_title("Steady bursts at tt, 1 MOhm and 100 pF (schematic, stages extracted)")
+    axes[0].set_title("Steady bursts at tt, 1 MOhm and 100 pF")
     axes[-1].set_xlabel("time (us)")
     figure.tight_layout()
     figure.savefig(folder / "curve_bursts.png", dpi=90)

@@ -26,34 +26,36 @@ CLK ->[kedro_skip]-GCLK-->[kedro_clkgen]=PH1,PH2=>[stage 1]->[stage 2]->[stage 3
 
 ## 1. Results
 
-The figures below come from one `make signoff` run at commit 6fb40af (every
-configuration in `signoff/`, one ngspice run for each testbench, corner and
-sample). The stages are drawn and simulated from their extracted netlist
-(capacitance only), with the well junctions and pocket bipolars beside them.
-The clock generators, skip gate, comparator and divider are simulated on the
-schematic with estimated wire loads. The view column says which.
+The figures below come from the clean-clone `.ci/run` at commit e909dc9
+(every configuration in `signoff/`, one ngspice run for each testbench,
+corner and sample). The stages are drawn and simulated from their extracted
+netlist (capacitance only), with the well junctions and pocket bipolars
+beside them. The clock generators, skip gate, comparator and divider are
+simulated on the schematic with estimated wire loads. The view column says
+which. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every
+row at every corner with its margin, the curves and the model sweeps.
 
 | Row | Limit | tt | slow_cold | fast_hot | View | Testbench |
 |---|---|---|---|---|---|---|
-| Mean output (V) | 4.85 to 5.15 | 4.993 | 4.999 | 4.996 | extracted stages | regulation |
-| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.980 to 5.021 | | | extracted stages | regulation |
-| Ripple (mV) | at most 150 | 84.2 | 101.2 | 92.3 | extracted stages | regulation |
-| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 57.8 | 64.7 | 44.4 | extracted stages | regulation |
-| Supply current at 5 uA (uA) | at most 60 at tt | 23.9 | | | extracted stages | regulation |
-| Start-up to 2 % (us) | at most 100 at slow_cold | 38.5 | 38.8 | 23.8 | extracted stages | startup |
-| Stress margin (V) | at least 0 | 0.216 | 0.375 | 0.0049 | extracted stages | startup |
-| Load regulation, 0 to 10 uA (%) | at most 2 | 0.91 | 1.02 | 0.56 | extracted stages | loadreg |
-| No-load supply current (uA) | stretch, at most 5 | 1.62 | 1.24 | 6.14 | extracted stages | loadreg |
-| Model agreement (%) | at most 2 | | | | not built | model |
+| Mean output (V) | 4.85 to 5.15 | 4.985 | 4.987 | 4.993 | extracted stages | regulation |
+| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.967 to 5.000 | | | extracted stages | regulation |
+| Ripple (mV) | at most 150 | 99.3 | 111.3 | 98.2 | extracted stages | regulation |
+| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.3 | 62.7 | 42.9 | extracted stages | regulation |
+| Supply current at 5 uA (uA) | at most 60 at tt | 25.0 | | | extracted stages | regulation |
+| Start-up to 2 % (us) | at most 100 at slow_cold | 44.8 | 57.4 | 38.3 | extracted stages | startup |
+| Stress margin (V) | at least 0 | 0.212 | 0.285 | 0.049 | extracted stages | startup |
+| Load regulation, 0 to 10 uA (%) | at most 2 | 1.13 | 1.09 | 0.38 | extracted stages | loadreg |
+| No-load supply current (uA) | stretch, at most 5 | 1.59 | 1.22 | 6.45 | extracted stages | loadreg |
+| Model agreement (%) | at most 2 | 0.92 | 1.68 | 1.06 | model and extracted stages | model |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high
 resistors and MIM) and fast_hot (ff, 1.98 V, 85 C, low resistors and MIM).
 The start-up figures at tt and fast_hot are printed for information, as the
-row is set at slow_cold. The stress row is met at fast_hot by 4.9 mV, on a
-plate driver PMOS of the clock generator. The no-load current misses its
-stretch goal at fast_hot, where the plate drivers leak. The model and the
-datasheet are not built. These and the missed budgets are listed in
-`signoff/pending`.
+row is set at slow_cold. The no-load current misses its stretch goal at
+fast_hot, where the plate drivers leak, and is on `signoff/pending`. The
+ripple of the mismatch samples is not a row; nine of the ten lie between
+92.8 and 103.0 mV, and sample 1 reached 189.5 mV in one burst early in the
+window.
 
 The crossings of the specification's ranges are rows of their own in
 `signoff/crossings.toml`, with the specification's limits. Each regulation
@@ -61,9 +63,9 @@ run there ends after 60 us.
 
 | Row | Limit | weak | hot_mim_high | cold_mim_high | hot_low_supply | View |
 |---|---|---|---|---|---|---|
-| Mean output (V) | 4.85 to 5.15 | 4.989 | 4.999 | 5.001 | 4.987 | extracted stages |
-| Ripple (mV) | at most 150 | 85.9 | 101.8 | 91.5 | 89.3 | extracted stages |
-| Load regulation, 0 to 10 uA (%) | at most 2 | 0.89 | | | | extracted stages |
+| Mean output (V) | 4.85 to 5.15 | 4.977 | 4.988 | 4.987 | 4.982 | extracted stages |
+| Ripple (mV) | at most 150 | 87.8 | 92.4 | 96.0 | 95.1 | extracted stages |
+| Load regulation, 0 to 10 uA (%) | at most 2 | 1.03 | | | | extracted stages |
 
 The crossing corners are weak (ss, 1.62 V, -40 C, high resistors, low MIM),
 hot_mim_high (ff, 1.98 V, 85 C, low resistors, high MIM), cold_mim_high (ss,
@@ -73,7 +75,7 @@ low resistors and MIM).
 The drawn stage has a configuration of its own, `signoff/kedro_stage.toml`,
 with zero DRC errors in Magic and KLayout, an LVS match in netgen, and one
 row on the extracted stage alone: its mean output over VDD with IN at VDD and
-a 5 uA load, at least 1.6, gives 1.743, 1.790 and 1.693 at tt, slow_cold and
+a 5 uA load, at least 1.6, gives 1.740, 1.788 and 1.690 at tt, slow_cold and
 fast_hot.
 
 ![Drawn stage](doc/kedro_stage.png)
@@ -95,8 +97,15 @@ installed on the build machines, not by this repository. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 the pending list. The other tools are ngspice 45 with the SKY130 kit under
 `$PDK_ROOT`, Magic, netgen and KLayout for the drawn stage, and Python 3.11
-with numpy, gdstk, matplotlib and pytest. `.ci/run` installs what is missing and runs
-`make test`, which draws the stage first.
+with numpy, gdstk, matplotlib and pytest. `.ci/run` installs what is missing
+and runs `make test`, which draws the stage first.
+
+Outside CI, `make datasheet` remakes the plots of the datasheet (the stage
+picture, `make sweeps` for the model sweeps and `make curves` for the
+transistor curves), `make offset` runs the mismatch runs of the output
+offset, and `make blocks` the block testbenches at the three corners.
+`scripts/datasheet_table.py` writes the datasheet's row table from the
+`build/signoff` folder of a whole sign-off run.
 
 ## 3. Files
 
@@ -119,28 +128,29 @@ The tree is laid out as follows.
 ## 4. Run times
 
 Each testbench run takes one ngspice thread. The times below were taken in
-the `make signoff` run that gave the results above, on 8 cores with the
-three configurations running side by side, so up to 13 runs shared the
-cores. In that run `signoff/kedro.toml` took 50 minutes for its rows,
-`signoff/crossings.toml` 18 minutes and `signoff/kedro_stage.toml` 8
-seconds, and the two planted circuit faults ran after the rows. A run of
-`.ci/run` in a fresh clone with an empty HOME, at commit c638286, took 49.8
-minutes on 8 cores with the same figures, while another sign-off run shared
-the machine for its first 30 minutes.
+the clean-clone `.ci/run` at commit e909dc9, on 8 cores with the three
+configurations running side by side, so up to 13 runs shared the cores. The
+whole `.ci/run` took 58.7 minutes. The three planted circuit faults
+of `signoff/kedro.toml` ran after its rows, 10.2 minutes. In that run every
+row was met, and one planted fault gave no value because its patch renamed a
+divider node that the testbenches precharge (the design review, section 2).
+The patch was mended and that check run again on its own.
 
 | Testbench | Simulated | Time for one run |
 |---|---|---|
-| regulation (kedro) | 70 us | 487 to 876 s |
-| regulation (crossings) | 60 us | 723 to 804 s |
-| startup | 130 us | 1281 to 1548 s |
-| loadreg | 140 us | 1054 to 1579 s |
-| stage_alone, with DRC, LVS and extraction | 20 us | 8 s for the configuration |
+| regulation (kedro) | 70 us | 780 to 1506 s |
+| regulation (crossings) | 60 us | 1244 to 1363 s |
+| startup | 130 us | 1190 to 1263 s |
+| loadreg (kedro) | 140 us | 644 to 674 s |
+| loadreg (crossings) | 140 us | 1600 s |
+| model, three decks | 2 x 12 us, 60 us | 98 to 104 s |
+| stage_alone, with DRC, LVS and extraction | 20 us | 4 s for the rows |
 
 ## 5. Area
 
-The drawn stage is 142.0 um by 59.4 um, 8,435 um2, and the six stages take
-50,600 um2. The rest is not drawn. An estimate from the device sizes gives
+The drawn stage is 142.0 um by 63.0 um, 8,939 um2, and the six stages take
+53,600 um2. The rest is not drawn. An estimate from the device sizes gives
 about 12,000 um2 for the comparator, most of it the 6.4 mm res_high_po bias
-string, about 8,600 um2 for the divider and its speed-up capacitors, and
+string, about 12,100 um2 for the divider and its speed-up capacitors, and
 about 2,000 um2 for the two clock generators and the skip gate. With 30 %
-for wiring the whole pump comes to about 0.095 mm2, an estimate.
+for wiring the whole pump comes to about 0.104 mm2, an estimate.
