@@ -301,7 +301,9 @@ nodes started at zero and drew enough charge from the tap to hold it low, so
 the pump regulated near 5.10 V and drifted down with the divider's 19 us time
 constant. At ff, 1.98 V, 85 C with high MIM, a 60 us run gave 143.7 mV of
 ripple and 5.033 V of mean output, most of it from the drift. Every string
-node now starts at its share of the precharge.
+node now starts at its share of the precharge, and the precharge is 4.98 V
+instead of 4.9 V, so the output rises only a few tens of millivolts into
+the band.
 
 29. Held plate kicked below ground through the p-well capacitors
 ----------------------------------------------------------------
