@@ -158,10 +158,11 @@ the other figures are estimates from the device sizes.
 ------------
 
 The figures of this datasheet come from the clean-clone ``.ci/run`` at
-commit e909dc9 on 8 cores, with an empty HOME. The three sign-off
+commit 55dba82 on 8 cores, with an empty HOME. The three sign-off
 configurations ran side by side, so up to 13 ngspice runs of one thread each
-shared the cores, and the whole run took 58.7 minutes. The table below
-gives the time of one run of each testbench in it.
+shared the cores, and the whole run took 44.5 minutes (291 CPU minutes; the
+same circuit took 58.7 minutes in the run at commit e909dc9). The table
+below gives the time of one run of each testbench in it.
 
 .. list-table::
    :header-rows: 1
@@ -172,28 +173,28 @@ gives the time of one run of each testbench in it.
      - Time for one run
    * - regulation (pump rows)
      - 70 us
-     - 780 to 1506 s
+     - 541 to 1054 s
    * - regulation (crossing rows)
      - 60 us
-     - 1244 to 1363 s
+     - 834 to 997 s
    * - startup
      - 130 us
-     - 1190 to 1263 s
+     - 997 to 1042 s
    * - loadreg (pump rows)
      - 140 us
-     - 644 to 674 s
+     - 616 to 647 s
    * - loadreg (weak crossing)
      - 140 us
-     - 1600 s
+     - 1101 s
    * - model, three decks
      - 2 x 12 us and 60 us
-     - 98 to 104 s
+     - 87 to 104 s
    * - stage_alone, with DRC, LVS and extraction
      - 20 us
      - 4 s for the rows
 
 The three planted circuit faults ran after the pump rows and took
-10.2 minutes. Design runs outside the sign-off are not timed here.
+7.7 minutes; each was caught. Design runs outside the sign-off are not timed here.
 
 6. Changes from the 180 nm publication
 --------------------------------------

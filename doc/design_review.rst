@@ -232,9 +232,13 @@ testbench and corner.
        49.8 minutes on 8 cores, with another sign-off run sharing the
        machine for its first 30 minutes. At commit e909dc9, with the model
        testbench, the fifth skip gate flip-flop and the third planted fault,
-       58.7 minutes alone on 8 cores. Each pump run is now about
-       1.7 times slower (crossing regulation runs 1244 to 1363 s against 723
-       to 804 s).
+       58.7 minutes alone on 8 cores (crossing regulation runs 1244 to
+       1363 s against 723 to 804 s before). At commit 55dba82, with the
+       same circuit, 44.5 minutes alone on 8 cores (291 CPU minutes,
+       crossing regulation runs 834 to 997 s), with every row met and
+       every planted fault caught. The two runs differ by a third with the
+       same circuit and the same decks, so the whole run is kept well
+       inside the hour rather than at its edge.
 
 2. Open items
 -------------
@@ -250,9 +254,11 @@ In the clean-clone ``.ci/run`` at commit e909dc9 every row was met, but the
 planted fault ``divider_tap_7`` gave no value: the testbenches now precharge
 every divider node by name, and the patch had renamed the node R7, so
 ngspice voided the run over an initial condition on a missing node. The
-patch now keeps that name. The fault was run again alone with
-``signoff run signoff/kedro.toml --only faults``; the whole ``.ci/run`` has
-not been repeated since.
+patch now keeps that name, and in the clean-clone ``.ci/run`` at commit
+55dba82 all three planted circuit faults were caught by the typical-corner
+function row (regulated mean 4.332 V with ``divider_tap_7``, 5.652 V with
+``skip_select_inverted`` and 5.584 V with ``divider_unit_short``, against
+4.85 to 5.15 V) and every configuration printed SIGNOFF PASS.
 
 3. Crossing and mismatch runs
 -----------------------------

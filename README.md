@@ -26,7 +26,7 @@ CLK ->[kedro_skip]-GCLK-->[kedro_clkgen]=PH1,PH2=>[stage 1]->[stage 2]->[stage 3
 
 ## 1. Results
 
-The figures below come from the clean-clone `.ci/run` at commit e909dc9
+The figures below come from the clean-clone `.ci/run` at commit 55dba82
 (every configuration in `signoff/`, one ngspice run for each testbench,
 corner and sample). The stages are drawn and simulated from their extracted
 netlist (capacitance only), with the well junctions and pocket bipolars
@@ -128,22 +128,22 @@ The tree is laid out as follows.
 ## 4. Run times
 
 Each testbench run takes one ngspice thread. The times below were taken in
-the clean-clone `.ci/run` at commit e909dc9, on 8 cores with the three
-configurations running side by side, so up to 13 runs shared the cores. The
-whole `.ci/run` took 58.7 minutes. The three planted circuit faults
-of `signoff/kedro.toml` ran after its rows, 10.2 minutes. In that run every
-row was met, and one planted fault gave no value because its patch renamed a
-divider node that the testbenches precharge (the design review, section 2).
-The patch was mended and that check run again on its own.
+the clean-clone `.ci/run` at commit 55dba82, on 8 cores with an empty HOME
+and the three configurations running side by side, so up to 13 runs shared
+the cores. The whole `.ci/run` took 44.5 minutes (291 CPU minutes). The
+three planted circuit faults of `signoff/kedro.toml` ran after its rows,
+7.7 minutes, and each was caught. Every row was met, and every
+configuration printed SIGNOFF PASS. The same run at commit e909dc9, with
+the same circuit, took 58.7 minutes.
 
 | Testbench | Simulated | Time for one run |
 |---|---|---|
-| regulation (kedro) | 70 us | 780 to 1506 s |
-| regulation (crossings) | 60 us | 1244 to 1363 s |
-| startup | 130 us | 1190 to 1263 s |
-| loadreg (kedro) | 140 us | 644 to 674 s |
-| loadreg (crossings) | 140 us | 1600 s |
-| model, three decks | 2 x 12 us, 60 us | 98 to 104 s |
+| regulation (kedro) | 70 us | 541 to 1054 s |
+| regulation (crossings) | 60 us | 834 to 997 s |
+| startup | 130 us | 997 to 1042 s |
+| loadreg (kedro) | 140 us | 616 to 647 s |
+| loadreg (crossings) | 140 us | 1101 s |
+| model, three decks | 2 x 12 us, 60 us | 87 to 104 s |
 | stage_alone, with DRC, LVS and extraction | 20 us | 4 s for the rows |
 
 ## 5. Area
