@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS  := tt slow_cold fast_hot
 BLOCKS   := comp_step comp_dc resistor_tc skip clock stage pump_open offset
 
-.PHONY: pump test pytest signoff layout layout-png tables blocks offset sweeps curves datasheet clean
+.PHONY: pump test pytest signoff layout layout-png tables blocks offset race sweeps curves datasheet clean
 
 # ============================================================================
 # Main job and tests
@@ -67,6 +67,10 @@ blocks:
 # Output offset from comparator and divider mismatch, 40 samples a corner
 offset:
 	$(PYTHON) scripts/offset_runs.py $(CORNERS) --samples 40
+
+# REQ edges swept across a CLK edge at the skip gate, about 100 bursts a corner
+race:
+	$(PYTHON) scripts/race_runs.py $(CORNERS)
 
 # Model sweeps and the ripple estimate, from the model testbench at each corner
 sweeps: layout

@@ -2,9 +2,10 @@
 * kedro_skip.spice  Double-edge pulse-skip gate for two pump chains
 * -----------------------------------------------------------------------------
 * Five double-edge flip-flops, each two latches of opposite transparency and
-* a multiplexer on the buffered clock, hold GCLK, the request seen at the last
-* three CLK edges, and GCLK2. EN low sets the storage node of every latch high,
-* which clears every output.
+* a multiplexer on the buffered clock, hold GCLK, GCLK before the last CLK
+* edge, whether GCLK toggled at the two edges before that, and GCLK2. REQ is
+* sampled by the GCLK latches alone. EN low sets the storage node of every
+* latch high, which clears every output.
 *
 * Each latch stores on its input node, which a weak inverter drives at all
 * times and the input transmission gate overpowers while the latch is open.
@@ -153,21 +154,20 @@ xodn   GCLK   GCLKB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.
 xodp   GCLK   GCLKB  VDD    VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * ============================================================================
-* Request at the previous edge
+* GCLK before the previous edge, and whether it toggled there
 * ============================================================================
 
-* request select, a copy of the GCLK select with the rails as inputs
-* A REQ edge at a CLK edge can still be seen by this bit and missed by the
-* GCLK latches, because each write races its own keeper. GCLK2 then gains or
-* loses one toggle.
-xqsn   DQ     PUMP   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqsp   DQ     PUMPB  VSS    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xqzn   DQ     PUMPB  VDD    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqzp   DQ     PUMP   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-
+* These latches hold GCLK as it was before the last CLK edge (GP, on QA), and
+* T = GP xor GCLK is high when GCLK toggled at that edge. Chain 2 so counts
+* GCLK's own toggles, and REQ is sampled by the GCLK latches alone. A copy of
+* the GCLK select that sampled REQ on its own saw a REQ edge at a CLK edge
+* that the GCLK latches missed; chain 2 then joined on GCLK's third toggle
+* and moved a full packet, 189.5 mV of ripple in one mismatch run at tt.
+* The input is GN, which moves four gates after the CLK edge, as D does for
+* the GCLK latches, so these latches close before it changes.
 * latch transparent while CLK is low
-xqlin  QLX    CKB    DQ     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqlip  QLX    CK     DQ     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqlin  QLX    CKB    GN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqlip  QLX    CK     GN     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xqlsp  QLX    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xqlyn  QLY    QLX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqlyp  QLY    QLX    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -180,8 +180,8 @@ xqlrp  QLX    VSS    QLK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.
 xcqlx  VSS    QLX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * latch transparent while CLK is high
-xqhin  QHX    CK     DQ     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqhip  QHX    CKB    DQ     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqhin  QHX    CK     GN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqhip  QHX    CKB    GN     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xqhsp  QHX    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xqhyn  QHY    QHX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqhyp  QHY    QHX    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -193,7 +193,7 @@ xqhrp  QHX    VSS    QHK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.
 * QHX, 2.085 V max, now 2.035 V
 xcqhx  VSS    QHX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* multiplexer, QM high when EN_PUMP was high at the last edge
+* multiplexer, QM = GP, GCLK before the last edge
 xqmln  QM     CK     QLY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqmlp  QM     CKB    QLY    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqmhn  QM     CKB    QHY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -212,17 +212,34 @@ xqap   QA     QB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.
 xcqb   VSS    QB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58
 xcqa   VSS    QA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
+* T = GP xor GCLK: GN passes while GP is high, GCLK while it is low. Both
+* inputs are driven nodes, so T never floats; minimum gates, as for M.
+xxgn   T      QA     GN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxgp   T      QB     GN     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxcn   T      QB     GCLK   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxcp   T      QA     GCLK   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* two inverters: TB feeds the next latches, TA the AND
+xtbn   TB     T      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtbp   TB     T      VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xtan   TA     TB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap   TA     TB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* T, TB and TA carry the gate capacitors of QR, QB and QA, against the
+* same kicks
+xct    VSS    T      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+xctb   VSS    TB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58
+xcta   VSS    TA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
 * ============================================================================
-* Request two edges back
+* Toggle two edges back
 * ============================================================================
 
-* third inverter after QM, so QM2's latches close before the new QM arrives
-xqcn   QC     QA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqcp   QC     QA     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-
+* TB moves at least four gates after the CLK edge (QM, QB, QA or the GCLK
+* path, then T and TB), so these latches close before the new value arrives.
 * latch transparent while CLK is low
-xrlin  RLX    CKB    QC     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrlip  RLX    CK     QC     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrlin  RLX    CKB    TB     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrlip  RLX    CK     TB     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xrlsp  RLX    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xrlyn  RLY    RLX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrlyp  RLY    RLX    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -233,8 +250,8 @@ xrlrp  RLX    VSS    RLK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.
 xcrlx  VSS    RLX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * latch transparent while CLK is high
-xrhin  RHX    CK     QC     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrhip  RHX    CKB    QC     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrhin  RHX    CK     TB     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrhip  RHX    CKB    TB     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xrhsp  RHX    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xrhyn  RHY    RHX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrhyp  RHY    RHX    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -244,7 +261,7 @@ xrhrn  RHX    VDD    RHK    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.
 xrhrp  RHX    VSS    RHK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcrhx  VSS    RHX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* multiplexer, RM high when EN_PUMP was high two edges back
+* multiplexer, RM high when GCLK toggled two edges back
 xrmln  RM     CK     RLY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrmlp  RM     CKB    RLY    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrmhn  RM     CKB    RHY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -260,7 +277,7 @@ xcrb   VSS    RB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  ad=0.
 xcra   VSS    RA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * ============================================================================
-* Request three edges back
+* Toggle three edges back
 * ============================================================================
 
 * third inverter after RM, so these latches close before the new RM arrives
@@ -291,7 +308,7 @@ xshrn  SHX    VDD    SHK    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.
 xshrp  SHX    VSS    SHK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcshx  VSS    SHX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* multiplexer, SM high when EN_PUMP was high three edges back
+* multiplexer, SM high when GCLK toggled three edges back
 xsmln  SM     CK     SLY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsmlp  SM     CKB    SLY    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsmhn  SM     CKB    SHY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -310,13 +327,14 @@ xcsa   VSS    SA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.
 * GCLK2 toggle
 * ============================================================================
 
-* three earlier requests, AND = QM and RM and SM, buffered
+* GCLK toggled at each of the last three edges, AND = T and RM and SM,
+* buffered
 * Each transmission gate passes its input while its select is high and an
 * NMOS holds its output low otherwise, so no stack node floats. The select
 * below then writes the latches through two gates, as for GCLK. A third gate
 * in series wrote them too weakly against their keepers at slow_cold.
-x1gn   QR     RA     QA     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-x1gp   QR     RB     QA     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+x1gn   QR     RA     TA     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x1gp   QR     RB     TA     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 x1ln   QR     RB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x1bn   QRB    QR     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x1bp   QRB    QR     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -336,8 +354,8 @@ xcand  VSS    AND    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.
 xcab   VSS    AB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58
 xcaa   VSS    AA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* next-state select, D2 = GCLK2 when EN_PUMP is high now and at the last
-* three edges, else its inverse G2N
+* next-state select, D2 = GCLK2 when EN_PUMP is high now and GCLK toggled
+* at each of the last three edges, else its inverse G2N
 * Chain 2 joins only from the fourth edge of a burst, so a burst of up to
 * three edges moves half packets. Joining on the third edge let a burst that
 * two half packets left just short of the upper trip end with a full packet,

@@ -11,8 +11,8 @@ of three cross-coupled charge-transfer stages multiply the supply by four. A
 comparator with about 3 mV of hysteresis compares a res_xhigh_po divider of
 the output with a 1.2 V reference, and a pulse-skip gate passes clock edges
 to the first chain while charge is wanted. The second chain joins only from
-the fourth edge of a burst, so a short burst moves half packets and a long
-one the full charge.
+the fourth edge that the first chain takes in a burst, so a short burst
+moves half packets and a long one the full charge.
 
 The pins are listed in the table below.
 

@@ -343,3 +343,19 @@ ngspice warned of an initial condition on a missing node, which the
 sign-off command counts as a failed run. The fault then gave no value
 instead of failing ``function_tt``. The patch now keeps every node name
 that the testbenches precharge.
+
+32. Chain 2 joining on the third toggle after a REQ edge at a CLK edge
+----------------------------------------------------------------------
+
+In mismatch sample 1 at tt of the regulation testbench (clean-clone runs at
+commits e909dc9 and 55dba82), one burst gave 189.5 mV of ripple: REQ rose
+at a CLK edge, the GCLK latches missed it, and the flip-flop that recorded
+the request at the previous edge saw it, because it sampled REQ through its
+own copy of the select. Chain 2 then joined on GCLK's third toggle. Across
+the first two edges the output rose 42 and 40 mV, and across the third,
+with the idle chain 2, 142 mV, to 5.115 V. With
+``benches/blocks/skip_race.sp`` at tt the first skip gate did this for
+every REQ edge from 206 to 272 ps after the CLK edge. That flip-flop now
+holds GCLK as it was before the last edge, and an exclusive OR with GCLK
+gives whether GCLK toggled there, so REQ is sampled by the GCLK latches
+alone and chain 2 counts GCLK's own toggles.

@@ -27,3 +27,26 @@ def transfers_per_burst(time, gclk, vdd, period, start, stop):
     if not counts:
         raise MeasureError(f"no whole burst of the gated clock lies between {start:g} and {stop:g} s")
     return counts
+
+
+def late_join_misses(runs, late_edge=4):
+    """Indices of runs whose chain 2 broke the late-join rule.
+
+    Each run is one burst, given as (GCLK toggles, GCLK2 toggles). Chain 2
+    joins from GCLK's late_edge-th toggle of a burst, so a burst of n GCLK
+    toggles must give max(0, n - late_edge + 1) GCLK2 toggles.
+    """
+    if not runs:
+        raise MeasureError("no burst to judge")
+    misses = []
+    for index, run in enumerate(runs):
+        try:
+            gclk, gclk2 = run
+        except (TypeError, ValueError):
+            raise MeasureError(f"run {index}: {run!r} is not a pair of toggle counts") from None
+        for name, count in (("GCLK", gclk), ("GCLK2", gclk2)):
+            if not isinstance(count, (int, float)) or count != count or count < 0 or count != int(count):
+                raise MeasureError(f"run {index}: {name} toggles {count!r} is not a whole count")
+        if gclk2 != max(0, gclk - late_edge + 1):
+            misses.append(index)
+    return misses

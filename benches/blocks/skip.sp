@@ -81,6 +81,7 @@ save v(xskip.qlx) v(xskip.qly) v(xskip.qhx) v(xskip.qhy) v(xskip.qm) v(xskip.e2)
 save v(xskip.l2x) v(xskip.l2y) v(xskip.h2x) v(xskip.h2y) v(xskip.m2) v(xskip.gclk2b)
 save v(xskip.rlx) v(xskip.rly) v(xskip.rhx) v(xskip.rhy) v(xskip.rm) v(xskip.and)
 save v(xskip.slx) v(xskip.sly) v(xskip.shx) v(xskip.shy) v(xskip.sm) v(xskip.qr)
+save v(xskip.t) v(xskip.tb) v(xskip.ta)
 tran 0.1n 15u 0 5n
 
 let supply = v(VDD)[0]
@@ -91,7 +92,7 @@ let failures = 0
 let gclk_init_v = v(GCLK)[0]
 let gclk2_init_v = v(GCLK2)[0]
 let midrail = 0
-foreach node xskip.lx xskip.ly xskip.hx xskip.hy xskip.m xskip.d xskip.gclkb GCLK xskip.qlx xskip.qly xskip.qhx xskip.qhy xskip.qm xskip.rlx xskip.rly xskip.rhx xskip.rhy xskip.rm xskip.slx xskip.sly xskip.shx xskip.shy xskip.sm xskip.qr xskip.and xskip.e2 xskip.d2 xskip.l2x xskip.l2y xskip.h2x xskip.h2y xskip.m2 xskip.gclk2b GCLK2
+foreach node xskip.lx xskip.ly xskip.hx xskip.hy xskip.m xskip.d xskip.gclkb GCLK xskip.qlx xskip.qly xskip.qhx xskip.qhy xskip.qm xskip.t xskip.tb xskip.ta xskip.rlx xskip.rly xskip.rhx xskip.rhy xskip.rm xskip.slx xskip.sly xskip.shx xskip.shy xskip.sm xskip.qr xskip.and xskip.e2 xskip.d2 xskip.l2x xskip.l2y xskip.h2x xskip.h2y xskip.m2 xskip.gclk2b GCLK2
   let level = v($node)[0]
   if level > 0.2 * supply
     if level < 0.8 * supply

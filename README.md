@@ -9,7 +9,8 @@ effect and the source junctions stay within 0.4 V of forward bias. A comparator 
 3 mV of hysteresis watches a res_xhigh_po divider of the output against a
 1.2 V reference. A pulse-skip gate passes a clock edge to the first chain's
 phase generator whenever charge is wanted, and to the second chain's only
-from the fourth edge of a burst, so a short burst moves half packets. Every
+from the fourth edge that the first chain takes in a burst, so a short burst
+moves half packets. Every
 block is hand-written SPICE on the kit's devices, and the stage is drawn by
 `layout/kedro_stage.py`.
 
@@ -103,7 +104,8 @@ and runs `make test`, which draws the stage first.
 Outside CI, `make datasheet` remakes the plots of the datasheet (the stage
 picture, `make sweeps` for the model sweeps and `make curves` for the
 transistor curves), `make offset` runs the mismatch runs of the output
-offset, and `make blocks` the block testbenches at the three corners.
+offset, `make race` sweeps a REQ edge across a CLK edge at the skip gate,
+and `make blocks` the block testbenches at the three corners.
 `scripts/datasheet_table.py` writes the datasheet's row table from the
 `build/signoff` folder of a whole sign-off run.
 
@@ -119,7 +121,7 @@ The tree is laid out as follows.
 | `benches/blocks/` | block testbenches for design work, run by `make blocks` |
 | `pump_measure/` | waveform measurements used after each testbench run |
 | `pump_model/` | the charge-transfer model, its testbench `model` and its sweeps (`make sweeps`) |
-| `scripts/` | `gmid_tables.py`, which writes `tables/`, `blockrun.py` for block runs, `offset_runs.py` for the mismatch runs of the output offset, `plot_curves.py` and `datasheet_table.py` for the datasheet |
+| `scripts/` | `gmid_tables.py`, which writes `tables/`, `blockrun.py` for block runs, `offset_runs.py` for the mismatch runs of the output offset, `race_runs.py` for the skip gate's REQ edge sweep, `plot_curves.py` and `datasheet_table.py` for the datasheet |
 | `layout/` | `kedro_stage.py`, which draws the stage as GDS, and the script for its picture |
 | `signoff/` | the configurations (`kedro`, `crossings`, `kedro_stage`), the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
