@@ -71,10 +71,11 @@ at fast_hot, with the centre of the trip points 5.5 to 6.2 mV below 5.0 V
 high or low corner, every block works and every row is met (the design
 review, section 3). The largest source-to-well forward bias of a stage
 switch is 0.39 V over the corners and crossings (``benches/blocks/stage.sp``,
-schematic stages). The ripple is a row at the corners only. Of the ten
-mismatch samples of the run in section 5, nine give 92.8 to 103.0 mV, and
-sample 1 gives 189.5 mV from one burst early in the window, whose cause is
-open in the design review.
+schematic stages). The ripple is a row at the corners only; the ten
+mismatch samples of the run in section 5 give 88.5 to 103.1 mV. A REQ edge
+swept across a CLK edge in 98 steps at each corner (``make race``,
+``benches/blocks/skip_race.sp``, schematic skip gate) never brings the
+second chain in before the fourth edge that the first chain takes.
 
 3. Typical curves
 -----------------
@@ -158,11 +159,12 @@ the other figures are estimates from the device sizes.
 ------------
 
 The figures of this datasheet come from the clean-clone ``.ci/run`` at
-commit 55dba82 on 8 cores, with an empty HOME. The three sign-off
+commit 2be0fce on 8 cores, with an empty HOME. The three sign-off
 configurations ran side by side, so up to 13 ngspice runs of one thread each
-shared the cores, and the whole run took 44.5 minutes (291 CPU minutes; the
-same circuit took 58.7 minutes in the run at commit e909dc9). The table
-below gives the time of one run of each testbench in it.
+shared the cores, and the whole run took 35.8 minutes (221 CPU minutes). The
+earlier clean-clone runs took 58.7 minutes at commit e909dc9 and 44.5
+minutes at commit 55dba82, with the skip gate before item 32 of the failures
+list. The table below gives the time of one run of each testbench in it.
 
 .. list-table::
    :header-rows: 1
@@ -173,28 +175,28 @@ below gives the time of one run of each testbench in it.
      - Time for one run
    * - regulation (pump rows)
      - 70 us
-     - 541 to 1054 s
+     - 423 to 745 s
    * - regulation (crossing rows)
      - 60 us
-     - 834 to 997 s
+     - 610 to 718 s
    * - startup
      - 130 us
-     - 997 to 1042 s
+     - 770 to 840 s
    * - loadreg (pump rows)
      - 140 us
-     - 616 to 647 s
+     - 491 to 512 s
    * - loadreg (weak crossing)
      - 140 us
-     - 1101 s
+     - 903 s
    * - model, three decks
      - 2 x 12 us and 60 us
-     - 87 to 104 s
+     - 74 to 80 s
    * - stage_alone, with DRC, LVS and extraction
      - 20 us
-     - 4 s for the rows
+     - 3 s for the rows
 
 The three planted circuit faults ran after the pump rows and took
-7.7 minutes; each was caught. Design runs outside the sign-off are not timed here.
+8.1 minutes; each was caught. Design runs outside the sign-off are not timed here.
 
 6. Changes from the 180 nm publication
 --------------------------------------

@@ -37,20 +37,20 @@
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 1
-     - 4.988 V
-     - 0.138 V
+     - 4.973 V
+     - 0.123 V
      - extracted stages
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 2
-     - 4.991 V
-     - 0.141 V
+     - 4.976 V
+     - 0.126 V
      - extracted stages
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 3
-     - 5 V
-     - 0.15 V
+     - 5.002 V
+     - 0.148 V
      - extracted stages
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
@@ -61,62 +61,62 @@
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 5
-     - 4.974 V
-     - 0.124 V
+     - 4.971 V
+     - 0.121 V
      - extracted stages
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 6
-     - 4.967 V
-     - 0.117 V
+     - 4.988 V
+     - 0.138 V
      - extracted stages
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 7
-     - 4.984 V
-     - 0.134 V
+     - 4.991 V
+     - 0.141 V
      - extracted stages
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 8
-     - 4.967 V
-     - 0.117 V
+     - 4.965 V
+     - 0.115 V
      - extracted stages
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 9
-     - 5 V
-     - 0.15 V
+     - 4.991 V
+     - 0.141 V
      - extracted stages
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 10
-     - 4.973 V
-     - 0.123 V
+     - 4.987 V
+     - 0.137 V
      - extracted stages
    * - power conversion efficiency at 5 uA load
      - at least 35 %
      - tt
-     - 55.28 %
-     - 20.3 %
+     - 55.18 %
+     - 20.2 %
      - extracted stages
    * - power conversion efficiency at 5 uA load
      - at least 35 %
      - slow_cold
-     - 62.71 %
-     - 27.7 %
+     - 62.41 %
+     - 27.4 %
      - extracted stages
    * - power conversion efficiency at 5 uA load
      - at least 35 %
      - fast_hot
-     - 42.91 %
-     - 7.91 %
+     - 42.92 %
+     - 7.92 %
      - extracted stages
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - tt
-     - 99.31 mV
-     - 50.7 mV
+     - 95.37 mV
+     - 54.6 mV
      - extracted stages
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
@@ -127,20 +127,20 @@
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - fast_hot
-     - 98.22 mV
+     - 98.21 mV
      - 51.8 mV
      - extracted stages
    * - supply current at 5 uA load
      - at most 60 uA
      - tt
-     - 24.95 uA
-     - 35 uA
+     - 25.48 uA
+     - 34.5 uA
      - extracted stages
    * - power conversion efficiency at 5 uA load, stretch
      - at least 55 %, stretch
      - tt
-     - 55.28 %
-     - 0.281 %
+     - 55.18 %
+     - 0.177 %
      - extracted stages
    * - enable to within 2% of the final output, reservoir from 0 V
      - at most 100 us
@@ -151,8 +151,8 @@
    * - least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up and steady state
      - at least 0 V
      - tt
-     - 0.2115 V
-     - 0.212 V
+     - 0.2174 V
+     - 0.217 V
      - extracted stages
    * - least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up and steady state
      - at least 0 V
@@ -163,14 +163,14 @@
    * - least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up and steady state
      - at least 0 V
      - fast_hot
-     - 0.0489 V
-     - 0.0489 V
+     - 0.04935 V
+     - 0.0493 V
      - extracted stages
    * - mean output change from no load to 10 uA
      - at most 2 %
      - tt
-     - 1.129 %
-     - 0.871 %
+     - 1.158 %
+     - 0.842 %
      - extracted stages
    * - mean output change from no load to 10 uA
      - at most 2 %
@@ -181,25 +181,25 @@
    * - mean output change from no load to 10 uA
      - at most 2 %
      - fast_hot
-     - 0.3761 %
+     - 0.378 %
      - 1.62 %
      - extracted stages
    * - supply current with no load, stretch
      - at most 5 uA, stretch
      - tt
-     - 1.585 uA
-     - 3.41 uA
+     - 1.58 uA
+     - 3.42 uA
      - extracted stages
    * - supply current with no load, stretch
      - at most 5 uA, stretch
      - slow_cold
-     - 1.219 uA
+     - 1.218 uA
      - 3.78 uA
      - extracted stages
    * - supply current with no load, stretch
      - at most 5 uA, stretch
      - fast_hot
-     - 6.452 uA
+     - 6.451 uA
      - -1.45 uA
      - extracted stages
    * - model against transistors, unregulated output at 1 MOhm, skipping disabled
@@ -247,25 +247,25 @@
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - weak
-     - 87.81 mV
+     - 87.8 mV
      - 62.2 mV
      - extracted stages
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - hot_mim_high
-     - 92.38 mV
+     - 92.37 mV
      - 57.6 mV
      - extracted stages
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - cold_mim_high
-     - 96.04 mV
-     - 54 mV
+     - 96.07 mV
+     - 53.9 mV
      - extracted stages
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - hot_low_supply
-     - 95.11 mV
+     - 95.08 mV
      - 54.9 mV
      - extracted stages
    * - mean output change from no load to 10 uA

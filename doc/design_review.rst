@@ -167,7 +167,8 @@ testbench and corner.
        the p-well capacitors of R4 it went to -22.5 mV. The larger held-plate
        pull-down of item 29 of the failures list gives 49 mV, now set by a
        release NMOS of the clock generator (drain to source 2.051 V), 1 mV
-       short of the 50 mV aim. ``tests/test_stress.py``
+       short of the 50 mV aim (0.217 / 0.285 / 0.0493 V at commit
+       2be0fce). ``tests/test_stress.py``
        covers the n-well pair.
    * - R2
      - Ripple at the high-MIM crossings: 171 mV at ff, 1.98 V, 85 C and
@@ -176,11 +177,17 @@ testbench and corner.
      - Two chains of three 6.75 pF stages. Chain 2 is clocked from the
        fourth passed edge of a burst, so short bursts move half packets
        (from the third edge at first, see item 30 of the failures list).
+       The skip gate counts GCLK's own toggles, so a REQ edge at a CLK
+       edge cannot bring chain 2 in early (item 32).
      - ``signoff/crossings.toml`` in the clean-clone ``.ci/run`` at commit
        e909dc9: ripple 92.4 mV at ff, 1.98 V, 85 C with high MIM and 96.0 mV
        at ss, 1.98 V, -40 C with high MIM (171 and 176 mV with one chain,
        166 mV at the first of them with chain 2 joining on the second
-       edge), 87.8 mV at the weak crossing and 95.1 mV at ff, 1.62 V, 85 C.
+       edge), 87.8 mV at the weak crossing and 95.1 mV at ff, 1.62 V, 85 C;
+       the same four figures again at commit 2be0fce. ``make race`` at
+       commit 2be0fce: no early join in 98 REQ edge positions at each of
+       tt, slow_cold and fast_hot (42 to 52 of them with the skip gate
+       before item 32).
    * - R3
      - The weak crossing (ss, 1.62 V, -40 C, low MIM) must keep its
        strength while the packet shrinks.
@@ -236,29 +243,36 @@ testbench and corner.
        1363 s against 723 to 804 s before). At commit 55dba82, with the
        same circuit, 44.5 minutes alone on 8 cores (291 CPU minutes,
        crossing regulation runs 834 to 997 s), with every row met and
-       every planted fault caught. The two runs differ by a third with the
-       same circuit and the same decks, so the whole run is kept well
-       inside the hour rather than at its edge.
+       every planted fault caught. At commit 2be0fce, with the skip gate of
+       item 32, 35.8 minutes (221 CPU minutes, crossing regulation runs 610
+       to 718 s). Runs of the same circuit and decks have differed by a
+       third, so the whole run is kept well inside the hour rather than at
+       its edge.
 
 2. Open items
 -------------
 
-The stress margin at fast_hot is 49 mV, 1 mV short of the 50 mV aim. The
-no-load current misses its stretch goal at fast_hot and is on the pending
-list. Mismatch sample 1 at tt gave 189.5 mV of ripple in one burst early in
-the regulation window, against 92.8 to 103.0 mV for the other nine samples.
-The ripple row is judged at the corners only, and the cause of that burst is
-not yet found.
+The stress margin at fast_hot is 49.3 mV, 0.7 mV short of the 50 mV aim
+(clean-clone ``.ci/run`` at commit 2be0fce). The no-load current misses its
+stretch goal at fast_hot and is on the pending list.
+
+Mismatch sample 1 at tt gave 189.5 mV of ripple in one burst in the
+clean-clone runs at commits e909dc9 and 55dba82. Its cause was a race in the
+skip gate, mended at commit 2be0fce (item 32 of the failures list); in the
+clean-clone ``.ci/run`` at that commit the ten samples give 88.5 to
+103.1 mV (sample 1: 96.5 mV) and the tt ripple is 95.4 mV. The ripple row is
+judged at the corners only.
 
 In the clean-clone ``.ci/run`` at commit e909dc9 every row was met, but the
 planted fault ``divider_tap_7`` gave no value: the testbenches now precharge
 every divider node by name, and the patch had renamed the node R7, so
 ngspice voided the run over an initial condition on a missing node. The
-patch now keeps that name, and in the clean-clone ``.ci/run`` at commit
-55dba82 all three planted circuit faults were caught by the typical-corner
-function row (regulated mean 4.332 V with ``divider_tap_7``, 5.652 V with
-``skip_select_inverted`` and 5.584 V with ``divider_unit_short``, against
-4.85 to 5.15 V) and every configuration printed SIGNOFF PASS.
+patch now keeps that name. In the clean-clone ``.ci/run`` at commit 2be0fce
+all three planted circuit faults were caught by the typical-corner function
+row (regulated mean 4.333 V with ``divider_tap_7``, 6.231 V with
+``skip_select_inverted`` and 5.583 V with ``divider_unit_short``, against
+4.85 to 5.15 V; at commit 55dba82, 4.332, 5.652 and 5.584 V) and every
+configuration printed SIGNOFF PASS.
 
 3. Crossing and mismatch runs
 -----------------------------

@@ -354,8 +354,11 @@ the request at the previous edge saw it, because it sampled REQ through its
 own copy of the select. Chain 2 then joined on GCLK's third toggle. Across
 the first two edges the output rose 42 and 40 mV, and across the third,
 with the idle chain 2, 142 mV, to 5.115 V. With
-``benches/blocks/skip_race.sp`` at tt the first skip gate did this for
-every REQ edge from 206 to 272 ps after the CLK edge. That flip-flop now
-holds GCLK as it was before the last edge, and an exclusive OR with GCLK
-gives whether GCLK toggled there, so REQ is sampled by the GCLK latches
-alone and chain 2 counts GCLK's own toggles.
+``benches/blocks/skip_race.sp`` (``make race``, 98 bursts a corner) the
+first skip gate did this for REQ edges from 204.3 to 272 ps after the CLK
+edge at tt, 321.7 to 400 ps at slow_cold and 112.5 to 164 ps at fast_hot
+(52, 44 and 42 of the 98 bursts). That flip-flop now holds GCLK as it was
+before the last edge, and an exclusive OR with GCLK gives whether GCLK
+toggled there, so REQ is sampled by the GCLK latches alone and chain 2
+counts GCLK's own toggles. The same sweeps then found no burst that broke
+the rule at any of the three corners.

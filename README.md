@@ -27,7 +27,7 @@ CLK ->[kedro_skip]-GCLK-->[kedro_clkgen]=PH1,PH2=>[stage 1]->[stage 2]->[stage 3
 
 ## 1. Results
 
-The figures below come from the clean-clone `.ci/run` at commit 55dba82
+The figures below come from the clean-clone `.ci/run` at commit 2be0fce
 (every configuration in `signoff/`, one ngspice run for each testbench,
 corner and sample). The stages are drawn and simulated from their extracted
 netlist (capacitance only), with the well junctions and pocket bipolars
@@ -39,14 +39,14 @@ row at every corner with its margin, the curves and the model sweeps.
 | Row | Limit | tt | slow_cold | fast_hot | View | Testbench |
 |---|---|---|---|---|---|---|
 | Mean output (V) | 4.85 to 5.15 | 4.985 | 4.987 | 4.993 | extracted stages | regulation |
-| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.967 to 5.000 | | | extracted stages | regulation |
-| Ripple (mV) | at most 150 | 99.3 | 111.3 | 98.2 | extracted stages | regulation |
-| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.3 | 62.7 | 42.9 | extracted stages | regulation |
-| Supply current at 5 uA (uA) | at most 60 at tt | 25.0 | | | extracted stages | regulation |
+| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.965 to 5.002 | | | extracted stages | regulation |
+| Ripple (mV) | at most 150 | 95.4 | 111.3 | 98.2 | extracted stages | regulation |
+| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.2 | 62.4 | 42.9 | extracted stages | regulation |
+| Supply current at 5 uA (uA) | at most 60 at tt | 25.5 | | | extracted stages | regulation |
 | Start-up to 2 % (us) | at most 100 at slow_cold | 44.8 | 57.4 | 38.3 | extracted stages | startup |
-| Stress margin (V) | at least 0 | 0.212 | 0.285 | 0.049 | extracted stages | startup |
-| Load regulation, 0 to 10 uA (%) | at most 2 | 1.13 | 1.09 | 0.38 | extracted stages | loadreg |
-| No-load supply current (uA) | stretch, at most 5 | 1.59 | 1.22 | 6.45 | extracted stages | loadreg |
+| Stress margin (V) | at least 0 | 0.217 | 0.285 | 0.049 | extracted stages | startup |
+| Load regulation, 0 to 10 uA (%) | at most 2 | 1.16 | 1.09 | 0.38 | extracted stages | loadreg |
+| No-load supply current (uA) | stretch, at most 5 | 1.58 | 1.22 | 6.45 | extracted stages | loadreg |
 | Model agreement (%) | at most 2 | 0.92 | 1.68 | 1.06 | model and extracted stages | model |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high
@@ -54,9 +54,9 @@ resistors and MIM) and fast_hot (ff, 1.98 V, 85 C, low resistors and MIM).
 The start-up figures at tt and fast_hot are printed for information, as the
 row is set at slow_cold. The no-load current misses its stretch goal at
 fast_hot, where the plate drivers leak, and is on `signoff/pending`. The
-ripple of the mismatch samples is not a row; nine of the ten lie between
-92.8 and 103.0 mV, and sample 1 reached 189.5 mV in one burst early in the
-window.
+ripple of the mismatch samples is not a row; the ten give 88.5 to
+103.1 mV. Before the skip gate counted GCLK's own toggles, sample 1 reached
+189.5 mV in one burst (the failures list, item 32).
 
 The crossings of the specification's ranges are rows of their own in
 `signoff/crossings.toml`, with the specification's limits. Each regulation
@@ -130,23 +130,25 @@ The tree is laid out as follows.
 ## 4. Run times
 
 Each testbench run takes one ngspice thread. The times below were taken in
-the clean-clone `.ci/run` at commit 55dba82, on 8 cores with an empty HOME
+the clean-clone `.ci/run` at commit 2be0fce, on 8 cores with an empty HOME
 and the three configurations running side by side, so up to 13 runs shared
-the cores. The whole `.ci/run` took 44.5 minutes (291 CPU minutes). The
+the cores. The whole `.ci/run` took 35.8 minutes (221 CPU minutes). The
 three planted circuit faults of `signoff/kedro.toml` ran after its rows,
-7.7 minutes, and each was caught. Every row was met, and every
-configuration printed SIGNOFF PASS. The same run at commit e909dc9, with
-the same circuit, took 58.7 minutes.
+8.1 minutes, and each was caught. Every row was met, and every
+configuration printed SIGNOFF PASS. The earlier clean-clone runs took 58.7
+minutes at commit e909dc9 and 44.5 minutes at commit 55dba82, with the
+skip gate before item 32 of the failures list and otherwise the same
+circuit.
 
 | Testbench | Simulated | Time for one run |
 |---|---|---|
-| regulation (kedro) | 70 us | 541 to 1054 s |
-| regulation (crossings) | 60 us | 834 to 997 s |
-| startup | 130 us | 997 to 1042 s |
-| loadreg (kedro) | 140 us | 616 to 647 s |
-| loadreg (crossings) | 140 us | 1101 s |
-| model, three decks | 2 x 12 us, 60 us | 87 to 104 s |
-| stage_alone, with DRC, LVS and extraction | 20 us | 4 s for the rows |
+| regulation (kedro) | 70 us | 423 to 745 s |
+| regulation (crossings) | 60 us | 610 to 718 s |
+| startup | 130 us | 770 to 840 s |
+| loadreg (kedro) | 140 us | 491 to 512 s |
+| loadreg (crossings) | 140 us | 903 s |
+| model, three decks | 2 x 12 us, 60 us | 74 to 80 s |
+| stage_alone, with DRC, LVS and extraction | 20 us | 3 s for the rows |
 
 ## 5. Area
 
