@@ -225,8 +225,9 @@ testbench and corner.
        minimum length, because hvt output PMOS raised the backward charge
        from 6.9 to 9.1 % at fast_hot.
      - Clock generator static current at fast_hot 1.46 uA (6.5 uA
-       before). ``loadreg`` no-load current in the clean-clone ``.ci/run``:
-       6.45 uA at fast_hot, 1.59 uA at tt and 1.22 uA at slow_cold. The
+       before). ``loadreg`` no-load current in the clean-clone ``.ci/run``
+       at commit 2be0fce: 6.45 uA at fast_hot, 1.58 uA at tt and 1.22 uA
+       at slow_cold (1.59 uA at tt at commit e909dc9). The
        larger held-plate pull-down of item 29 added about 0.3 uA, and the
        stretch row still misses at fast_hot.
    * - R6

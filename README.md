@@ -138,7 +138,8 @@ three planted circuit faults of `signoff/kedro.toml` ran after its rows,
 configuration printed SIGNOFF PASS. The earlier clean-clone runs took 58.7
 minutes at commit e909dc9 and 44.5 minutes at commit 55dba82, with the
 skip gate before item 32 of the failures list and otherwise the same
-circuit.
+circuit. At commit e8017e5, which changed only documents and a fault's
+note, the run took 35.4 minutes and gave the same figures.
 
 | Testbench | Simulated | Time for one run |
 |---|---|---|
