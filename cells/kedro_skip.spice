@@ -3,9 +3,10 @@
 * -----------------------------------------------------------------------------
 * Five double-edge flip-flops, each two latches of opposite transparency and
 * a multiplexer on the buffered clock, hold GCLK, GCLK before the last CLK
-* edge, whether GCLK toggled at the two edges before that, and GCLK2. REQ is
-* sampled by the GCLK latches alone. EN low sets the storage node of every
-* latch high, which clears every output.
+* edge, whether GCLK toggled at the two edges before that, and GCLK2. Chain
+* 2 counts GCLK's own toggles, so only the GCLK latches decide what REQ was
+* at earlier edges. EN low sets the storage node of every latch high, which
+* clears every output.
 *
 * Each latch stores on its input node, which a weak inverter drives at all
 * times and the input transmission gate overpowers while the latch is open.
@@ -159,12 +160,15 @@ xodp   GCLK   GCLKB  VDD    VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.
 
 * These latches hold GCLK as it was before the last CLK edge (GP, on QA), and
 * T = GP xor GCLK is high when GCLK toggled at that edge. Chain 2 so counts
-* GCLK's own toggles, and REQ is sampled by the GCLK latches alone. A copy of
-* the GCLK select that sampled REQ on its own saw a REQ edge at a CLK edge
-* that the GCLK latches missed; chain 2 then joined on GCLK's third toggle
-* and moved a full packet, 189.5 mV of ripple in one mismatch run at tt.
+* GCLK's own toggles. A copy of the GCLK select that sampled REQ on its own
+* saw a REQ edge at a CLK edge that the GCLK latches missed; chain 2 then
+* joined on GCLK's third toggle and moved a full packet, 189.5 mV of ripple
+* in one mismatch run at tt. The GCLK2 select still reads REQ at the current
+* edge, so a REQ edge there can give GCLK2 one toggle more or less than GCLK,
+* but only once GCLK has toggled at the three edges before.
 * The input is GN, which moves four gates after the CLK edge, as D does for
 * the GCLK latches, so these latches close before it changes.
+
 * latch transparent while CLK is low
 xqlin  QLX    CKB    GN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqlip  QLX    CK     GN     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -225,8 +229,7 @@ xtbp   TB     T      VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.
 xtan   TA     TB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtap   TA     TB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* T, TB and TA carry the gate capacitors of QR, QB and QA, against the
-* same kicks
+* T, TB and TA carry gate capacitors of the sizes on QR, QB and QA
 xct    VSS    T      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 xctb   VSS    TB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58
 xcta   VSS    TA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58

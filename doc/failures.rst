@@ -359,6 +359,10 @@ first skip gate did this for REQ edges from 204.3 to 272 ps after the CLK
 edge at tt, 321.7 to 400 ps at slow_cold and 112.5 to 164 ps at fast_hot
 (52, 44 and 42 of the 98 bursts). That flip-flop now holds GCLK as it was
 before the last edge, and an exclusive OR with GCLK gives whether GCLK
-toggled there, so REQ is sampled by the GCLK latches alone and chain 2
-counts GCLK's own toggles. The same sweeps then found no burst that broke
-the rule at any of the three corners.
+toggled there, so chain 2 counts GCLK's own toggles and only the GCLK
+latches decide what REQ was at earlier edges. The same sweeps then found
+no burst that broke the rule at any of the three corners. The GCLK2 select
+still reads REQ at the current edge, so by the gate's logic a falling REQ
+edge at a CLK edge can give GCLK2 one toggle more or less than GCLK, but
+only where GCLK toggled at the three edges before; the sweeps move only the
+rising edge.
