@@ -73,9 +73,9 @@ review, section 3). The largest source-to-well forward bias of a stage
 switch is 0.39 V over the corners and crossings (``benches/blocks/stage.sp``,
 schematic stages). The ripple is a row at the corners only; the ten
 mismatch samples of the run in section 5 give 88.5 to 103.1 mV. A REQ edge
-swept across a CLK edge in 98 steps at each corner (``make race``,
-``benches/blocks/skip_race.sp``, schematic skip gate) never brings the
-second chain in before the fourth edge that the first chain takes.
+swept across a CLK edge in 98 steps at each corner (``make race`` at commit
+2be0fce, ``benches/blocks/skip_race.sp``, schematic skip gate) never brings
+the second chain in before the fourth edge that the first chain takes.
 
 3. Typical curves
 -----------------

@@ -348,21 +348,21 @@ that the testbenches precharge.
 ----------------------------------------------------------------------
 
 In mismatch sample 1 at tt of the regulation testbench (clean-clone runs at
-commits e909dc9 and 55dba82), one burst gave 189.5 mV of ripple: REQ rose
-at a CLK edge, the GCLK latches missed it, and the flip-flop that recorded
-the request at the previous edge saw it, because it sampled REQ through its
-own copy of the select. Chain 2 then joined on GCLK's third toggle. Across
-the first two edges the output rose 42 and 40 mV, and across the third,
-with the idle chain 2, 142 mV, to 5.115 V. With
-``benches/blocks/skip_race.sp`` (``make race``, 98 bursts a corner) the
-first skip gate did this for REQ edges from 204.3 to 272 ps after the CLK
-edge at tt, 321.7 to 400 ps at slow_cold and 112.5 to 164 ps at fast_hot
-(52, 44 and 42 of the 98 bursts). That flip-flop now holds GCLK as it was
-before the last edge, and an exclusive OR with GCLK gives whether GCLK
-toggled there, so chain 2 counts GCLK's own toggles and only the GCLK
-latches decide what REQ was at earlier edges. The same sweeps then found
-no burst that broke the rule at any of the three corners. The GCLK2 select
-still reads REQ at the current edge, so by the gate's logic a falling REQ
-edge at a CLK edge can give GCLK2 one toggle more or less than GCLK, but
-only where GCLK toggled at the three edges before; the sweeps move only the
-rising edge.
+commits e909dc9 and 55dba82), one burst gave 189.5 mV of ripple: REQ rose at
+a CLK edge, the GCLK latches missed it, and the flip-flop that recorded the
+request at the previous edge saw it, because it sampled REQ through its own
+copy of the select. Chain 2 then joined on GCLK's third toggle. Across the
+first two edges the output rose 42 and 40 mV, and across the third, with the
+idle chain 2, 142 mV, to 5.115 V. With ``benches/blocks/skip_race.sp``
+(``make race``, schematic skip gate, 98 bursts a corner) the skip gate of
+commit 55dba82 did this for REQ edges from 204.3 to 272 ps after the CLK
+edge at tt, from 321.7 ps to somewhere between 400 and 500 ps at slow_cold,
+and from 112.5 to 164 ps at fast_hot (52, 44 and 42 of the 98 bursts). That
+flip-flop now holds GCLK as it was before the last edge, and an exclusive OR
+with GCLK gives whether GCLK toggled there, so chain 2 counts GCLK's own
+toggles and only the GCLK latches decide what REQ was at earlier edges. The
+same sweeps at commit 2be0fce found no burst that broke the rule at any of
+the three corners. The GCLK2 select still reads REQ at the current edge, so
+by the gate's logic a falling REQ edge at a CLK edge can give GCLK2 one
+toggle more or less than GCLK, but only where GCLK toggled at the three
+edges before; the sweeps move only the rising edge.

@@ -56,7 +56,8 @@ row is set at slow_cold. The no-load current misses its stretch goal at
 fast_hot, where the plate drivers leak, and is on `signoff/pending`. The
 ripple of the mismatch samples is not a row; the ten give 88.5 to
 103.1 mV. Before the skip gate counted GCLK's own toggles, sample 1 reached
-189.5 mV in one burst (the failures list, item 32).
+189.5 mV in one burst (clean-clone runs at commits e909dc9 and 55dba82,
+extracted stages; the failures list, item 32).
 
 The crossings of the specification's ranges are rows of their own in
 `signoff/crossings.toml`, with the specification's limits. Each regulation
