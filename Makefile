@@ -6,8 +6,11 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS  := tt slow_cold fast_hot
 BLOCKS   := comp_step comp_dc resistor_tc skip clock stage pump_open offset
+DRAWN    := kedro_stage kedro_comp kedro_div
+DESIGN   := signoff/design/kedro_design.toml
+CROSSINGS := weak,hot_mim_high,cold_mim_high,hot_low_supply
 
-.PHONY: pump test pytest signoff layout layout-png tables blocks offset race sweeps curves datasheet clean
+.PHONY: pump test pytest signoff layout layout-png tables blocks offset race startup-crossings ripple-load sweeps curves datasheet clean
 
 # ============================================================================
 # Main job and tests
@@ -38,12 +41,12 @@ signoff: layout
 	done; \
 	exit $$status
 
-# Drawn stage, and its picture for the documents
+# Drawn blocks, and their pictures for the documents
 layout:
-	$(PYTHON) layout/kedro_stage.py
+	@for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py || exit 1; done
 
 layout-png: layout
-	$(PYTHON) layout/kedro_stage_png.py
+	$(PYTHON) layout/kedro_png.py $(DRAWN)
 
 # ============================================================================
 # Design work, outside CI
@@ -65,8 +68,16 @@ blocks:
 	done
 
 # Output offset from comparator and divider mismatch, 40 samples a corner
-offset:
+offset: layout
 	$(PYTHON) scripts/offset_runs.py $(CORNERS) --samples 40
+
+# Start-up peak and time at the four crossings
+startup-crossings: layout
+	signoff sim $(DESIGN) startup --corner $(CROSSINGS) --samples 0 -j 4 --out build/startup_crossings
+
+# Ripple at tt with the divider alone, 5 uA and 10 uA
+ripple-load: layout
+	signoff sim $(DESIGN) regulation --corner tt --samples 0 --at rload=1e12,1meg,500k -j 3 --out build/ripple_load
 
 # REQ edges swept across a CLK edge at the skip gate, about 100 bursts a corner
 race:

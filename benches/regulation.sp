@@ -13,6 +13,7 @@ KEDRO regulation at 1 MOhm and 100 pF
 
 .param vdd=1.8
 .param tstop=70u
+.param rload=1meg
 * The plate edges take about 0.1 ns, which the default step control jumps.
 * Trapezoidal ringing drove floating stack nodes a volt past the rails. The
 * comparator's hysteresis is a few millivolts at the tap, so reltol stays at
@@ -44,7 +45,7 @@ rref   REFS  VREF  10k
 * ============================================================================
 
 xdut   VDD   0     CLK   EN    VREF  VOUT  kedro
-rload  VOUT  0     1meg
+rload  VOUT  0     {rload}
 cres   VOUT  0     100p
 
 * reservoir precharged below the band, stages at k VDD

@@ -2,10 +2,10 @@
 * kedro.spice  KEDRO regulated 5 V charge pump, top cell
 * -----------------------------------------------------------------------------
 * Leaf blocks come from their own files. The estimated loads and the well
-* devices are in kedro_loads.spice. The stages are drawn, so only the wiring
-* between them is estimated here. Chain 2 is clocked by GCLK2, which moves
-* only from the second passed edge of a burst, so a short burst delivers half
-* a packet.
+* devices are in kedro_loads.spice. The stages, the comparator and the
+* divider are drawn, so only the wiring between blocks is estimated here.
+* Chain 2 is clocked by GCLK2, which toggles only from the fourth passed edge
+* of a burst, so a short burst delivers half a packet.
 
 .subckt kedro VDD VSS CLK EN VREF VOUT
 
@@ -51,7 +51,7 @@ xwell5   PW5   OUT5  A5    B5    VSS              kedro_wells_stage
 xwell6   PW6   VOUT  A6    B6    VSS              kedro_wells_stage
 xloadck  PH1   PH2   GCLK  VSS                    kedro_loads_clkgen
 xloadck2 PH3   PH4   GCLK2 VSS                    kedro_loads_clkgen
-xloaddv  VOUT  TAP   VSS                          kedro_loads_div
+xroutetp TAP   VSS                              kedro_loads_route
 xloadlg  REQ   EN    CLK   VSS                    kedro_loads_logic
 
 .ends kedro

@@ -35,10 +35,14 @@ xr23  R23   R22   VSS  sky130_fd_pr__res_xhigh_po  w=0.69 l=257
 xr24  R24   R23   VSS  sky130_fd_pr__res_xhigh_po  w=0.69 l=257
 xr25  VOUT  R24   VSS  sky130_fd_pr__res_xhigh_po  w=0.69 l=257
 
-* speed-up capacitors, 6 to 19 like the string
-* The pair sets the tap's response to VOUT steps, instead of the 4.9 MOhm
-* string against the comparator's gate load. 0.21 pF units.
-xctop  VOUT  TAP  sky130_fd_pr__cap_mim_m3_1  w=10 l=10 m=6
-xcbot  TAP   VSS  sky130_fd_pr__cap_mim_m3_1  w=10 l=10 m=19
+* speed-up capacitors, 7 units above the tap and 20 below
+* The pair nulls the tap's fast error with the string's own poly capacitance
+* (about 18 fF a unit) and the comparator's gate counted, which the 6 to 19
+* ratio of the string left 0.19 V low at the end of a start-up ramp. Seven
+* over twenty is met by one unit size, tuned on the extracted divider's ramp.
+* Top plates face TAP, so the bottom plates' substrate capacitance loads
+* VOUT and VSS instead.
+xctop  TAP   VOUT  sky130_fd_pr__cap_mim_m3_1  w=10.1 l=10.1 m=7
+xcbot  TAP   VSS   sky130_fd_pr__cap_mim_m3_1  w=10.1 l=10.1 m=20
 
 .ends kedro_div

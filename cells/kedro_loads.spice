@@ -2,11 +2,12 @@
 * kedro_loads.spice  Estimated wiring, plate parasitics and well devices
 * -----------------------------------------------------------------------------
 * Each kedro_loads_* subcircuit is an estimate that extraction replaces, and
-* leaves the top cell once its block is drawn. The stage is drawn, so the top
-* cell has only kedro_loads_route between stages, and kedro_loads_stage stays
-* for the schematic block testbenches. Each kedro_wells_* subcircuit holds devices
-* that extraction does not return (well junctions and the pocket bipolars), so
-* it stays beside the drawn block.
+* leaves the top cell once its block is drawn. The stage, the comparator and
+* the divider are drawn, so the top cell keeps kedro_loads_route for the
+* wiring between blocks, and kedro_loads_stage stays for the schematic block
+* testbenches. Each kedro_wells_* subcircuit holds devices that extraction
+* does not return (well junctions and the pocket bipolars), so it stays
+* beside the drawn block.
 
 * ============================================================================
 * Stage
@@ -29,7 +30,7 @@ cwo   OUT  VSS  15f
 
 .ends kedro_loads_stage
 
-* wiring between drawn stages, about 150 um of metal 3
+* wiring between drawn blocks, about 150 um of metal 3
 .subckt kedro_loads_route NET VSS
 cwire NET  VSS  15f
 .ends kedro_loads_route
@@ -72,16 +73,8 @@ cgck  GCLK  VSS  5f
 .ends kedro_loads_clkgen
 
 * ============================================================================
-* Divider, comparator and skip gate
+* Skip gate and comparator
 * ============================================================================
-
-.subckt kedro_loads_div VOUT TAP VSS
-
-* tap wiring and the bottom plate of the upper speed-up capacitor
-ctap  TAP   VSS  12f
-cout  VOUT  VSS  30f
-
-.ends kedro_loads_div
 
 .subckt kedro_loads_logic REQ EN CLK VSS
 

@@ -9,21 +9,20 @@
 * clears every output.
 *
 * Each latch stores on its input node, which a weak inverter drives at all
-* times and the input transmission gate overpowers while the latch is open.
-* A latch closed by a clocked feedback gate left that node floating during
-* the clock edge, and feedthrough lifted it 0.13 V above VDD at fast_hot.
+* times and the input transmission gate overpowers while the latch is open,
+* so no storage node floats through a clock edge, where feedthrough would
+* lift it past VDD.
 *
-* Every node that its own clock or input edges kicked past a rail at fast_hot
+* Every node that its own clock or input edges would kick past a rail at fast_hot
 * carries a MOS gate capacitor, drain and source tied to a rail and inverted
-* at the level where the node is kicked. The figures beside them come from
-* the block with two clock generators and 20 pF phases at fast_hot, where
-* VDD is 1.98 V and the rating allows every node -0.07 to 2.05 V. Together
-* they add 0.7 ns to the CLK to GCLK delay at slow_cold.
+* at the level where the node is kicked. The peaks beside them come from the
+* block with two clock generators and 20 pF phases at fast_hot, where VDD is
+* 1.98 V and the rating allows every node -0.07 to 2.05 V. Together they add
+* 0.7 ns to the CLK to GCLK delay at slow_cold.
 *
 * Every latch node is driven at all times, so whole-pump decks hold their
 * state at the default chgtol (all 73 GCLK edges of a 70 us regulation run
-* at tt within 2.1 ns of a CLK edge). With the floating nodes of the first
-* design they needed chgtol=1e-16.
+* at tt within 2.1 ns of a CLK edge).
 
 .subckt kedro_skip VDD VSS CLK EN REQ GCLK GCLK2
 
@@ -39,13 +38,13 @@
 * clock delay, two inverters of 0.5 um length
 * The delay moves the latches' sampling instant after the request path, so a
 * REQ edge 0.5 ns ahead of a CLK edge is seen at that edge in either
-* direction. Without it the latches closed before a falling REQ arrived.
+* direction. Without it the latches close before a falling REQ arrives.
 xcd1n  CD1    CLK    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcd1p  CD1    CLK    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 xcd2n  CD2    CD1    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcd2p  CD2    CD1    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* CD1's slow edge kicked CD2 to 2.066 and -0.067 V, now 2.039 and -0.052 V.
+* CD2 against CD1's slow edge, 2.039 and -0.052 V peaks
 xccdn  VSS    CD2    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
 xccdp  VDD    CD2    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
@@ -64,8 +63,8 @@ xpbp2  PUMPB  REQ    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xpmpn  PUMP   PUMPB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpmpp  PUMP   PUMPB  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* PS floats while EN is low, and EN's fall kicked it to -0.113 V, now -0.022 V.
-* With EN and REQ swapped in the stack, REQ's fall kicked it to -0.125 V.
+* PS floats while EN is low and EN's fall kicks it, -0.022 V at the peak.
+* EN is the lower device, so REQ's edges do not reach PS.
 xcps   VDD    PS     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * ============================================================================
@@ -75,7 +74,7 @@ xcps   VDD    PS     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.
 * next-state select, D = GCLK when EN_PUMP is high, else its inverse GN
 * The PMOS is a unit wide, because D writes the latches against their keepers.
 * GN comes from its own inverter, because the Schmitt output's stacked pull-up
-* wrote the latches too slowly for a REQ edge 0.5 ns ahead of CLK at slow_cold.
+* writes the latches too slowly for a REQ edge 0.5 ns ahead of CLK at slow_cold.
 xgnn   GN     GCLK   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgnp   GN     GCLK   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xdgn   D      PUMP   GCLK   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -83,17 +82,17 @@ xdgp   D      PUMPB  GCLK   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xdbn   D      PUMPB  GN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdbp   D      PUMP   GN     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* D, 2.058 V max, now 2.021 V
+* D, 2.021 V peak
 xcd    VSS    D      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * latch transparent while CLK is low
 * The keeper is a unit inverter behind an always-on long transmission gate
 * (nfet 0.42/2, hvt pfet 0.42/1), weak enough that one transmission gate from
-* a driven node writes LX at slow_cold. Long keeper devices switched by LY
-* coupled LY's edges onto LX, 0.75 V below ground when EN fell at slow_cold.
+* a driven node writes LX at slow_cold. The gate is never switched by LY,
+* whose edges would couple onto LX through long keeper devices.
 * The input PMOS is a unit wide because it pulls LX up against the keeper.
-* EN low pulls LX high directly rather than through a NOR on LY, whose
-* stack node floated in reset and was kicked 0.16 V above VDD as EN fell.
+* EN low pulls LX high directly, because a NOR on LY would leave its stack
+* node floating in reset.
 xlin   LX     CKB    D      VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlip   LX     CK     D      VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xlsp   LX     EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -104,7 +103,7 @@ xlkp   LK     LY     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xlrn   LX     VDD    LK     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlrp   LX     VSS    LK     VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* The write gate's clock edges kicked LX to 2.078 V, now 2.030 V.
+* LX against the write gate's clock edges, 2.030 V peak
 xclx   VSS    LX     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * latch transparent while CLK is high
@@ -118,7 +117,7 @@ xhkp   HK     HY     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xhrn   HX     VDD    HK     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhrp   HX     VSS    HK     VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* HX, 2.096 V max, now 2.033 V
+* HX, 2.033 V peak
 xchx   VSS    HX     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=1.1  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * selects the latch that holds, minimum gates
@@ -127,7 +126,7 @@ xmlp   M      CKB    LY     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.
 xmhn   M      CKB    HY     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmhp   M      CK     HY     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* M, 2.061 V max, now 2.025 V
+* M, 2.025 V peak
 xcm    VSS    M      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.75 ad=0.145  as=0.145  pd=1.58 ps=1.58
 
 * Schmitt trigger on M
@@ -136,9 +135,9 @@ xcm    VSS    M      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.75 ad=0.
 * the latch has resolved. Feedback widths set the thresholds, and the gate
 * capacitors hold the kick on the stack nodes from M's edge.
 * While M crosses the hysteresis zone both stacks are nearly off, so M's edge
-* kicked GCLKB to 2.116 and -0.089 V and dragged SP to 2.111 V and SN to
-* -0.086 V. The capacitors on GCLKB and the larger stack capacitors give
-* 2.029 and -0.038 V on GCLKB, 2.043 V on SP and -0.052 V on SN.
+* kicks GCLKB and drags the stack nodes SP and SN. The capacitors on GCLKB
+* and on the stacks hold GCLKB to 2.029 and -0.038 V, SP to 2.043 V and SN
+* to -0.052 V.
 xsp2   SP     M      VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xsp1   GCLKB  M      SP     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xspf   SP     GCLKB  VSS    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -160,10 +159,9 @@ xodp   GCLK   GCLKB  VDD    VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.
 
 * These latches hold GCLK as it was before the last CLK edge (GP, on QA), and
 * T = GP xor GCLK is high when GCLK toggled at that edge. Chain 2 so counts
-* GCLK's own toggles. A copy of the GCLK select that sampled REQ on its own
-* saw a REQ edge at a CLK edge that the GCLK latches missed; chain 2 then
-* joined on GCLK's third toggle and moved a full packet, 189.5 mV of ripple
-* in one mismatch run at tt. The GCLK2 select still reads REQ at the current
+* GCLK's own toggles, and REQ is sampled once, by the GCLK latches. A REQ
+* edge at a CLK edge that those latches miss therefore cannot bring chain 2
+* in on GCLK's third toggle. The GCLK2 select still reads REQ at the current
 * edge, so a REQ edge there can give GCLK2 one toggle more or less than GCLK,
 * but only once GCLK has toggled at the three edges before.
 * The input is GN, which moves four gates after the CLK edge, as D does for
@@ -180,7 +178,7 @@ xqlkp  QLK    QLY    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xqlrn  QLX    VDD    QLK    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqlrp  QLX    VSS    QLK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* QLX, 2.085 V max, now 2.034 V
+* QLX, 2.034 V peak
 xcqlx  VSS    QLX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * latch transparent while CLK is high
@@ -194,7 +192,7 @@ xqhkp  QHK    QHY    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xqhrn  QHX    VDD    QHK    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqhrp  QHX    VSS    QHK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* QHX, 2.085 V max, now 2.035 V
+* QHX, 2.035 V peak
 xcqhx  VSS    QHX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * multiplexer, QM = GP, GCLK before the last edge
@@ -203,7 +201,7 @@ xqmlp  QM     CKB    QLY    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.
 xqmhn  QM     CKB    QHY    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqmhp  QM     CK     QHY    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* QM, 2.087 V max, now 2.019 V
+* QM, 2.019 V peak
 xcqm   VSS    QM     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.8  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * two inverters, so the GCLK2 select changes well after its latches close
@@ -212,7 +210,7 @@ xqbp   QB     QM     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.
 xqan   QA     QB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqap   QA     QB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* QB and QA, 2.057 and 2.078 V max, now 2.022 V
+* QB and QA, 2.022 V peak
 xcqb   VSS    QB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58
 xcqa   VSS    QA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
@@ -334,8 +332,9 @@ xcsa   VSS    SA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.
 * buffered
 * Each transmission gate passes its input while its select is high and an
 * NMOS holds its output low otherwise, so no stack node floats. The select
-* below then writes the latches through two gates, as for GCLK. A third gate
-* in series wrote them too weakly against their keepers at slow_cold.
+* below then writes the latches through two gates, as for GCLK, because a
+* third gate in series writes them too weakly against their keepers at
+* slow_cold.
 x1gn   QR     RA     TA     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x1gp   QR     RB     TA     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 x1ln   QR     RB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -360,9 +359,8 @@ xcaa   VSS    AA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.
 * next-state select, D2 = GCLK2 when EN_PUMP is high now and GCLK toggled
 * at each of the last three edges, else its inverse G2N
 * Chain 2 joins only from the fourth edge of a burst, so a burst of up to
-* three edges moves half packets. Joining on the third edge let a burst that
-* two half packets left just short of the upper trip end with a full packet,
-* 161 mV of ripple at tt.
+* three edges moves half packets, and a burst that two half packets leave
+* just short of the upper trip ends on a third half packet.
 xg2nn  G2N    GCLK2  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xg2np  G2N    GCLK2  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xe2gn  E2     AA     GCLK2  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -374,7 +372,7 @@ xd2gp  D2     PUMPB  E2     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xd2bn  D2     PUMPB  G2N    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2bp  D2     PUMP   G2N    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* E2 and D2, 2.070 and 2.068 V max, now 2.026 and 2.024 V
+* E2 and D2, 2.026 and 2.024 V peaks
 xce2   VSS    E2     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 xcd2   VSS    D2     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
@@ -389,7 +387,7 @@ x2lkp  L2K    L2Y    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 x2lrn  L2X    VDD    L2K    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2lrp  L2X    VSS    L2K    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* L2X, 2.081 V max, now 2.031 V
+* L2X, 2.031 V peak
 xcl2x  VSS    L2X    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * latch transparent while CLK is high
@@ -403,7 +401,7 @@ x2hkp  H2K    H2Y    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 x2hrn  H2X    VDD    H2K    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2hrp  H2X    VSS    H2K    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* H2X, 2.103 V max, now 2.035 V
+* H2X, 2.035 V peak
 xch2x  VSS    H2X    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=1.1  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * multiplexer
@@ -412,7 +410,7 @@ x2mlp  M2     CKB    L2Y    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.
 x2mhn  M2     CKB    H2Y    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2mhp  M2     CK     H2Y    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* M2, 2.064 V max, now 2.027 V
+* M2, 2.027 V peak
 xcm2   VSS    M2     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.75 ad=0.145  as=0.145  pd=1.58 ps=1.58
 
 * Schmitt trigger on M2, as on M

@@ -366,3 +366,106 @@ the three corners. The GCLK2 select still reads REQ at the current edge, so
 by the gate's logic a falling REQ edge at a CLK edge can give GCLK2 one
 toggle more or less than GCLK, but only where GCLK toggled at the three
 edges before; the sweeps move only the rising edge.
+
+33. Skip gate nodes kicked past a rail
+--------------------------------------
+
+In the skip gate's block testbench with two clock generators and 20 pF
+phases at fast_hot (VDD 1.98 V, rating -0.07 to 2.05 V), clock and input
+edges kicked these nodes past a rail before each had its MOS gate
+capacitor: CD2 to 2.066 and -0.067 V, PS to -0.113 V as EN fell (and to
+-0.125 V on REQ's fall while REQ was the lower device of its stack), D to
+2.058 V, LX to 2.078 V, HX to 2.096 V, M to 2.061 V, GCLKB to 2.116 and
+-0.089 V with the Schmitt stack nodes SP at 2.111 V and SN at -0.086 V,
+QLX and QHX to 2.085 V, QM to 2.087 V, QB and QA to 2.057 and 2.078 V, E2
+and D2 to 2.070 and 2.068 V, L2X to 2.081 V, H2X to 2.103 V and M2 to
+2.064 V. Long keeper devices switched by LY coupled LY's edges onto LX,
+0.75 V below ground as EN fell at slow_cold, and a NOR on LY for the reset
+left its stack node floating, kicked 0.16 V above VDD. Each node now has a
+gate capacitor sized for its kick, the keeper gate is always on, EN pulls
+LX high directly and is the lower device of the PS stack. The peaks are now
+2.019 to 2.043 V and -0.022 to -0.052 V, as the comment beside each
+capacitor gives.
+
+34. Tap lagging the output in start-up
+--------------------------------------
+
+In start-up the output peaked at 5.215 V at slow_cold and settled back with
+the divider's 19 us time constant, which set the slow_cold stress margin
+(the PMOS n-well against the substrate) and added about 12 us to the
+start-up. The divider alone, ramped from 0 to 5 V in 45 us with the
+comparator on the tap (``benches/div_ramp.sp`` under
+``scripts/blockrun.py``, schematic), left TAP x 25/6 153, 189 and 115 mV
+below the output at the end of the ramp at tt, slow_cold and fast_hot. The
+6 to 19 speed-up pair matched the string's ratio but not its own poly
+capacitance to the substrate, about 18 fF a unit over 24 inner nodes, nor
+the comparator's gate. The pair is now 7 units above the tap and 20 below,
+with the top plates on TAP, and one unit size nulls the tap's fast error
+with the string counted. The unit was tuned on the extracted divider, whose
+tap wiring adds to the comparator's gate: 9.7 um gave 13.6, 18.7 and 7.3 mV
+of lag, and 10.1 um gives a ramp error of 0.08, 0.16 and 0.13 % of 5 V
+(``signoff/kedro_div.toml``).
+
+35. Tap wiring over the bottom plates
+-------------------------------------
+
+The first drawn divider contacted the top plates through m4 spines along
+each column, over the bottom plates. Magic counts m4 over a bottom plate as
+coupling, and the tap carried 73 fF of wiring (58 fF to VSS, 15 fF to
+VOUT), which shifts the speed-up ratio. Each top plate now has a short m4
+stub to a line in the gap between two rows, two rows to a line, and the tap
+carries 47.5 fF.
+
+36. Via cuts off the manufacturing grid
+---------------------------------------
+
+Centring a cut array in a box could put its origin on half a grid step, and
+snapping each cut edge on its own then drew cuts 0.165 or 0.175 um wide.
+With 8.5 um capacitor units KLayout's deck found 116 ct.1_b and 12
+via2.1a_b errors. The divider script snaps the array's origin first.
+
+37. Divider faults that patched only the schematic
+--------------------------------------------------
+
+Once the pump testbenches simulated the extracted divider, the planted
+faults ``divider_tap_7`` and ``divider_unit_short``, which patched only
+``cells/kedro_div.spice``, no longer changed anything that was simulated.
+Each now patches the layout script too, and the sign-off command rebuilds
+the divider before the fault runs. The script takes the tap node, each
+unit's length and each inner node's name from tables, so a patch changes
+one entry and every node that the testbenches precharge keeps its name.
+
+38. Comparator release slowed by its finger split
+-------------------------------------------------
+
+The first drawn comparator split the loads into 4 um fingers against the
+3.175 um fingers of the cross-coupled pair, and the release at slow_cold
+rose from 233 to 283 ns (``benches/blocks/comp_step.sp``, schematic with the
+same fingers). Splitting only the cross-coupled pair gave 653 ns. Unequal
+fingers moved the load ratio towards latching. The loads are now five
+fingers of 3.2 um and the cross-coupled pair four of 3.175 um, so the
+finger count sets the 0.79 ratio (247 ns). The tail stays one 11 um device,
+because two 5.5 um fingers cost 13 ns and 0.15 mV of hysteresis.
+
+39. Wiring on the comparator's second stage
+-------------------------------------------
+
+STAGE2 is the comparator's slowest node: 2 fF added to it in the schematic
+cost 20 ns of release at slow_cold, against 6 ns for 5 fF on each load
+node. The first layout ran every source and drain out to the routing
+channels and left 8.9 fF on STAGE2 and 26 fF on each load node, and the
+extracted cell released in 410, 507 and 355 ns at tt, slow_cold and
+fast_hot, over the 400 ns budget at slow_cold. Those nets are now joined by
+m2 straps over the device rows and a short m3 riser, with their stripes
+contacted on li only. STAGE2 carries 2.6 fF and the release is 264, 303 and
+229 ns (``signoff/kedro_comp.toml``).
+
+40. Hysteresis read high with REQ beside the load nodes
+-------------------------------------------------------
+
+With REQ and REQB routed through the middle channel past STAGE2 and the
+load nodes, the extracted comparator's hysteresis read 4.2 mV at tt against
+3.1 mV on the schematic, and the release looked shorter (250 ns), because
+the testbench places its step from the measured trip point. REQ and REQB
+now reach the steering switches through the outer channels, and the
+extracted cell gives 3.2 mV and 264 ns.

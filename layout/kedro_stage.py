@@ -3,42 +3,10 @@
 # kedro_stage.py  Drawn KEDRO pump stage, written as GDS
 # -----------------------------------------------------------------------------
 
-from pathlib import Path
-
-import gdstk
-
-ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "build" / "gds" / "kedro_stage.gds"
-
-# =============================================================================
-# Layers (GDS layer, datatype)
-# =============================================================================
-
-DNWELL = (64, 18)
-NWELL  = (64, 20)
-HVI    = (75, 20)
-DIFF   = (65, 20)
-TAP    = (65, 44)
-POLY   = (66, 20)
-NPC    = (95, 20)
-NSDM   = (93, 44)
-PSDM   = (94, 20)
-HVNTM  = (125, 20)
-LICON  = (66, 44)
-LI     = (67, 20)
-MCON   = (67, 44)
-MET1   = (68, 20)
-VIA1   = (68, 44)
-MET2   = (69, 20)
-VIA2   = (69, 44)
-MET3   = (70, 20)
-VIA3   = (70, 44)
-MET4   = (71, 20)
-CAPM   = (89, 44)
-
-# pin shape and text purposes of each metal
-PIN  = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
-TEXT = {MET1: (68, 5),  MET2: (69, 5),  MET3: (70, 5),  MET4: (71, 5)}
+from drawing import (
+    DNWELL, NWELL, HVI, DIFF, TAP, POLY, NPC, NSDM, PSDM, HVNTM, LICON, LI, MCON, MET1, VIA1,
+    MET2, VIA2, MET3, VIA3, MET4, CAPM, Sketch,
+)
 
 # =============================================================================
 # Dimensions (um)
@@ -60,17 +28,12 @@ PLATE_OVER = 0.20    # m3 bottom plate past capm
 TOP_INSET  = 0.30    # m4 inside capm
 SPINE      = 0.80    # m4 and two via3 columns at each unit edge
 
-cell = gdstk.Cell("kedro_stage")
+sketch = Sketch("kedro_stage")
+box, cuts, label = sketch.box, sketch.cuts, sketch.label
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
-def box(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
 def mirrored(layer, x0, y0, x1, y1):
@@ -78,18 +41,6 @@ def mirrored(layer, x0, y0, x1, y1):
     box(layer, -x0, y0, -x1, y1)
 
 
-def cuts(layer, x0, y0, x1, y1, size, pitch):
-    """Centre an array of square cuts in a box; return the array's extent."""
-    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x = left + column * pitch
-            y = bottom + row * pitch
-            box(layer, x, y, x + size, y + size)
-    return (left, bottom, left + (columns - 1) * pitch + size, bottom + (rows - 1) * pitch + size)
 
 
 def via1(x, y, count=2):
@@ -164,10 +115,6 @@ def implant_ring(layer, x0, y0, x1, y1, middle=None, over=0.125):
         box(layer, x0 - over, middle - over, x1 + over, middle + w + over)
 
 
-def label(layer, name, x, y, half=0.15):
-    box(PIN[layer], x - half, y - half, x + half, y + half)
-    for purpose in (PIN[layer], TEXT[layer]):
-        cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=purpose[0], texttype=purpose[1]))
 
 
 # =============================================================================
@@ -408,8 +355,4 @@ label(MET4, "B",   CAP_X - 0.2, CAP_Y)
 label(MET3, "PH1", -(CAP_X + UNIT + UNIT_GAP / 2), CAP_Y - 10.0)
 label(MET3, "PH2", CAP_X + UNIT + UNIT_GAP / 2, CAP_Y - 10.0)
 
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-library = gdstk.Library("kedro", unit=1e-6, precision=1e-9)
-library.add(cell)
-library.write_gds(OUTPUT)
-print(f"wrote {OUTPUT.relative_to(ROOT)}")
+sketch.write()

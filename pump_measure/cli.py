@@ -98,7 +98,8 @@ def regulation(args, out):
 
     with out.part():
         current = waves.vector(args.supply)
-        out.figure("pce_pct", power.efficiency(time, vout, current, vdd, args.load, args.reservoir, start, stop))
+        load = args.load if args.load is not None else netlist.parameter(run_folder(args) / args.deck, "rload")
+        out.figure("pce_pct", power.efficiency(time, vout, current, vdd, load, args.reservoir, start, stop))
         out.figure("idd_ua", 1e6 * power.supply_current(time, current, start, stop))
 
     # A pump that never stops, or never starts, has no whole burst. That is a
@@ -127,6 +128,9 @@ def startup(args, out):
         enable, vout = waves.vector(args.en), waves.vector(args.vout)
         seconds = settle.settling_time(time, vout, enable, vdd, final_start, final_stop, args.band / 100)
         out.figure("t_settle_us", 1e6 * seconds)
+
+    with out.part():
+        out.figure("vout_peak_v", settle.peak_before_disable(time, waves.vector(args.vout), waves.vector(args.en), vdd))
 
     with out.part():
         devices = netlist.mos_devices(run_folder(args) / args.deck)
@@ -214,7 +218,7 @@ def parser():
 
     bench = benches.add_parser("regulation", parents=[common], help="regulated output, PCE and bursts")
     bench.add_argument("--window", nargs=2, type=value, metavar=("T0", "T1"), help="default the last 100 us")
-    bench.add_argument("--load", type=value, required=True, help="load resistance in Ohm")
+    bench.add_argument("--load", type=value, help="load resistance in Ohm (default the last .param rload of the deck)")
     bench.add_argument("--reservoir", type=value, required=True, help="reservoir capacitance in F")
     bench.add_argument("--period", type=value, default=1e-6, help="CLK period (default 1u)")
 

@@ -41,3 +41,18 @@ def settling_time(time, vout, enable, vdd, final_start, final_stop, band=0.02):
     fraction = (boundary - samples[last]) / (samples[last + 1] - samples[last])
     leaves = times[last] + fraction * (times[last + 1] - times[last])
     return leaves - edge
+
+
+def peak_before_disable(time, vout, enable, vdd):
+    """Largest output from the enable's first rising edge until it next falls, or to the end of the run."""
+    edges, directions = crossings(time, enable, vdd / 2)
+    rising = edges[directions > 0]
+    if not rising.size:
+        raise MeasureError("the enable never rises through half the supply")
+    edge = rising[0]
+    falling = edges[(directions < 0) & (edges > edge)]
+    stop = falling[0] if falling.size else time[-1]
+    inside = (time > edge) & (time < stop)
+    if not inside.any():
+        raise MeasureError(f"no output sample lies between the enable edges at {edge:g} and {stop:g} s")
+    return max(vout[inside].max(), value_at(time, vout, stop))

@@ -2,6 +2,8 @@
 # spread.py  mismatch spread of a figure over samples
 # -----------------------------------------------------------------------------
 
+import csv
+import io
 import math
 import re
 
@@ -32,3 +34,25 @@ def three_sigma(samples, target):
     systematic = average - target
     return {"mean": average, "systematic": systematic, "sigma": sigma,
             "worst": abs(systematic) + 3 * sigma}
+
+
+def row_samples(text, row, corner):
+    """The sample values of one row at one corner, from a signoff values.csv."""
+    lines = list(csv.DictReader(io.StringIO(text)))
+    if not lines or not {"row", "where", "value"} <= set(lines[0]):
+        raise MeasureError("the values table has no row, where and value columns")
+    found = []
+    for line in lines:
+        where = (line["where"] or "").split()
+        if line["row"] != row or not where or where[0] != corner or "sample" not in where:
+            continue
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"{row} at {line['where']} has no number: {line['value']!r}")
+        found.append(value)
+    if not found:
+        raise MeasureError(f"no sample of {row} at {corner} in the values table")
+    return found

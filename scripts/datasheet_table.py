@@ -16,10 +16,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # configuration, its limits file, and the view of its figures
+DRAWN = "extracted stages, comparator and divider"
 SOURCES = [
-    ("kedro", "signoff/kedro.limits.toml", "extracted stages"),
-    ("crossings", "signoff/crossings.toml", "extracted stages"),
+    ("kedro", "signoff/kedro.limits.toml", DRAWN),
+    ("crossings", "signoff/crossings.toml", DRAWN),
     ("kedro_stage", "signoff/kedro_stage.toml", "extracted"),
+    ("kedro_comp", "signoff/kedro_comp.toml", "extracted"),
+    ("kedro_div", "signoff/kedro_div.toml", "extracted"),
 ]
 MODEL_FIGURES = [("model_vout_mean_v", "Model: regulated mean output", "V"),
                  ("model_ripple_mv", "Model: ripple, worst case", "mV"),
@@ -54,7 +57,7 @@ def rows(runs):
             for record in csv.DictReader(handle):
                 spec = specs[record["row"]]
                 value = float(record["value"])
-                shown = "model and extracted stages" if record["row"] == "model_agreement" else view
+                shown = "model and " + view if record["row"] == "model_agreement" else view
                 yield (spec.get("about", record["row"]), limit_text(spec), record["where"],
                        f"{value:.4g} {record['unit']}", f"{margin(spec, value):.3g} {record['unit']}", shown)
     for corner in ("tt", "slow_cold", "fast_hot"):

@@ -4,34 +4,27 @@
 # -----------------------------------------------------------------------------
 """Usage: offset_runs.py CORNER [CORNER ...] [--samples N] [--jobs N]
 
-Runs benches/blocks/offset.sp once without mismatch and once for each seed
-1 to N with the kit's mismatch models, and prints the centre of the output
-trip points against 5.0 V: its mean error, sigma and worst 3-sigma error.
+Runs benches/blocks/offset.sp through signoff/design/kedro_design.toml, so
+the comparator and divider are simulated as drawn wherever they have a
+layout there, once for each of N fixed mismatch seeds, and prints the centre
+of the output trip points against 5.0 V: its mean error, sigma and worst
+3-sigma error.
 """
 
 import argparse
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pump_measure.errors import MeasureError  # noqa: E402
-from pump_measure.spread import figure_in_log, three_sigma  # noqa: E402
+from pump_measure.spread import row_samples, three_sigma  # noqa: E402
 
-DECK = ROOT / "benches/blocks/offset.sp"
+CONFIG = "signoff/design/kedro_design.toml"
+ROW = "output_trip_centre"
 TARGET = 5.0
-
-
-def centre(corner, seed):
-    folder = ROOT / "build/blocks/offset" / corner / (f"seed{seed}" if seed else "nominal")
-    command = [sys.executable, str(ROOT / "scripts/blockrun.py"), str(DECK), corner, "--out", str(folder)]
-    if seed:
-        command += ["--seed", str(seed)]
-    subprocess.run(command, stdout=subprocess.DEVNULL, check=True)
-    return figure_in_log((folder / "run.log").read_text(), "vout_centre_v")
 
 
 def main():
@@ -43,16 +36,24 @@ def main():
 
     failed = False
     for corner in arguments.corners:
-        with ThreadPoolExecutor(arguments.jobs) as pool:
-            found = list(pool.map(lambda seed: centre(corner, seed), range(arguments.samples + 1)))
+        folder = ROOT / "build/offset" / corner
+        command = ["signoff", "sim", CONFIG, "offset", "--corner", corner, "--samples", str(arguments.samples),
+                   "-j", str(arguments.jobs), "--out", str(folder)]
+        done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sim.log").write_text(done.stdout)
         try:
-            spread = three_sigma(found[1:], TARGET)
-        except MeasureError as failure:
-            print(f"offset_runs {corner}: {failure}", file=sys.stderr)
+            values = row_samples((folder / "spec/values.csv").read_text(), ROW, corner)
+            if len(values) != arguments.samples:
+                raise MeasureError(f"{len(values)} of {arguments.samples} samples gave a value")
+            spread = three_sigma(values, TARGET)
+        except (OSError, MeasureError) as failure:
+            print(f"offset_runs {corner}: {failure}, see {folder / 'sim.log'}", file=sys.stderr)
             failed = True
             continue
-        print(f"{corner}: nominal_centre_v = {found[0]:.5f}")
-        print(f"{corner}: samples = {arguments.samples}")
+        view = "extracted" if "extracted" in (folder / "spec/values.csv").read_text() else "schematic"
+        print(f"{corner}: view = {view}")
+        print(f"{corner}: samples = {len(values)}")
         print(f"{corner}: mean_error_mv = {1e3 * spread['systematic']:.2f}")
         print(f"{corner}: sigma_mv = {1e3 * spread['sigma']:.2f}")
         print(f"{corner}: worst_3sigma_mv = {1e3 * spread['worst']:.2f}")

@@ -150,9 +150,19 @@ def test_supply_level_from_the_option(tmp_path):
     assert figures["pce_pct"] == pytest.approx(55.557, abs=0.001)
 
 
-def test_regulation_needs_the_load():
-    code, figures, errors = run_measure(CASES, "regulation", "--reservoir", "100p")
-    assert code == 2 and "--load" in errors
+def test_regulation_load_from_the_deck(tmp_path):
+    folder = run_folder(tmp_path, regulation_waves())
+    (folder / "run.sp").write_text(f"* bench at tt\n.param vdd={VDD}\n.param rload=1meg\n.param rload=500k\n")
+    code, figures, errors = run_measure(folder, "regulation", "--reservoir", "100p")
+    assert code == 0, errors
+    assert figures["pce_pct"] == pytest.approx(2 * 100 * mean_square(4.95, 5.05) / 1e6 / (VDD * 25e-6), abs=0.001)
+
+
+def test_regulation_needs_the_load(tmp_path):
+    folder = run_folder(tmp_path, regulation_waves())
+    code, figures, errors = run_measure(folder, "regulation", "--reservoir", "100p")
+    assert code != 0 and "rload" in errors and "pce_pct" not in figures
+    assert figures["vout_mean_v"] == pytest.approx(5.0, abs=1e-3)
 
 
 # =============================================================================

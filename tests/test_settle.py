@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pump_measure import MeasureError
-from pump_measure.settle import settling_time
+from pump_measure.settle import peak_before_disable, settling_time
 
 US = 1e-6
 VDD = 1.8
@@ -71,3 +71,38 @@ def test_already_settled():
 def test_final_window_outside_the_run():
     with pytest.raises(MeasureError, match="outside"):
         settling_time(TIME, OUTPUT, ENABLE, VDD, 45 * US, 55 * US)
+
+
+# =============================================================================
+# Peak before the disable
+# =============================================================================
+
+def overshoot(peak_time, peak, disable=None):
+    """Output ramps to a peak, then settles at 5 V; the enable may fall at disable."""
+    output = np.interp(TIME, [0, 1 * US, peak_time, peak_time + 5 * US, 50 * US], [0, 0, peak, 5.0, 5.0])
+    points = [0, 1 * US, 1.01 * US] + ([disable, disable + 0.01 * US] if disable else []) + [50 * US]
+    levels = [0, 0, VDD] + ([VDD, 0] if disable else []) + [VDD]
+    return output, np.interp(TIME, points, levels)
+
+
+def test_peak_of_an_overshoot():
+    output, enable = overshoot(20 * US, 5.2)
+    assert peak_before_disable(TIME, output, enable, VDD) == pytest.approx(5.2, abs=1e-9)
+
+
+def test_peak_ignores_the_restart():
+    output, enable = overshoot(20 * US, 5.1, disable=30 * US)
+    output = np.where(TIME > 35 * US, 5.6, output)
+    assert peak_before_disable(TIME, output, enable, VDD) == pytest.approx(5.1, abs=1e-9)
+
+
+def test_peak_ignores_the_output_before_the_enable():
+    output, enable = overshoot(20 * US, 5.1)
+    output = np.where(TIME < 0.9 * US, 7.0, output)
+    assert peak_before_disable(TIME, output, enable, VDD) == pytest.approx(5.1, abs=1e-9)
+
+
+def test_peak_without_an_enable_edge():
+    output, _ = overshoot(20 * US, 5.1)
+    with pytest.raises(MeasureError, match="never rises"):
+        peak_before_disable(TIME, output, np.zeros_like(TIME), VDD)

@@ -5,7 +5,7 @@
 import pytest
 
 from pump_measure import MeasureError
-from pump_measure.spread import figure_in_log, three_sigma
+from pump_measure.spread import figure_in_log, row_samples, three_sigma
 
 
 def test_sigma_of_known_samples():
@@ -38,3 +38,28 @@ def test_last_figure_of_the_log_is_read():
 def test_missing_or_failed_figure_is_refused(text):
     with pytest.raises(MeasureError):
         figure_in_log(text, "vout_centre_v")
+
+
+VALUES = """row,where,value,unit,netlist
+output_trip_centre,tt sample 1,4.9829,V,extracted
+output_trip_centre,slow_cold sample 1,4.9700,V,extracted
+output_trip_centre,tt sample 2,4.9841,V,extracted
+ramp_error,tt,0.21,%,extracted
+"""
+
+
+def test_samples_of_one_row_and_corner():
+    assert row_samples(VALUES, "output_trip_centre", "tt") == [4.9829, 4.9841]
+    assert row_samples(VALUES, "output_trip_centre", "slow_cold") == [4.97]
+
+
+@pytest.mark.parametrize("row, corner", [("output_trip_centre", "fast_hot"), ("ramp_error", "tt")])
+def test_no_sample_is_refused(row, corner):
+    with pytest.raises(MeasureError, match="no sample"):
+        row_samples(VALUES, row, corner)
+
+
+@pytest.mark.parametrize("text", ["", "name,value\nx,1\n", VALUES.replace("4.9841", "nan?"), VALUES.replace("4.9841", "nan")])
+def test_garbled_values_table_is_refused(text):
+    with pytest.raises(MeasureError):
+        row_samples(text, "output_trip_centre", "tt")

@@ -26,7 +26,7 @@ vouts       VOUT      0         pwl(0 4.9 5u 4.9 105u 5.1 205u 4.9)
 * ============================================================================
 
 xdiv        VOUT      TAP       0         kedro_div
-xloaddv     VOUT      TAP       0         kedro_loads_div
+xroute      TAP       0         kedro_loads_route
 xcomp       VDD       0         EN        VREF  TAP  REQ  kedro_comp
 cload       REQ       0         10f
 xload_n     LOAD_OUT  REQ  0    0    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42

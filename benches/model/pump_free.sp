@@ -38,7 +38,7 @@ xwell2  PW2    OUT2  A2    B2    0     kedro_wells_stage
 xwell3  PW3    VOUT  A3    B3    0     kedro_wells_stage
 xloadck PH1    PH2   GCLK  0     kedro_loads_clkgen
 xdiv    VOUT   TAP   0     kedro_div
-xloaddv VOUT   TAP   0     kedro_loads_div
+xroute  TAP    0     kedro_loads_route
 
 * output precharged to the model's figure, stages and divider at their shares
 .ic v(VOUT)={vstart} v(OUT1)={vdd+(vstart-vdd)/3} v(OUT2)={vdd+2*(vstart-vdd)/3}

@@ -38,7 +38,7 @@ xwell3  PW3    OUT   A3    B3   0    kedro_wells_stage
 * divider at the regulated output, for its current and ratio
 vdiv    DIVS   0     5
 xdiv    DIVS   TAP   0     kedro_div
-xloaddv DIVS   TAP   0     kedro_loads_div
+xroute  TAP    0     kedro_loads_route
 
 .ic v(A1)={vdd} v(B1)={vdd} v(PW1)={vdd} v(A2)={vdd} v(B2)={vdd} v(PW2)={vdd}
 .ic v(A3)={vdd} v(B3)={vdd} v(PW3)={vdd}
