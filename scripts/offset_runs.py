@@ -7,8 +7,8 @@
 Runs benches/blocks/offset.sp through signoff/design/kedro_design.toml, so
 the comparator and divider are simulated as drawn wherever they have a
 layout there, once for each of N fixed mismatch seeds, and prints the centre
-of the output trip points against 5.0 V: its mean error, sigma and worst
-3-sigma error.
+of the output trip points against 5.0 V: its mean error, sigma, 3 sigma,
+and the worst 3-sigma error, which adds the mean error's magnitude.
 """
 
 import argparse
@@ -51,11 +51,13 @@ def main():
             print(f"offset_runs {corner}: {failure}, see {folder / 'sim.log'}", file=sys.stderr)
             failed = True
             continue
-        view = "extracted" if "extracted" in (folder / "spec/values.csv").read_text() else "schematic"
+        # signoff marks a run 'schematic' only where no block of it was simulated from its layout
+        view = "schematic" if ",schematic" in (folder / "spec/values.csv").read_text() else "drawn blocks extracted"
         print(f"{corner}: view = {view}")
         print(f"{corner}: samples = {len(values)}")
         print(f"{corner}: mean_error_mv = {1e3 * spread['systematic']:.2f}")
         print(f"{corner}: sigma_mv = {1e3 * spread['sigma']:.2f}")
+        print(f"{corner}: three_sigma_mv = {3e3 * spread['sigma']:.2f}")
         print(f"{corner}: worst_3sigma_mv = {1e3 * spread['worst']:.2f}")
     return 1 if failed else 0
 
