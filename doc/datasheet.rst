@@ -10,7 +10,9 @@ supply of a SKY130 receiver. It works from 1.62 to 1.98 V and from -40 to
 of three cross-coupled charge-transfer stages multiply the supply by four. A
 comparator with about 3 mV of hysteresis compares a res_xhigh_po divider of
 the output with a 1.2 V reference, and a pulse-skip gate passes clock edges
-to the first chain while charge is wanted. The second chain joins only from
+to the first chain while charge is wanted. The divider's speed-up
+capacitors count the string's own capacitance to the substrate, so the tap
+follows the output through a start-up ramp within 0.2 % of 5 V. The second chain joins only from
 the fourth edge that the first chain takes in a burst, so a short burst
 moves half packets and a long one the full charge.
 
@@ -48,9 +50,11 @@ The pins are listed in the table below.
 
 The table below lists every row of the specification at each corner and
 crossing, with its limit, its margin and the view that produced it. The
-pump figures come from the clean-clone ``.ci/run`` named in section 5, with
-the stages drawn and extracted (capacitance only) and every other block on
-its schematic with estimated wire loads. The model rows come from the model
+pump figures come from the whole sign-off run named in section 5, with the
+stages, the comparator and the divider drawn and extracted (capacitance
+only), estimated wires between them, and the clock generators and skip gate
+on their schematics with estimated wire loads. The drawn blocks' own rows
+come from their extracted netlists alone. The model rows come from the model
 testbench of the same run. The corners are tt (1.8 V, 27 C), slow_cold (ss,
 1.62 V, -40 C, high resistors and MIM), fast_hot (ff, 1.98 V, 85 C, low
 resistors and MIM), and the crossings weak (ss, 1.62 V, -40 C, low MIM),
@@ -59,33 +63,105 @@ high MIM) and hot_low_supply (ff, 1.62 V, 85 C, low MIM).
 
 .. include:: datasheet_rows.rst
 
+Two rows of the project were added after that run, for the planted faults.
+The model's regulated mean, 4.85 to 5.15 V, is 5.017, 5.032 and 5.022 V at
+tt, slow_cold and fast_hot in the model testbench of the run. The skip
+gate's toggle count against its REQ pattern (``benches/blocks/skip.sp``,
+schematic skip gate) is off by no toggle at any corner (``signoff sim``).
+
 The model's ripple is the worst case of its burst rules (band, last packet,
 the share of the next packet inside the release delay and one half period of
 droop), so it lies above the transistor figure.
 
-Design runs outside the sign-off give the rest of the characteristics.
-With 40 mismatch samples at each corner, the 3-sigma output offset from the
-comparator and divider is 34.8 mV at tt, 32.8 mV at slow_cold and 37.5 mV
-at fast_hot, with the centre of the trip points 5.5 to 6.2 mV below 5.0 V
-(``make offset``, schematic). With tt devices and both passives at their
-high or low corner, every block works and every row is met (the design
-review, section 3). The largest source-to-well forward bias of a stage
-switch is 0.39 V over the corners and crossings (``benches/blocks/stage.sp``,
-schematic stages). The ripple is a row at the corners only; the ten
-mismatch samples of the run in section 5 give 88.5 to 103.1 mV. A REQ edge
-swept across a CLK edge in 98 steps at each corner (``make race`` at commit
-2be0fce, ``benches/blocks/skip_race.sp``, schematic skip gate) never brings
-the second chain in before the fourth edge that the first chain takes.
+The start-up peaks at 5.076 V at tt, 5.056 V at slow_cold and
+5.047 V at fast_hot in the same run, against aims of 5.10 V at
+slow_cold and 5.15 V elsewhere (``vout_peak_v`` of ``startup``, before the
+disable). The extracted comparator's trip points lie 1.60 and -1.62 mV from
+VREF at tt, 1.29 and -1.20 mV at slow_cold and 1.94 and -1.98 mV at
+fast_hot, so its hysteresis is 3.22, 2.49 and 3.92 mV at the tap, 13.4,
+10.4 and 16.3 mV at the output (``benches/blocks/comp_step.sp`` in the same
+run).
+
+Design runs outside the sign-off give the rest of the characteristics. They
+use ``signoff/design/kedro_design.toml`` with the same drawn blocks, and
+were run at commit a3095ab, whose circuit is that of d48b858. The start-up
+at the four crossings (``make startup-crossings``) is given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - weak
+     - hot_mim_high
+     - cold_mim_high
+     - hot_low_supply
+   * - Start-up peak (V), aim at most 5.15
+     - 5.040
+     - 5.065
+     - 5.063
+     - 5.037
+   * - Start-up to 2 % (us)
+     - 48.3
+     - 19.8
+     - 24.8
+     - 36.8
+   * - Stress margin (V)
+     - 0.375
+     - 0.046
+     - 0.038
+     - 0.403
+
+The ripple grows with the load, because a long burst brings both chains in
+and the droop over the comparator's release grows with the load current.
+1 MOhm is the specification's load, so only that column is a row (``make
+ripple-load``, tt, 70 us runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Load
+     - divider alone
+     - 5 uA (1 MOhm)
+     - 10 uA (500 kOhm)
+   * - Ripple (mV)
+     - 93.1
+     - 97.3
+     - 164.2
+   * - Mean output (V)
+     - 5.033
+     - 4.985
+     - 4.964
+   * - Longest burst (transfers)
+     - 1
+     - 5
+     - 10
+
+With 40 mismatch samples at each corner (``make offset``), the output
+offset from the comparator and divider has a sigma of 11.2, 10.9 and
+12.2 mV at tt, slow_cold and fast_hot, so 3 sigma is 33.7, 32.8 and
+36.5 mV, about a centre 4.3, 4.0 and 4.5 mV below 5.0 V. With tt devices
+and both passives at their high or low corner, every block works and every
+row is met (the design review, section 3, schematic blocks). The largest
+source-to-well forward bias of a stage switch is 0.39 V over the corners
+and crossings (``benches/blocks/stage.sp``, schematic stages). The ripple
+is a row at the corners only; the ten mismatch samples of the sign-off run
+give 95.4 to 107.0 mV. A REQ edge swept across a CLK edge in 98 steps at each
+corner (``make race`` at commit 2be0fce, ``benches/blocks/skip_race.sp``,
+schematic skip gate) never brings the second chain in before the fourth
+edge that the first chain takes.
 
 3. Typical curves
 -----------------
 
 The first two figures are the transistor runs at tt of the run in section
-5, with the stages extracted, drawn by ``scripts/plot_curves.py`` (``make
-curves`` makes the same runs on their own). The output overshoots to about
-5.2 V at the end of the ramp and settles with the divider's 19 us time
-constant. The start-up run enables the pump with the reservoir at 0 V,
-disables it at 90 us and enables it again at 110 us.
+5, with the drawn blocks extracted, drawn by ``scripts/plot_curves.py``
+(``make curves`` makes the same runs on their own). The output rises to
+the upper trip with one packet of overshoot and holds there, because the
+tap follows the ramp. The start-up run enables the pump with the reservoir
+at 0 V, disables it at 90 us and enables it again at 110 us.
 
 .. image:: curve_startup.png
 
@@ -121,13 +197,35 @@ show where the ripple sits in frequency, not its noise floor.
 The stage is drawn by ``layout/kedro_stage.py``. The NMOS pair and its p-well
 switches sit in a deep n-well pocket, the PMOS pair in its own n-well, both
 inside a grounded p-tap ring, with the two MIM arrays mirrored about the
-device column and the two p-well coupling capacitors under them. It is clean
-in Magic's and KLayout's DRC and matches its schematic in netgen.
+device column and the two p-well coupling capacitors under them.
 
 .. image:: kedro_stage.png
 
-The blocks take the areas in the table below. Only the stage is drawn, and
-the other figures are estimates from the device sizes.
+The comparator is drawn by ``layout/kedro_comp.py``. The devices stand in
+two rows that face a middle channel, where every gate is contacted. The
+input pair is split into two 5 um fingers a side in the order TAP, VREF,
+VREF, TAP, between dummies, and the loads (five 3.2 um fingers) and
+cross-coupled loads (four 3.175 um fingers) are interdigitated, so the
+finger count sets their 0.79 ratio. The fast nets (the load nodes, STAGE2
+and STAGE3) are joined by straps over the rows, and the other nets are put
+on the channels' tracks by a left-edge assignment in the script. The 16
+res_high_po bias units run as parallel strips along the cell with a dummy at
+each end, and a grounded p-tap ring surrounds the block.
+
+.. image:: kedro_comp.png
+
+The divider is drawn by ``layout/kedro_div.py``. The 25 res_xhigh_po units
+stand in one row with a dummy at each end, strapped in series at alternate
+ends, with TAP at the foot of the string. The 27 speed-up capacitor units
+form a 3 by 9 common-centroid array beside the foot, the 7 upper units
+point-symmetric about its centre. The top plates join TAP through short m4
+stubs in the row gaps, which keeps the tap's wiring to 47.5 fF. A grounded
+p-tap ring surrounds the block.
+
+.. image:: kedro_div.png
+
+Each drawn block is clean in Magic's and KLayout's DRC and matches its
+schematic in netgen. The blocks take the areas in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -142,29 +240,27 @@ the other figures are estimates from the device sizes.
    * - Six stages
      - 53,600
      - drawn
-   * - Comparator
-     - 12,000
-     - estimate, most of it the 6.4 mm res_high_po bias string
-   * - Divider and speed-up capacitors
-     - 12,100
-     - estimate
+   * - Comparator, 467.3 um by 19.3 um
+     - 8,996
+     - drawn, most of it the 6.4 mm res_high_po bias string
+   * - Divider and speed-up capacitors, 77.9 um by 264.4 um
+     - 20,607
+     - drawn, with an empty 40 um by 160 um area above the array
    * - Two clock generators and the skip gate
      - 2,000
      - estimate
    * - Whole pump, with 30 % for wiring
-     - 104,000
+     - 110,000
      - estimate
 
 5. Run times
 ------------
 
-The figures of this datasheet come from the clean-clone ``.ci/run`` at
-commit 2be0fce on 8 cores, with an empty HOME. The three sign-off
-configurations ran side by side, so up to 13 ngspice runs of one thread each
-shared the cores, and the whole run took 35.8 minutes (221 CPU minutes). The
-earlier clean-clone runs took 58.7 minutes at commit e909dc9 and 44.5
-minutes at commit 55dba82, with the skip gate before item 32 of the failures
-list. The table below gives the time of one run of each testbench in it.
+The figures of this datasheet come from ``make signoff`` at commit d48b858
+on 8 cores. The five sign-off configurations ran side by side, so up to
+16 ngspice runs of one thread each shared the cores, and the whole run
+took 46.5 minutes (282 CPU minutes). The table below gives the time
+of one run of each testbench in it.
 
 .. list-table::
    :header-rows: 1
@@ -175,28 +271,31 @@ list. The table below gives the time of one run of each testbench in it.
      - Time for one run
    * - regulation (pump rows)
      - 70 us
-     - 423 to 745 s
+     - 599 to 959 s
    * - regulation (crossing rows)
      - 60 us
-     - 610 to 718 s
+     - 799 to 935 s
    * - startup
      - 130 us
-     - 770 to 840 s
+     - 1054 to 1164 s
    * - loadreg (pump rows)
      - 140 us
-     - 491 to 512 s
+     - 612 to 637 s
    * - loadreg (weak crossing)
      - 140 us
-     - 903 s
+     - 1119 s
    * - model, three decks
      - 2 x 12 us and 60 us
-     - 74 to 80 s
-   * - stage_alone, with DRC, LVS and extraction
-     - 20 us
-     - 3 s for the rows
+     - 103 to 145 s
+   * - stage_alone, comp_step and div_ramp, with DRC, LVS and extraction
+     - 20 to 204 us
+     - 3 to 11 s for the rows
 
-The three planted circuit faults ran after the pump rows and took
-8.1 minutes; each was caught. Design runs outside the sign-off are not timed here.
+Two design runs shared the machine for about ten minutes of the run. The
+three planted circuit faults were then aimed at the typical-corner function
+row and took 9.8 minutes after the pump rows; each was caught. They now
+fail short rows (the design review, X3), which take about two minutes.
+Design runs outside the sign-off are not timed here.
 
 6. Changes from the 180 nm publication
 --------------------------------------
@@ -228,8 +327,8 @@ on the plate driver, so the bottom plate's parasitic loads the driver and
 not the pumped node. Min et al. give the pumping-node swing with the
 parasitic ratio, 0.05 to 0.15 for oxide capacitors. The ratio fitted by the
 model, which also carries the backward charge of the switches, is 0.100 at
-tt, 0.020 at slow_cold and 0.122 at fast_hot (model testbench of the run in
-section 5).
+tt, 0.020 at slow_cold and 0.122 at fast_hot (model testbench of the run
+in section 5).
 
 The publication's pump runs free. KEDRO regulates by skipping pulses: the
 comparator and skip gate pass whole clock edges only while the divided output

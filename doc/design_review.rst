@@ -9,11 +9,15 @@ They worked concrete cases through the plan by hand calculation and short
 models of the pump. Findings DR1 to DR8 came from the first review and C1 to
 C5 from a second one. Their results are those of the first cut, one chain of
 three 13.5 pF stages on the schematic with estimated loads. R1 to R6 came
-from a review of that first cut, and their results are those of the present
-pump: two chains of 6.75 pF stages, the stages drawn and extracted, the rest
-on the schematic. The table below gives each failing case, its severity, the
-fix, and the testbench or run that covers it, and each figure names its
-testbench and corner.
+from a review of that first cut, with the stages drawn and extracted and the
+rest on the schematic. R7 and R8 came from a review of the drawn-stage pump,
+and X1 to X5 from a review of the plan beyond the specification, and their
+results are those of the present pump: two chains of 6.75 pF stages, with
+the stages, the comparator and the divider drawn and extracted and the clock
+generators and skip gate on the schematic. X4 concerns the four-stage
+variant, which is not built yet. The table below gives each failing case,
+its severity, the fix, and the testbench or run that covers it, and each
+figure names its testbench and corner.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +233,9 @@ testbench and corner.
        at commit 2be0fce: 6.45 uA at fast_hot, 1.58 uA at tt and 1.22 uA
        at slow_cold (1.59 uA at tt at commit e909dc9). The
        larger held-plate pull-down of item 29 added about 0.3 uA, and the
-       stretch row still misses at fast_hot.
+       stretch row still misses at fast_hot. With the drawn comparator and
+       divider (``make signoff`` at commit d48b858): 6.50, 1.58 and
+       1.21 uA.
    * - R6
      - CI took 31.5 minutes before the drawn stages and crossing rows.
      - medium
@@ -249,31 +255,118 @@ testbench and corner.
        to 718 s). Runs of the same circuit and decks have differed by a
        third, so the whole run is kept well inside the hour rather than at
        its edge.
+   * - R7
+     - Start-up overshoot. The output peaked at 5.215 V at slow_cold and
+       5.307 V at ff, 1.98 V, 85 C with high MIM, because TAP x 25/6 lagged
+       the output by about 0.18 V at the end of the ramp. The peak set the
+       slow_cold stress margin and added about 12 us of start-up.
+     - medium
+     - The speed-up pair counts the string's own capacitance (X1): 7 units
+       above the tap and 20 below, top plates on TAP, one unit side tuned
+       on the extracted divider. The divider is drawn and simulated
+       extracted.
+     - ``signoff/kedro_div.toml``, ``ramp_error`` on the extracted divider:
+       0.078 % at tt, 0.157 % at slow_cold, 0.128 % at fast_hot (at most
+       1 %). ``startup`` in ``make signoff`` at commit d48b858: peak
+       5.076, 5.056 and 5.047 V, start-up 28.3, 39.3 and
+       23.8 us (44.8, 57.4 and 38.3 us before), stress margin 0.375 V at
+       slow_cold (0.285 V before).
+   * - R8
+     - Ripple at 10 uA, about 157 mV at tt and 160 mV at the weak crossing,
+       because long bursts bring both chains in and the droop over the
+       comparator delay grows with the load. 1 MOhm is the binding load.
+     - low
+     - None required. The datasheet gives the ripple at no load, 5 uA and
+       10 uA.
+     - ``make ripple-load`` (``regulation`` at tt, drawn blocks extracted,
+       at commit a3095ab): 93.1 mV with the divider alone, 97.3 mV at
+       5 uA, 164.2 mV at 10 uA.
+   * - X1
+     - A speed-up pair sized against a lumped tap load leaves a 7 % error
+       in the tap's fast ratio, because the string's 0.44 to 0.52 pF to the
+       substrate is spread over 24 inner nodes. The slow_cold peak would
+       only fall to about 5.15 V.
+     - high
+     - (C_top - C_u/6)/(C_top + C_bot + C_tap + (C_u + C_l)/3) = 6/25, met
+       with 7 and 20 equal units, whose size is the free parameter.
+     - ``benches/div_ramp.sp``, lag at the end of the ramp: 153, 189 and
+       115 mV with the 6 to 19 pair (schematic), 13.6, 18.7 and 7.3 mV
+       with 9.7 um units and -1.0, -3.7 and 2.9 mV with 10.1 um units
+       (extracted divider), at tt, slow_cold and fast_hot. Row as R7.
+   * - X2
+     - At ss, 1.98 V, -40 C with high MIM the start-up burst is long, so
+       the edge that crosses the trip moves both chains, about 142 mV, and
+       the peak may pass 5.10 V whatever the divider.
+     - medium
+     - Aim: the peak is at most 5.10 V at slow_cold and 5.15 V at tt,
+       fast_hot and the four crossings.
+     - ``vout_peak_v`` of ``startup`` at the three corners as R7.
+       ``make startup-crossings`` (at commit a3095ab): 5.040 V weak,
+       5.065 V hot_mim_high, 5.063 V cold_mim_high, 5.037 V
+       hot_low_supply, start-up 48.3, 19.8, 24.8 and 36.8 us.
+   * - X3
+     - Once the divider is drawn, a divider fault that patches only the
+       schematic changes nothing that is simulated, and no fault would move
+       a model figure.
+     - medium
+     - ``divider_tap_7`` and ``divider_unit_short`` patch the schematic and
+       ``layout/kedro_div.py`` alike, and the divider is rebuilt for them.
+       The second moves the model's divider ratio and regulated mean. Each
+       drawn block has a layout fault caught by LVS. The circuit faults
+       fail short rows: ``divider_tap_7`` the divider's ``ramp_error``,
+       ``divider_unit_short`` the model's ``model_function`` and
+       ``skip_select_inverted`` the skip gate's ``skip_edges``.
+     - ``make signoff`` at commit d48b858, with the circuit faults aimed at
+       ``function_tt``: 4.360 V with ``divider_tap_7``, 5.553 V with
+       ``divider_unit_short``, 6.231 V with ``skip_select_inverted``
+       (4.85 to 5.15 V). Aimed at the short rows (``signoff sim`` in
+       patched copies): ramp error 11.2 to 14.1 %, model mean 5.695 V with
+       a divider ratio of 0.2118 at tt, and 14 toggles off at every corner.
+       LVS fails with ``divider_wrong_tap_strap`` (TAP strapped one unit
+       high) and ``comp_steer_gate_swap`` (a steering switch gate on
+       REQ).
+   * - X5
+     - The four-stage variant and the drawn blocks add long runs, projecting
+       47 to 72 minutes of CI against 32 to 49.
+     - medium
+     - The drawn blocks' rows use their own short testbenches, and the
+       crossing start-ups, the load sweep and the offset are make targets
+       with recorded results.
+     - ``make signoff`` at commit d48b858: 46.5 minutes on 8 cores
+       (282 CPU minutes), of which the faults took 9.8 minutes after the
+       pump rows. The faults now fail short rows, which take about two
+       minutes.
 
 2. Open items
 -------------
 
-The stress margin at fast_hot is 49.3 mV, 0.7 mV short of the 50 mV aim
-(clean-clone ``.ci/run`` at commit 2be0fce). The no-load current misses its
-stretch goal at fast_hot and is on the pending list.
+The stress margin at fast_hot is 45.9 mV against the 50 mV aim
+(``make signoff`` at commit d48b858). The no-load current misses its
+stretch goal at fast_hot and is on the pending list. With its mean error
+added, the output offset of the drawn blocks is 0.9 mV over its 40 mV
+budget at fast_hot (section 3). The divider's guard ring encloses an empty
+area of about 40 um by 160 um above the capacitor array, which a floor plan
+of the whole pump can use.
 
-Mismatch sample 1 at tt gave 189.5 mV of ripple in one burst in the
-clean-clone runs at commits e909dc9 and 55dba82. Its cause was a race in the
-skip gate, mended at commit 2be0fce (item 32 of the failures list); in the
-clean-clone ``.ci/run`` at that commit the ten samples give 88.5 to
-103.1 mV (sample 1: 96.5 mV) and the tt ripple is 95.4 mV. The ripple row is
-judged at the corners only.
+The drawn comparator releases 50 to 70 ns later than its schematic, and
+asserts later too, so the output droops a few millivolts further below the
+lower trip before a burst starts. At the high-MIM crossings, where half a
+packet is about the width of the band, the first half packet then lands
+short of the upper trip more often and a second one follows. The ripple
+there is 117.9 and 121.2 mV, against 98.1 and 96.1 mV with the schematic
+comparator and the drawn divider (``regulation`` at hot_mim_high and
+cold_mim_high under ``signoff sim``, circuit of commit d48b858). At
+fast_hot it is 106.6 mV, against 98.2 mV at commit 2be0fce. Every ripple
+row keeps at least 28 mV of margin. A faster comparator would recover it.
 
-In the clean-clone ``.ci/run`` at commit e909dc9 every row was met, but the
-planted fault ``divider_tap_7`` gave no value: the testbenches now precharge
-every divider node by name, and the patch had renamed the node R7, so
-ngspice voided the run over an initial condition on a missing node. The
-patch now keeps that name. In the clean-clone ``.ci/run`` at commit 2be0fce
-all three planted circuit faults were caught by the typical-corner function
-row (regulated mean 4.333 V with ``divider_tap_7``, 6.231 V with
-``skip_select_inverted`` and 5.583 V with ``divider_unit_short``, against
-4.85 to 5.15 V; at commit 55dba82, 4.332, 5.652 and 5.584 V) and every
-configuration printed SIGNOFF PASS.
+At the restart, ENB's falling edge kicks the comparator's STAGE2 node to
+-74 mV through 0.36 fF of wiring and the hold device's overlap, while the
+node is held only weakly. This sets the stress margin at fast_hot, 45.9
+mV (49.3 mV at commit 2be0fce, set then by the clock generator). Routing
+ENB away from STAGE2 in the comparator's layout would recover it.
+
+The ripple row is judged at the corners only. The ten mismatch samples at
+tt give 95.4 to 107.0 mV (``make signoff`` at commit d48b858).
 
 3. Crossing and mismatch runs
 -----------------------------
@@ -328,10 +421,12 @@ and chain 2 joining on the third edge. The stage runs were made with the
 stage of item 25.
 
 The output offset was found from 40 mismatch samples at each corner, seeds 1
-to 40 (``make offset``, ``benches/blocks/offset.sp``, schematic). The
-testbench ramps the output through the divider and comparator at 2 mV/us and
-takes the centre of the two trip points, so the divider's lag cancels. The
-budget is 40 mV at 3 sigma and the mean-output window is 150 mV.
+to 40 (``make offset``, ``benches/blocks/offset.sp``). The testbench ramps
+the output through the divider and comparator at 2 mV/us and takes the
+centre of the two trip points, so the divider's lag cancels. The budget is
+40 mV at 3 sigma and the mean-output window is 150 mV. The first three rows
+were run on the schematic, and the last three on the drawn comparator and
+divider, extracted, with the compensated divider (at commit a3095ab).
 
 .. list-table::
    :header-rows: 1
@@ -341,19 +436,31 @@ budget is 40 mV at 3 sigma and the mean-output window is 150 mV.
      - tt
      - slow_cold
      - fast_hot
-   * - Sigma, 0.35 um divider units
+   * - Sigma, 0.35 um divider units, schematic
      - 16.5
      - 15.9
      - 17.2
-   * - Sigma, 0.69 um divider units
+   * - Sigma, 0.69 um divider units, schematic
      - 11.6
      - 10.9
      - 12.5
-   * - 3 sigma, 0.69 um divider units
-     - 34.8
-     - 32.8
-     - 37.5
-   * - Mean of the centre less 5.0 V
+   * - Mean of the centre less 5.0 V, schematic
      - -6.0
      - -5.5
      - -6.2
+   * - Sigma, drawn blocks
+     - 11.2
+     - 10.9
+     - 12.2
+   * - 3 sigma, drawn blocks
+     - 33.7
+     - 32.8
+     - 36.5
+   * - Mean of the centre less 5.0 V, drawn blocks
+     - -4.3
+     - -4.0
+     - -4.5
+
+With the mean error added, the drawn blocks give 38.0, 36.8 and 40.9 mV,
+so fast_hot is 0.9 mV past the budget on that reckoning. The mean output
+rows hold with at least 123 mV of margin (``make signoff`` at commit d48b858).

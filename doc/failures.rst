@@ -1,9 +1,10 @@
 KEDRO design failures
 =====================
 
-Each failure met while bringing the pump up on transistors is listed with its
-cause and its fix. Figures name the testbench and corner that showed them, and
-all come from the schematic with estimated loads.
+Each failure met while bringing the pump up on transistors and drawing its
+blocks is listed with its cause and its fix. Figures name the testbench and
+corner that showed them, and come from the schematic with estimated loads
+unless an item names a drawn and extracted block.
 
 1. Plate edges jumped by the time step
 --------------------------------------

@@ -15,14 +15,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# configuration, its limits file, and the view of its figures
+# configuration, the files that hold its rows, and the view of its figures
 DRAWN = "extracted stages, comparator and divider"
 SOURCES = [
-    ("kedro", "signoff/kedro.limits.toml", DRAWN),
-    ("crossings", "signoff/crossings.toml", DRAWN),
-    ("kedro_stage", "signoff/kedro_stage.toml", "extracted"),
-    ("kedro_comp", "signoff/kedro_comp.toml", "extracted"),
-    ("kedro_div", "signoff/kedro_div.toml", "extracted"),
+    ("kedro", ["signoff/kedro.limits.toml", "signoff/kedro.toml"], DRAWN),
+    ("crossings", ["signoff/crossings.toml"], DRAWN),
+    ("kedro_stage", ["signoff/kedro_stage.toml"], "extracted"),
+    ("kedro_comp", ["signoff/kedro_comp.toml"], "extracted"),
+    ("kedro_div", ["signoff/kedro_div.toml"], "extracted"),
 ]
 MODEL_FIGURES = [("model_vout_mean_v", "Model: regulated mean output", "V"),
                  ("model_ripple_mv", "Model: ripple, worst case", "mV"),
@@ -50,8 +50,8 @@ def margin(spec, value):
 
 
 def rows(runs):
-    for name, limits, view in SOURCES:
-        specs = {spec["name"]: spec for spec in tomllib.loads((ROOT / limits).read_text()).get("spec", [])}
+    for name, files, view in SOURCES:
+        specs = {spec["name"]: spec for path in files for spec in tomllib.loads((ROOT / path).read_text()).get("spec", [])}
         table = runs / name / "spec" / "values.csv"
         with table.open() as handle:
             for record in csv.DictReader(handle):

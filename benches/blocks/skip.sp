@@ -112,6 +112,7 @@ let high2 = v(GCLK2) gt half
 let change2 = abs(high2[1,points - 1] - high2[0,points - 2])
 let toggles2 = floor(mean(change2) * length(change2) + 0.5)
 let toggles2_expected = 6
+let toggle_errors = abs(toggles - toggles_expected) + abs(toggles2 - toggles2_expected)
 
 * pulse widths and CLK to GCLK delay
 let shortest = 1
@@ -220,7 +221,7 @@ meas tran idd_avg avg i(vdd) from=0 to=15u > /dev/null
 let idd_ua = -idd_avg * 1e6
 
 let meas_failures = failures
-print gclk_init_v init_midrail_nodes toggles toggles_expected clocked_toggles
+print gclk_init_v init_midrail_nodes toggles toggles_expected clocked_toggles toggle_errors
 print gclk2_init_v toggles2 toggles2_expected gclk2_min_pulse_ns delay2_ns gclk2_after_reset_v gclk2_max_reset_v
 print gclk_min_pulse_ns delay_ns delay_min_ns gclk_after_reset_v gclk_max_reset_v reset_delay_ns idd_ua meas_failures
 .endc
