@@ -463,4 +463,5 @@ divider, extracted, with the compensated divider (at commit a3095ab).
 
 With the mean error added, the drawn blocks give 38.0, 36.8 and 40.9 mV,
 so fast_hot is 0.9 mV past the budget on that reckoning. The mean output
-rows hold with at least 123 mV of margin (``make signoff`` at commit d48b858).
+rows hold with at least 123 mV of margin (``make signoff`` at commit
+d48b858).
