@@ -84,9 +84,9 @@ run).
 
 Design runs outside the sign-off give the rest of the characteristics. They
 use ``signoff/design/kedro_design.toml`` with the same drawn blocks, and
-were run at commit a3095ab, whose circuit is that of d48b858. The start-up
-at the four crossings (``make startup-crossings``) is given in the table
-below.
+were run with the circuit of commit a3095ab, which is that of d48b858. The
+start-up at the four crossings (``make startup-crossings``) is given in the
+table below.
 
 .. list-table::
    :header-rows: 1

@@ -279,7 +279,7 @@ figure names its testbench and corner.
      - None required. The datasheet gives the ripple at no load, 5 uA and
        10 uA.
      - ``make ripple-load`` (``regulation`` at tt, drawn blocks extracted,
-       at commit a3095ab): 93.1 mV with the divider alone, 97.3 mV at
+       circuit of commit a3095ab): 93.1 mV with the divider alone, 97.3 mV at
        5 uA, 164.2 mV at 10 uA.
    * - X1
      - A speed-up pair sized against a lumped tap load leaves a 7 % error
@@ -301,7 +301,7 @@ figure names its testbench and corner.
      - Aim: the peak is at most 5.10 V at slow_cold and 5.15 V at tt,
        fast_hot and the four crossings.
      - ``vout_peak_v`` of ``startup`` at the three corners as R7.
-       ``make startup-crossings`` (at commit a3095ab): 5.040 V weak,
+       ``make startup-crossings`` (circuit of commit a3095ab): 5.040 V weak,
        5.065 V hot_mim_high, 5.063 V cold_mim_high, 5.037 V
        hot_low_supply, start-up 48.3, 19.8, 24.8 and 36.8 us.
    * - X3
@@ -426,7 +426,8 @@ the output through the divider and comparator at 2 mV/us and takes the
 centre of the two trip points, so the divider's lag cancels. The budget is
 40 mV at 3 sigma and the mean-output window is 150 mV. The first three rows
 were run on the schematic, and the last three on the drawn comparator and
-divider, extracted, with the compensated divider (at commit a3095ab).
+divider, extracted, with the compensated divider (circuit of commit
+a3095ab).
 
 .. list-table::
    :header-rows: 1

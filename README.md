@@ -101,10 +101,10 @@ The extracted comparator's hysteresis is 3.22, 2.49 and 3.92 mV at the tap
 at tt, slow_cold and fast_hot (`benches/blocks/comp_step.sp` in the same
 run). Design runs outside CI, on the drawn blocks, give the start-up at the
 crossings (`make startup-crossings`: peaks 5.040 to 5.065 V, start-up 19.8
-to 48.3 us), the ripple at tt with the divider alone, 5 uA and 10 uA
-(`make ripple-load`: 93.1, 97.3 and 164.2 mV) and the output offset (`make
-offset`: 3 sigma 33.7, 32.8 and 36.5 mV about a mean 4.0 to 4.5 mV low).
-All three were run at commit a3095ab, whose circuit is that of d48b858. The
+to 48.3 us), the ripple at tt with the divider alone, 5 uA and 10 uA (`make
+ripple-load`: 93.1, 97.3 and 164.2 mV) and the output offset (`make offset`:
+3 sigma 33.7, 32.8 and 36.5 mV about a mean 4.0 to 4.5 mV low). All three
+were run with the circuit of commit a3095ab, which is that of d48b858. The
 datasheet gives them in full.
 
 ![Drawn stage](doc/kedro_stage.png)
