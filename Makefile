@@ -7,8 +7,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS  := tt slow_cold fast_hot
 BLOCKS   := comp_step comp_dc resistor_tc skip clock stage pump_open offset
 DRAWN    := kedro_stage kedro_comp kedro_div
+PICTURES := kedro_stage kedro_stage_hv kedro_comp kedro_div kedro_div_apd
 DESIGN   := signoff/design/kedro_design.toml
 CROSSINGS := weak,hot_mim_high,cold_mim_high,hot_low_supply
+RUNS     := 24
 
 .PHONY: pump test pytest signoff layout layout-png tables blocks offset race startup-crossings ripple-load sweeps curves datasheet clean
 
@@ -26,14 +28,17 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, so the short ones fill the cores
-# while the long pump runs finish. Each log is printed whole at the end.
+# The configurations run side by side, and each starts up to 24 runs at
+# once, which is every run of the largest, so the cores stay busy until the
+# last long run ends instead of waiting for a configuration's runs in waves.
+# About 35 runs of 0.3 to 0.8 GB each then share the cores. Each log is
+# printed whole at the end.
 signoff: layout
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config, log in build/$$name.signoff.log"; \
-	  signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	  signoff run -j $(RUNS) $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
@@ -41,12 +46,13 @@ signoff: layout
 	done; \
 	exit $$status
 
-# Drawn blocks, and their pictures for the documents
+# Drawn blocks, and their pictures for the documents. The stage and divider
+# scripts also draw the APD variant's cells.
 layout:
-	@for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py || exit 1; done
+	@for script in $(DRAWN); do $(PYTHON) layout/$$script.py || exit 1; done
 
 layout-png: layout
-	$(PYTHON) layout/kedro_png.py $(DRAWN)
+	$(PYTHON) layout/kedro_png.py $(PICTURES)
 
 # ============================================================================
 # Design work, outside CI

@@ -59,6 +59,29 @@ xqpb  VSS  OUT  B    sky130_fd_pr__pnp_05v5_W3p40L3p40  m=2
 
 .ends kedro_wells_stage
 
+* The last stage of the 6 V chain has one deep n-well at OUT under both the
+* pocket and the PMOS n-well. Its port is named DNW, which tells the stress
+* measure that the PMOS bodies on that net meet the substrate only through
+* the deep n-well.
+.subckt kedro_wells_stage_hv PW DNW A B VSS
+
+* NMOS pocket: p-well PW inside the deep n-well
+* 8.6 um by 13.8 um of p-well as drawn
+xdpw  PW   DNW  sky130_fd_pr__model__parasitic__diode_pw2dn  area=118.7e-12  perim=44.8e-6
+
+* deep n-well under both wells, 10.8 um by 52 um
+xddn  VSS  DNW  sky130_fd_pr__model__parasitic__diode_ps2dn  area=561.6e-12  perim=125.6e-6
+
+* pocket npn
+xqna  DNW  PW   A    VSS  sky130_fd_pr__npn_05v5_W1p00L1p00  m=3
+xqnb  DNW  PW   B    VSS  sky130_fd_pr__npn_05v5_W1p00L1p00  m=3
+
+* vertical pnp: p+ drain, n-well and deep n-well base, substrate collector
+xqpa  VSS  DNW  A    sky130_fd_pr__pnp_05v5_W3p40L3p40  m=2
+xqpb  VSS  DNW  B    sky130_fd_pr__pnp_05v5_W3p40L3p40  m=2
+
+.ends kedro_wells_stage_hv
+
 * ============================================================================
 * Clock generator
 * ============================================================================
@@ -71,6 +94,15 @@ cph2  PH2   VSS  40f
 cgck  GCLK  VSS  5f
 
 .ends kedro_loads_clkgen
+
+.subckt kedro_loads_clkgen4 PH1 PH2 GCLK VSS
+
+* phase buses to four stages, about 530 um of metal 3 each
+cph1  PH1   VSS  53f
+cph2  PH2   VSS  53f
+cgck  GCLK  VSS  5f
+
+.ends kedro_loads_clkgen4
 
 * ============================================================================
 * Skip gate and comparator

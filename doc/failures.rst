@@ -470,3 +470,41 @@ load nodes, the extracted comparator's hysteresis read 4.2 mV at tt against
 the testbench places its step from the measured trip point. REQ and REQB
 now reach the steering switches through the outer channels, and the
 extracted cell gives 3.2 mV and 264 ns.
+
+41. APD divider counts at the 5 V unit
+--------------------------------------
+
+The APD divider, tapped at 5 of 25 units, first took the 10.1 um capacitor
+unit of the 5 V divider. At a one-in-five tap the null needs four lower
+units for each upper one less about 2.4 units, so whole counts of that unit
+land about half a unit off. The extracted ramp error at tt was 2.01 % with
+5 and 19 units, 3.38 % with 5 and 20 and 1.91 % with 6 and 23. The best
+pairs, 6 and 21 or 6 and 22, met the 1 % row with 0.12 to 0.2 % left at
+slow_cold (0.88 and 0.84 %). The unit side was then grown to 11.2 um, where
+6 and 22 units give 0.078, 0.133 and 0.161 % at tt, slow_cold and fast_hot
+(``signoff/kedro_div_apd.toml``, extracted divider).
+
+42. APD steady run started with a volt in the last stages
+---------------------------------------------------------
+
+The first short run of the APD variant in regulation (``apd_steady``) set
+both pumped nodes of each stage to the stage input. The plates start low and
+PH2 rises first, so the first edge lifted every B node a supply above its
+stage input, and stage 3 of each chain pushed about 1 V into OUT3 and OUT7
+at once. The stage-4 pairs then read their largest voltages in the first
+microsecond, which no start-up or restart reaches. Each A node now starts
+at its stage input and each B node a supply below its stage output, as the
+nodes stand after a PH1 half period, so the run opens in the state of
+regulation.
+
+43. Plate kick at the start of a run from initial conditions
+------------------------------------------------------------
+
+A run that opens from initial conditions with ``uic`` settles its plate
+drivers and well switches in the first few steps, and the stress measure
+read that kick as a stress on the clock generator: 2.03 V from gate to body
+of a 1.8 V PMOS in the first 0.5 us of ``apd_steady`` at tt, a margin of
+0.075 V against 0.227 V over the rest of the run. The short APD run judges
+stress only after 2 us (``stress --after 2u``), past the first full clock
+period, and the start-up runs, which open at rest from 0 V, judge the
+whole run.

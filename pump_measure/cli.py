@@ -81,15 +81,27 @@ def report_levels(args, waves, vdd, out):
         raise MeasureError(f"initial level between 20% and 80% of {vdd:g} V on {', '.join(bad)}")
 
 
+def report_stress(args, waves, out):
+    devices = netlist.mos_devices(run_folder(args) / args.deck)
+    ranked = stress.stress_margin(devices, waves, getattr(args, "after", None))
+    worst = ranked[0]
+    out.figure("stress_margin_v", worst.margin)
+    deep = sum(device.deep_nwell for device in devices if "pfet" in device.model)
+    out.note(f"least stress margin on {worst.device} ({worst.model}), pair {worst.pair}, "
+             f"{worst.volts:.4g} V against {worst.rating:g} V, over {len(ranked)} devices, "
+             f"{deep} PMOS bodies on a declared deep n-well")
+    for prefix in args.show or ():
+        largest = stress.largest_under(ranked, prefix.lower())
+        out.note(f"largest pair voltage under {prefix}: {largest.volts:.4g} V on {largest.device}, pair {largest.pair}")
+
+
 # =============================================================================
 # Benches
 # =============================================================================
 
-def regulation(args, out):
-    waves = load_waves(args)
-    vdd = supply_level(args)
+def steady_figures(args, waves, vdd, start, stop, out):
+    """Mean, ripple, PCE, supply current and bursts over a steady window."""
     time = waves.time
-    start, stop = window_of(args.window, waves, 100e-6)
     vout = waves.vector(args.vout)
 
     with out.part():
@@ -114,6 +126,13 @@ def regulation(args, out):
         else:
             out.note("no whole burst of the gated clock lies in the window, so transfers per burst are not measured")
 
+
+def regulation(args, out):
+    waves = load_waves(args)
+    vdd = supply_level(args)
+    start, stop = window_of(args.window, waves, 100e-6)
+    steady_figures(args, waves, vdd, start, stop, out)
+
     with out.part():
         report_levels(args, waves, vdd, out)
 
@@ -132,16 +151,22 @@ def startup(args, out):
     with out.part():
         out.figure("vout_peak_v", settle.peak_before_disable(time, waves.vector(args.vout), waves.vector(args.en), vdd))
 
+    # A variant with no regulation bench of its own takes its steady figures
+    # from a window after the start-up.
+    if args.steady:
+        steady_figures(args, waves, vdd, *args.steady, out)
+
     with out.part():
-        devices = netlist.mos_devices(run_folder(args) / args.deck)
-        ranked = stress.stress_margin(devices, waves)
-        worst = ranked[0]
-        out.figure("stress_margin_v", worst.margin)
-        out.note(f"least stress margin on {worst.device} ({worst.model}), pair {worst.pair}, "
-                 f"{worst.volts:.4g} V against {worst.rating:g} V, over {len(ranked)} devices")
+        report_stress(args, waves, out)
 
     with out.part():
         report_levels(args, waves, vdd, out)
+
+
+def stress_run(args, out):
+    waves = load_waves(args)
+    with out.part():
+        report_stress(args, waves, out)
 
 
 def loadreg(args, out):
@@ -179,7 +204,7 @@ def clock(args, out):
     out.failures.extend(check.problems)
 
 
-BENCHES = {"regulation": regulation, "startup": startup, "loadreg": loadreg, "clock": clock}
+BENCHES = {"regulation": regulation, "startup": startup, "loadreg": loadreg, "clock": clock, "stress": stress_run}
 
 
 # =============================================================================
@@ -201,6 +226,8 @@ def parser():
     files.add_argument("--deck", default="run.sp", help="deck in the run folder (default run.sp)")
     files.add_argument("--vdd", type=value, help="supply level in V (default the last .param vdd of the deck)")
     files.add_argument("--at", type=value, help="time of the initial levels (default the first point)")
+    files.add_argument("--show", action="append", metavar="INSTANCE",
+                       help="note the largest pair voltage of the devices under this instance (repeatable)")
     names = common.add_argument_group("vectors")
     for option, default, meaning in (
         ("--vout",   "vout",       "output"),
@@ -225,10 +252,19 @@ def parser():
     bench = benches.add_parser("startup", parents=[common], help="settling time and device stress")
     bench.add_argument("--final", nargs=2, type=value, metavar=("T0", "T1"), help="default the last 10 us")
     bench.add_argument("--band", type=value, default=2.0, help="settling band in percent (default 2)")
+    bench.add_argument("--steady", nargs=2, type=value, metavar=("T0", "T1"),
+                       help="steady window for the regulation figures (default none)")
+    bench.add_argument("--load", type=value, help="load resistance in Ohm (default the last .param rload of the deck)")
+    bench.add_argument("--reservoir", type=value, help="reservoir capacitance in F, with --steady")
+    bench.add_argument("--period", type=value, default=1e-6, help="CLK period (default 1u)")
 
     bench = benches.add_parser("loadreg", parents=[common], help="load regulation and no-load current")
     bench.add_argument("--noload", nargs=2, type=value, required=True, metavar=("T0", "T1"))
     bench.add_argument("--loaded", nargs=2, type=value, required=True, metavar=("T0", "T1"), help="10 uA load")
+
+    bench = benches.add_parser("stress", parents=[common], help="device stress alone")
+    bench.add_argument("--after", type=value,
+                       help="judge from this time on, past a deck's initial conditions (default the whole run)")
 
     bench = benches.add_parser("clock", parents=[common], help="phase order, overlap and both-low time")
     bench.add_argument("--delay", type=value, default=50e-9, help="longest GCLK to phase delay (default 50n)")
@@ -237,7 +273,10 @@ def parser():
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
+    top = parser()
+    args = top.parse_args(argv)
+    if getattr(args, "steady", None) and args.reservoir is None:
+        top.error("startup --steady needs --reservoir")
     out = Report(args.bench)
     with out.part():
         BENCHES[args.bench](args, out)

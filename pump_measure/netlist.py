@@ -11,6 +11,7 @@ from .errors import MeasureError
 from .units import number
 
 GROUND = ("0", "gnd")
+DEEP_NWELL_PORT = "dnw"
 KIT = "sky130_fd_pr__"
 KIT_MOS = re.compile(rf"{KIT}\w*[np]fet\w*")
 
@@ -48,6 +49,7 @@ class Device:
     model: str
     nodes: tuple
     rating: float
+    deep_nwell: bool = False
 
 
 @dataclass
@@ -193,14 +195,20 @@ def parameter(path, name):
 # =============================================================================
 
 def mos_devices(path):
-    """Every kit MOS instance of the deck, with ngspice's hierarchical names for it and its nodes."""
+    """Every kit MOS instance of the deck, with ngspice's hierarchical names for it and its nodes.
+
+    A net wired to a subcircuit port named DNW is declared a deep n-well, and
+    a device whose body is on such a net is marked so.
+    """
     netlist = read_deck(path)
-    devices = []
-    _flatten(netlist, netlist.top, "", {}, devices, ())
+    devices, declared = [], set()
+    _flatten(netlist, netlist.top, "", {}, devices, declared, ())
+    for device in devices:
+        device.deep_nwell = device.nodes[3] in declared
     return devices
 
 
-def _flatten(netlist, definition, prefix, ports, devices, stack):
+def _flatten(netlist, definition, prefix, ports, devices, declared, stack):
     def node(name):
         if name in GROUND:
             return "0"
@@ -235,4 +243,6 @@ def _flatten(netlist, definition, prefix, ports, devices, stack):
         if len(nodes) != len(child.ports):
             raise MeasureError(f"the instance {name} has {len(nodes)} nodes, but {model} has {len(child.ports)} ports")
         mapping = {port: node(outer) for port, outer in zip(child.ports, nodes)}
-        _flatten(netlist, child, name + ".", mapping, devices, (*stack, child))
+        if DEEP_NWELL_PORT in mapping:
+            declared.add(mapping[DEEP_NWELL_PORT])
+        _flatten(netlist, child, name + ".", mapping, devices, declared, (*stack, child))

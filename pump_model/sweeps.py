@@ -26,6 +26,10 @@ from .equations import Comparator, Pump, Stage  # noqa: E402
 
 CORNERS = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
 VREF = 1.2
+
+# APD variant: a fourth stage and the tap at 5 of the 6 units of the 5 V divider
+APD_STAGES = 4
+APD_TAP = 5 / 6
 RESERVOIR = 100e-12
 FREQUENCY = 1e6
 
@@ -52,9 +56,9 @@ def read_model(text, vdd):
     return stage, comparator, figure_in_log(text, "divider_mohm") * 1e6, figure_in_log(text, "divider_ratio")
 
 
-def operating_point(stage, comparator, divider, ratio, vdd, load_current, frequency=FREQUENCY):
+def operating_point(stage, comparator, divider, ratio, vdd, load_current, frequency=FREQUENCY, stages=3):
     """Output, efficiency and ripple at a load current, regulated while the pump can hold it."""
-    pump = Pump(stage=stage, frequency=frequency)
+    pump = Pump(stage=stage, frequency=frequency, stages=stages)
     target = VREF / ratio
     load = target / load_current if load_current > 0 else math.inf
     total = 1 / (1 / load + 1 / divider)
@@ -118,6 +122,31 @@ def sweep_supply(models, folder):
         curves[corner] = ([p[0] for p in points], [p[1] for p in points])
     pair_plot(folder / "model_supply.png", "Model: output and PCE against supply, 5 uA", "VDD (V)",
               supplies, curves)
+
+
+def apd_model(model):
+    stage, comparator, divider, ratio = model
+    return stage, comparator, divider, ratio * APD_TAP
+
+
+def sweep_load_apd(models, folder):
+    currents = np.linspace(0.25e-6, 20e-6, 80)
+    curves = {}
+    for corner, (vdd, model) in models.items():
+        points = [operating_point(*apd_model(model), vdd, current, stages=APD_STAGES) for current in currents]
+        curves[corner] = ([p[0] for p in points], [p[1] for p in points])
+    pair_plot(folder / "model_apd_load.png", "Model, APD variant: output and PCE against load",
+              "load current (uA)", currents * 1e6, curves)
+
+
+def sweep_supply_apd(models, folder):
+    supplies = np.linspace(1.62, 1.98, 37)
+    curves = {}
+    for corner, (vdd, model) in models.items():
+        points = [operating_point(*apd_model(model), supply, 5e-6, stages=APD_STAGES) for supply in supplies]
+        curves[corner] = ([p[0] for p in points], [p[1] for p in points])
+    pair_plot(folder / "model_apd_supply.png", "Model, APD variant: output and PCE against supply, 5 uA",
+              "VDD (V)", supplies, curves)
 
 
 def efficiency_map(models, folder):
@@ -209,6 +238,8 @@ def main():
     sweep_frequency(models, arguments.folder)
     sweep_supply(models, arguments.folder)
     efficiency_map(models, arguments.folder)
+    sweep_load_apd(models, arguments.folder)
+    sweep_supply_apd(models, arguments.folder)
     ripple_spectrum(models, arguments.folder)
     return 0
 

@@ -17,12 +17,16 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # configuration, the files that hold its rows, and the view of its figures
 DRAWN = "extracted stages, comparator and divider"
+APD = "extracted stages, comparator and APD divider"
 SOURCES = [
-    ("kedro", ["signoff/kedro.limits.toml", "signoff/kedro.toml"], DRAWN),
-    ("crossings", ["signoff/crossings.toml"], DRAWN),
-    ("kedro_stage", ["signoff/kedro_stage.toml"], "extracted"),
-    ("kedro_comp", ["signoff/kedro_comp.toml"], "extracted"),
-    ("kedro_div", ["signoff/kedro_div.toml"], "extracted"),
+    ("kedro", ["signoff/kedro.limits.toml", "signoff/kedro.toml"], DRAWN, ""),
+    ("crossings", ["signoff/crossings.toml"], DRAWN, ""),
+    ("kedro_stage", ["signoff/kedro_stage.toml"], "extracted", ""),
+    ("kedro_comp", ["signoff/kedro_comp.toml"], "extracted", ""),
+    ("kedro_div", ["signoff/kedro_div.toml"], "extracted", ""),
+    ("kedro_apd", ["signoff/kedro_apd.toml"], APD, "APD variant: "),
+    ("kedro_stage_hv", ["signoff/kedro_stage_hv.toml"], "extracted", "APD last stage: "),
+    ("kedro_div_apd", ["signoff/kedro_div_apd.toml"], "extracted", "APD divider: "),
 ]
 MODEL_FIGURES = [("model_vout_mean_v", "Model: regulated mean output", "V"),
                  ("model_ripple_mv", "Model: ripple, worst case", "mV"),
@@ -50,7 +54,7 @@ def margin(spec, value):
 
 
 def rows(runs):
-    for name, files, view in SOURCES:
+    for name, files, view, prefix in SOURCES:
         specs = {spec["name"]: spec for path in files for spec in tomllib.loads((ROOT / path).read_text()).get("spec", [])}
         table = runs / name / "spec" / "values.csv"
         with table.open() as handle:
@@ -58,7 +62,7 @@ def rows(runs):
                 spec = specs[record["row"]]
                 value = float(record["value"])
                 shown = "model and " + view if record["row"] == "model_agreement" else view
-                yield (spec.get("about", record["row"]), limit_text(spec), record["where"],
+                yield (prefix + spec.get("about", record["row"]), limit_text(spec), record["where"],
                        f"{value:.4g} {record['unit']}", f"{margin(spec, value):.3g} {record['unit']}", shown)
     for corner in ("tt", "slow_cold", "fast_hot"):
         log = (runs / "kedro" / "spec" / "model" / corner / "command.log").read_text()

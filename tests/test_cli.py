@@ -192,6 +192,51 @@ def test_startup(tmp_path):
     assert "xdut.xinv.xmn" in errors and "pair d-g" in errors
 
 
+def steady_startup_folder(tmp_path):
+    """A start-up to 6 V at 20 us, then a 120 mV triangle about 6 V with three bursts."""
+    from test_stress import NODES
+
+    folder = tmp_path / "steady"
+    shutil.copytree(CASES / "stress", folder)
+    stop = REGULATION_STOP
+    waves = {name: list(zip([0, 1 * US, 2 * US, stop], [*wave, wave[-1]])) for name, wave in NODES.items()}
+    waves.update(logic_levels(stop, **{"v(xdut.gclk)": toggles(BURSTS, VDD, stop)}))
+    waves["v(en)"] = [(0, 0.0), (1 * US, 0.0), (1.01 * US, VDD), (stop, VDD)]
+    waves["v(vout)"] = [(0, 0.0)] + [(20 * US + 5 * US * step, 5.94 if step % 2 == 0 else 6.06) for step in range(27)]
+    waves["i(vdd)"] = [(0, -30e-6), (stop, -30e-6)]
+    time, vectors = sample(waves)
+    write_raw(folder / "waves.raw", time, vectors)
+    return folder
+
+
+def test_startup_steady_window(tmp_path):
+    folder = steady_startup_folder(tmp_path)
+    code, figures, errors = run_measure(folder, "startup", "--vdd", "1.8", "--final", "30u", "130u",
+                                        "--steady", "30u", "130u", "--load", "1.2meg", "--reservoir", "100p")
+    pce = 100 * mean_square(5.94, 6.06) / 1.2e6 / (VDD * 30e-6)
+    assert figures["vout_mean_v"] == pytest.approx(6.0, rel=1e-5)
+    assert figures["ripple_mv"] == pytest.approx(120.0, rel=1e-5)
+    assert figures["pce_pct"] == pytest.approx(pce, rel=1e-5)
+    assert figures["idd_ua"] == pytest.approx(30.0, rel=1e-5)
+    assert figures["bursts_in_window"] == 3
+    assert figures["vout_peak_v"] == pytest.approx(6.06, rel=1e-5)
+    # The stress deck's plain stage-2 n-well is the output here, 6.06 V over ground.
+    assert figures["stress_margin_v"] == pytest.approx(-0.56, abs=1e-6)
+    assert code == 0, errors
+
+
+def test_startup_without_steady_window(tmp_path):
+    folder = steady_startup_folder(tmp_path)
+    code, figures, errors = run_measure(folder, "startup", "--vdd", "1.8", "--final", "30u", "130u")
+    assert code == 0, errors
+    assert "vout_mean_v" not in figures and "pce_pct" not in figures
+
+
+def test_startup_steady_needs_the_reservoir(tmp_path):
+    code, figures, errors = run_measure(tmp_path, "startup", "--steady", "30u", "130u")
+    assert code == 2 and "--reservoir" in errors
+
+
 # =============================================================================
 # Load regulation
 # =============================================================================

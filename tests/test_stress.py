@@ -177,6 +177,72 @@ def test_missing_node_fails(tmp_path):
 
 
 # =============================================================================
+# Declared deep n-well
+# =============================================================================
+
+DEEP_ORDERS = ["deep_nwell", "deep_nwell_reversed"]
+
+# The last stage's PMOS n-well (vout) sits in a deep n-well that xwell2
+# declares through its DNW port; the stage on hi has a plain n-well.
+DEEP_NODES = {
+    "v(vdd)":            [1.8, 1.8, 1.8],
+    "v(en)":             [0.0, 1.8, 1.8],
+    "v(xdut.mid)":       [0.0, 3.0, 4.5],
+    "v(vout)":           [0.0, 5.0, 6.0],
+    "v(xdut.hi)":        [0.0, 4.0, 5.0],
+    "xdut.xstage1.a":    [0.0, 3.0, 4.5],
+    "xdut.xstage1.pw":   [0.0, 1.8, 1.8],
+    "xdut.xstage2.a":    [0.0, 5.0, 5.0],
+    "xdut.xstage2.pw":   [0.0, 3.0, 4.5],
+    "xdut.xstage3.a":    [0.0, 4.0, 5.0],
+    "xdut.xstage3.pw":   [0.0, 1.8, 1.8],
+}
+
+
+def deep_margins(tmp_path, order, nodes):
+    folder = run_folder(tmp_path, order, nodes)
+    ranked = stress_margin(mos_devices(folder / "run.sp"), read_raw(folder / "waves.raw"))
+    return ranked, {stress.device: stress for stress in ranked}
+
+
+@pytest.mark.parametrize("order", DEEP_ORDERS)
+def test_declared_bodies(order):
+    devices = {device.name: device.deep_nwell for device in mos_devices(CASES / order / "run.sp")}
+    assert devices == {
+        "xdut.xstage1.xmn1": False, "xdut.xstage1.xmp1": False,
+        "xdut.xstage2.xmn1": False, "xdut.xstage2.xmp1": True,
+        "xdut.xstage3.xmn1": False, "xdut.xstage3.xmp1": False,
+    }
+
+
+@pytest.mark.parametrize("order", DEEP_ORDERS)
+def test_declared_body_at_6v_passes(tmp_path, order):
+    ranked, by_device = deep_margins(tmp_path, order, DEEP_NODES)
+    assert by_device["xdut.xstage2.xmp1"].pair != "b-sub"
+    assert by_device["xdut.xstage2.xmp1"].volts == pytest.approx(1.0)
+    assert (ranked[0].device, ranked[0].pair) == ("xdut.xstage3.xmp1", "b-sub")
+    assert ranked[0].margin == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("order", DEEP_ORDERS)
+def test_undeclared_body_at_6v_fails(tmp_path, order):
+    nodes = dict(DEEP_NODES, **{"v(xdut.hi)": [0.0, 5.0, 6.0], "xdut.xstage3.a": [0.0, 5.0, 6.0]})
+    ranked, _ = deep_margins(tmp_path, order, nodes)
+    assert (ranked[0].device, ranked[0].pair) == ("xdut.xstage3.xmp1", "b-sub")
+    assert ranked[0].margin == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("order", DEEP_ORDERS)
+def test_stage_without_its_well_declaration_fails(tmp_path, order):
+    folder = run_folder(tmp_path, order, DEEP_NODES)
+    cells = folder / "cells.spice"
+    cells.write_text(cells.read_text().replace("xwell2 out 0 wells_hv\n", ""))
+    ranked = stress_margin(mos_devices(folder / "run.sp"), read_raw(folder / "waves.raw"))
+    assert (ranked[0].device, ranked[0].pair) == ("xdut.xstage2.xmp1", "b-sub")
+    assert ranked[0].margin == pytest.approx(-0.5)
+
+
+# =============================================================================
 # Command line
 # =============================================================================
 
@@ -189,3 +255,61 @@ def test_startup_command_stress(tmp_path, order):
     # This deck has no settling and no gated clock, so the bench as a whole fails.
     assert code != 0
     assert "t_settle_us" not in figures
+
+
+@pytest.mark.parametrize("order", DEEP_ORDERS)
+def test_startup_command_declared_well(tmp_path, order):
+    folder = run_folder(tmp_path, order, DEEP_NODES)
+    code, figures, errors = run_measure(folder, "startup", "--final", "1.5u", "2u")
+    assert figures["stress_margin_v"] == pytest.approx(0.5)
+    assert "xdut.xstage3.xmp1" in errors and "1 PMOS bodies on a declared deep n-well" in errors
+    assert code != 0
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_stress_command(tmp_path, order):
+    folder = run_folder(tmp_path, order)
+    code, figures, errors = run_measure(folder, "stress")
+    assert code == 0, errors
+    assert figures == {"stress_margin_v": pytest.approx(0.15)}
+    assert "xdut.xinv.xmn" in errors and "0 PMOS bodies on a declared deep n-well" in errors
+
+
+def test_stress_command_without_waves(tmp_path):
+    shutil.copytree(CASES / "stress", tmp_path / "case")
+    code, figures, errors = run_measure(tmp_path / "case", "stress")
+    assert code != 0 and "stress_margin_v" not in figures
+
+
+@pytest.mark.parametrize("order", DEEP_ORDERS)
+def test_largest_pair_under_an_instance(tmp_path, order):
+    # stage 2's devices see 3.2 V (xmn1, d-g) and 1.0 V (xmp1, d-g), its n-well
+    # being declared; stage 1's n-well is not, so its 4.5 V to ground counts
+    folder = run_folder(tmp_path, order, DEEP_NODES)
+    code, figures, errors = run_measure(folder, "stress", "--show", "xdut.xstage2", "--show", "xdut.xstage1")
+    assert code == 0, errors
+    assert "under xdut.xstage2: 3.2 V on xdut.xstage2.xmn1, pair d-g" in errors
+    assert "under xdut.xstage1: 4.5 V on xdut.xstage1.xmp1, pair b-sub" in errors
+
+
+def test_largest_pair_under_a_missing_instance(tmp_path):
+    folder = run_folder(tmp_path, "deep_nwell", DEEP_NODES)
+    code, figures, errors = run_measure(folder, "stress", "--show", "xdut.xstage9")
+    assert code != 0 and "no MOS device under xdut.xstage9" in errors
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_stress_command_after_initial_conditions(tmp_path, order):
+    # From 1.5 us only the 2 us point counts: the inverter's 1.8 V steps
+    # (margin 0.3 V) come before stage 2's 5.1 V n-well (margin 0.4 V).
+    folder = run_folder(tmp_path, order)
+    code, figures, errors = run_measure(folder, "stress", "--after", "1.5u")
+    assert code == 0, errors
+    assert figures["stress_margin_v"] == pytest.approx(0.3)
+    assert "least stress margin on xdut.xinv.xm" in errors
+
+
+def test_stress_command_after_the_run(tmp_path):
+    folder = run_folder(tmp_path, "stress")
+    code, figures, errors = run_measure(folder, "stress", "--after", "3u")
+    assert code != 0 and "ends before" in errors

@@ -8,7 +8,7 @@ import pytest
 
 from pump_measure import MeasureError
 from pump_model.equations import Comparator, Stage
-from pump_model.sweeps import operating_point, read_model, ripple_waveform
+from pump_model.sweeps import apd_model, operating_point, read_model, ripple_waveform
 
 STAGE = Stage(capacitance=6.75e-12, alpha=0.1, switch_resistance=500.0, plate_swing=1.0,
               supply_ratio=2.0, loss_current=5e-6, reference_vdd=1.8, reference_frequency=1e6)
@@ -51,6 +51,25 @@ def test_light_load_is_regulated_and_heavy_load_is_not():
     assert not math.isnan(light[2])
     assert heavy[0] < 4.5
     assert math.isnan(heavy[2])
+
+
+def test_apd_variant_regulates_to_6v():
+    # tap at 5 of 25 units: 1.2 V / 0.2 = 6.0 V, held by four stages at 5 uA
+    model = apd_model(MODEL)
+    assert model[3] == pytest.approx(0.2)
+    vout, efficiency, ripple = operating_point(*model, 1.8, 5e-6, stages=4)
+    assert vout == pytest.approx(6.0, abs=0.1)
+    assert not math.isnan(ripple)
+    assert 0 < efficiency < 100
+
+
+def test_apd_variant_needs_its_fourth_stage():
+    # Three stages give 1.8 + 3 x 1.8 / 1.1 = 6.71 V open circuit behind
+    # 3 x 67 kOhm / 2, so 5.7 V at 10 uA; four give 8.35 V behind 135 kOhm.
+    three = operating_point(*apd_model(MODEL), 1.8, 10e-6, stages=3)
+    four = operating_point(*apd_model(MODEL), 1.8, 10e-6, stages=4)
+    assert three[0] == pytest.approx(5.72, abs=0.02) and math.isnan(three[2])
+    assert four[0] == pytest.approx(6.0, abs=0.1)
 
 
 def test_efficiency_rises_with_supply_falling_toward_the_target():
