@@ -29,7 +29,8 @@ vdd    VDD   0     pwl(0 0 0.2u {vdd})
 vclk   CLKS  0     pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 rclk   CLKS  CLK   1k
 
-* enable at 1 us, low from 85 us to 100 us
+* enable at 1 us, low from 85 us to 100 us; the restart's worst stress comes
+* within its first 5 us
 ven    ENS   0     pwl(0 0 1u 0 1.002u {vdd} 85u {vdd} 85.002u 0 100u 0 100.002u {vdd})
 ren    ENS   EN    1k
 
@@ -55,7 +56,7 @@ cres   VOUT  0     100p
 
 .control
 set num_threads=1
-tran 10n 115u 0 uic
+tran 10n 110u 0 uic
 write waves.raw
 .endc
 

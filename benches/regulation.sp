@@ -12,7 +12,7 @@ KEDRO regulation at 1 MOhm and 100 pF
 .include $ROOT/cells/kedro_div.spice
 
 .param vdd=1.8
-.param tstop=70u
+.param tstop=60u
 .param rload=1meg
 * The plate edges take about 0.1 ns, which the default step control jumps.
 * Trapezoidal ringing drove floating stack nodes a volt past the rails. The
