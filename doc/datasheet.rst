@@ -14,7 +14,9 @@ to the first chain while charge is wanted. The divider's speed-up
 capacitors count the string's own capacitance to the substrate, so the tap
 follows the output through a start-up ramp within 0.2 % of 5 V. The second chain joins only from
 the fourth edge that the first chain takes in a burst, so a short burst
-moves half packets and a long one the full charge.
+moves half packets and a long one the full charge. A variant with four
+stages a chain biases an avalanche photodiode at 6.0 V on the same cells
+(section 7).
 
 The pins are listed in the table below.
 
@@ -55,7 +57,10 @@ stages, the comparator and the divider drawn and extracted (capacitance
 only), estimated wires between them, and the clock generators and skip gate
 on their schematics with estimated wire loads. The drawn blocks' own rows
 come from their extracted netlists alone. The model rows come from the model
-testbench of the same run. The corners are tt (1.8 V, 27 C), slow_cold (ss,
+testbench of the same run. The rows that begin "APD" are the APD
+variant's, the specification's limits applied to 6.0 V (section 7), with
+its fourth stages and divider drawn and extracted too. The corners are tt
+(1.8 V, 27 C), slow_cold (ss,
 1.62 V, -40 C, high resistors and MIM), fast_hot (ff, 1.98 V, 85 C, low
 resistors and MIM), and the crossings weak (ss, 1.62 V, -40 C, low MIM),
 hot_mim_high (ff, 1.98 V, 85 C, high MIM), cold_mim_high (ss, 1.98 V, -40 C,
@@ -63,11 +68,11 @@ high MIM) and hot_low_supply (ff, 1.62 V, 85 C, low MIM).
 
 .. include:: datasheet_rows.rst
 
-Two rows of the project were added after that run, for the planted faults.
-The model's regulated mean, 4.85 to 5.15 V, is 5.017, 5.032 and 5.022 V at
-tt, slow_cold and fast_hot in the model testbench of the run. The skip
-gate's toggle count against its REQ pattern (``benches/blocks/skip.sp``,
-schematic skip gate) is off by no toggle at any corner (``signoff sim``).
+Two rows are the project's, for the planted faults. The model's regulated
+mean, 4.85 to 5.15 V, is 5.017, 5.032 and 5.022 V at tt, slow_cold and
+fast_hot in the model testbench of the run. The skip gate's toggle count
+against its REQ pattern (``benches/blocks/skip.sp``, schematic skip gate)
+is off by no toggle at any corner.
 
 The model's ripple is the worst case of its burst rules (band, last packet,
 the share of the next packet inside the release delay and one half period of
@@ -148,7 +153,7 @@ row is met (the design review, section 3, schematic blocks). The largest
 source-to-well forward bias of a stage switch is 0.39 V over the corners
 and crossings (``benches/blocks/stage.sp``, schematic stages). The ripple
 is a row at the corners only; the ten mismatch samples of the sign-off run
-give 95.4 to 107.0 mV. A REQ edge swept across a CLK edge in 98 steps at each
+give 95.2 to 105.6 mV. A REQ edge swept across a CLK edge in 98 steps at each
 corner (``make race`` at commit 2be0fce, ``benches/blocks/skip_race.sp``,
 schematic skip gate) never brings the second chain in before the fourth
 edge that the first chain takes.
@@ -161,7 +166,7 @@ The first two figures are the transistor runs at tt of the run in section
 (``make curves`` makes the same runs on their own). The output rises to
 the upper trip with one packet of overshoot and holds there, because the
 tap follows the ramp. The start-up run enables the pump with the reservoir
-at 0 V, disables it at 90 us and enables it again at 110 us.
+at 0 V, disables it at 80 us and enables it again at 100 us.
 
 .. image:: curve_startup.png
 
@@ -256,11 +261,13 @@ schematic in netgen. The blocks take the areas in the table below.
 5. Run times
 ------------
 
-The figures of this datasheet come from ``make signoff`` at commit d48b858
-on 8 cores. The five sign-off configurations ran side by side, so up to
-16 ngspice runs of one thread each shared the cores, and the whole run
-took 46.5 minutes (282 CPU minutes). The table below gives the time
-of one run of each testbench in it.
+The figures of this datasheet come from ``make signoff`` in the clean-clone
+``.ci/run`` at commit 85b89e9 on 8 cores, with nothing else running. The
+eight sign-off configurations ran side by side, each starting all its runs
+at once, so 28 long ngspice runs of one thread each shared the cores, and
+the whole ``.ci/run`` took 45.0 minutes. The table below gives the wall
+time of one run of each testbench in it, with about a quarter of a core
+each.
 
 .. list-table::
    :header-rows: 1
@@ -270,32 +277,42 @@ of one run of each testbench in it.
      - Simulated
      - Time for one run
    * - regulation (pump rows)
-     - 70 us
-     - 599 to 959 s
+     - 60 us
+     - 1927 to 2090 s
    * - regulation (crossing rows)
      - 60 us
-     - 799 to 935 s
+     - 1842 to 2100 s
    * - startup
-     - 130 us
-     - 1054 to 1164 s
+     - 115 us
+     - 2413 to 2515 s
    * - loadreg (pump rows)
      - 140 us
-     - 612 to 637 s
+     - 2298 to 2339 s
    * - loadreg (weak crossing)
      - 140 us
-     - 1119 s
+     - 2313 s
+   * - apd_startup
+     - 110 us
+     - 2476 to 2597 s
+   * - apd_loadreg (weak crossing)
+     - 110 us
+     - 2288 s
+   * - apd_steady
+     - 12 us
+     - 508 s
    * - model, three decks
      - 2 x 12 us and 60 us
-     - 103 to 145 s
-   * - stage_alone, comp_step and div_ramp, with DRC, LVS and extraction
+     - 463 to 512 s
+   * - stage_alone, stage_alone_hv, comp_step, div_ramp and div_apd_ramp,
+       with DRC, LVS and extraction
      - 20 to 204 us
-     - 3 to 11 s for the rows
+     - 4 to 22 s for the rows
 
-Two design runs shared the machine for about ten minutes of the run. The
-three planted circuit faults were then aimed at the typical-corner function
-row and took 9.8 minutes after the pump rows; each was caught. They now
-fail short rows (the design review, X3), which take about two minutes.
-Design runs outside the sign-off are not timed here.
+The planted faults fail short rows (the design review, X3 and X4), which
+took 115 s for the pump and 77 s for the APD variant after their rows.
+The same run at commit 44e3a73, with 70 us regulation runs and start-up
+runs of 130 and 115 us, took 50.4 minutes. Design runs outside the sign-off
+are not timed here.
 
 6. Changes from the 180 nm publication
 --------------------------------------
@@ -334,3 +351,155 @@ The publication's pump runs free. KEDRO regulates by skipping pulses: the
 comparator and skip gate pass whole clock edges only while the divided output
 is below the reference, so the output holds 5.0 V from no load to beyond
 10 uA and the supply current follows the load.
+
+7. APD variant
+--------------
+
+``kedro_apd`` is a second top cell with the pins of ``kedro`` that biases an
+avalanche photodiode at 6.0 V. Its two chains have four stages each on the
+same skip gate, clock generators and comparator, and its divider
+``kedro_div_apd`` taps 5 of 25 units, so VOUT is 5 VREF. The first three
+stages of each chain are ``kedro_stage``. The fourth, ``kedro_stage_hv``,
+has the same devices, but one deep n-well at its output holds both the NMOS
+pocket and the PMOS n-well, so no n-well meets the substrate at 6.0 V and no
+grounded bar runs over the deep n-well. Its well subcircuit names the deep
+n-well as a port ``DNW``, and the stress measure excuses a PMOS body from the
+5.5 V check against the substrate only on a net so declared. The 5.0 V pump
+and its stage are unchanged.
+
+The rows of ``signoff/kedro_apd.toml`` are the specification's limits
+applied to 6.0 V. They were met in the sign-off run of section 5, with
+the stages, the fourth stages, the comparator and the APD divider drawn and
+extracted (capacitance only), and the clock generators and skip gate on
+their schematics. The mean, ripple and PCE come from the steady window of
+the start-up run, 55 to 85 us, into 1.2 MOhm and 100 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Mean output (V)
+     - 5.82 to 6.18
+     - 5.991
+     - 6.002
+     - 5.989
+   * - Ripple (mV)
+     - at most 150
+     - 94.1
+     - 108.9
+     - 97.8
+   * - PCE at 5 uA (%)
+     - at least 35
+     - 53.9
+     - 59.3
+     - 43.0
+   * - Supply current at 5 uA (uA)
+     - none
+     - 31.3
+     - 31.0
+     - 35.9
+   * - Start-up to 2 % (us)
+     - at most 100 at slow_cold
+     - 36.3
+     - 51.3
+     - 30.3
+   * - Start-up peak (V)
+     - none
+     - 6.038
+     - 6.059
+     - 6.066
+   * - Stress margin, start-up run (V)
+     - at least 0
+     - 0.226
+     - 0.375
+     - 0.046
+   * - Stress margin, 2 to 12 us in regulation (V)
+     - at least 0 at tt
+     - 0.227
+     -
+     -
+
+The load regulation from no load to 10 uA at the weak crossing (ss, 1.62 V,
+-40 C, high resistors, low MIM) is 0.590 % against at most 2 %, with
+2.95 uA of supply current at no load (``apd_loadreg``). The least stress
+margin lies outside the stages at every corner: in the comparator at tt
+(1.874 V from drain to source of a 1.8 V PMOS), the skip gate at slow_cold
+and the clock generator at fast_hot (2.054 V from drain to gate), as in the
+5.0 V pump, where the comparator sees the same 2.054 V at fast_hot. With
+the fourth stage instanced as the plain ``kedro_stage`` and its wells as
+the 5 V pocket's, the margin in regulation falls to
+-0.504 V at tt, because the PMOS n-well meets the substrate at 6.0 V (the
+planted fault ``apd_stage4_plain``, which the row catches).
+
+The fourth stage is the one that the variant adds at 6.0 V. Read from the
+start-up runs above (``pump_measure stress --show``), the largest voltage
+across any terminal pair of its devices is 2.39, 1.95 and 2.76 V over the
+whole run at tt, slow_cold and fast_hot (source to p-well of a recharge
+switch), and 1.92, 1.63 and 2.20 V from 99 us on, in the restart after
+15 us disabled (gate to source of a transfer switch). Its pumped nodes A
+and B lie at most 1.84, 1.63 and 2.04 V apart in the start-up and 1.92,
+1.63 and 2.20 V in the restart. Every figure is well inside the 5.5 V
+rating of the 5 V devices. The stage inputs of the fourth stages, OUT3 and
+OUT7, reach at most 4.95, 4.91 and 5.01 V, so the first three stages stay
+below 5.5 V on every pair. These figures come from the waveforms of
+``apd_startup`` in the sign-off run of section 5.
+
+The drawn fourth stage and the APD divider have rows of their own, on the
+extracted cell alone, in ``signoff/kedro_stage_hv.toml`` and
+``signoff/kedro_div_apd.toml`` (section 2): the stage gives 1.740, 1.788
+and 1.690 times VDD into 5 uA with its input at VDD, and the divider's tap
+follows a 45 us ramp to 6.0 V within 0.078, 0.133 and 0.161 % of 6.0 V at
+tt, slow_cold and fast_hot. Its speed-up pair is 6 units above the tap and
+22 below, of 11.2 um MIM squares, by the rule of the design review (X1)
+with the string's own capacitance counted.
+
+The sweeps below come from the model with the parameters that the model
+testbench fitted for the 5.0 V pump at each corner, run with four stages
+and the tap at 5 of 25 units. They are the model's, not transistor runs.
+The model holds 6.0 V to within 0.5 % up to 13.3 uA at slow_cold (high
+MIM) and 19.1 uA at tt.
+
+.. image:: model_apd_load.png
+
+.. image:: model_apd_supply.png
+
+The fourth stage is drawn by ``layout/kedro_stage.py`` as a second cell,
+142.0 um by 63.0 um like the stage, with one deep n-well of 10.8 um by
+52 um under the pocket and the PMOS n-well. The divider is drawn by
+``layout/kedro_div.py`` as a second cell, 81.2 um by 264.4 um. Both are
+clean in Magic's and KLayout's DRC and match their schematics in netgen.
+A grounded bar left over the deep n-well is caught by Magic's DRC (the
+planted fault ``stage_hv_ground_bar_over_deep``), and a speed-up unit
+joined to the wrong plate bus by LVS (``divider_apd_cap_wrong_bus``).
+
+.. image:: kedro_stage_hv.png
+
+.. image:: kedro_div_apd.png
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Block
+     - Area (um2)
+     - Basis
+   * - Six stages and two fourth stages
+     - 71,500
+     - drawn, 8,939 each
+   * - Comparator
+     - 8,996
+     - drawn
+   * - APD divider, 81.2 um by 264.4 um
+     - 21,479
+     - drawn
+   * - Two clock generators and the skip gate
+     - 2,000
+     - estimate
+   * - Whole variant, with 30 % for wiring
+     - 135,000
+     - estimate

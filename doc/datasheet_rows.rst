@@ -13,104 +13,104 @@
    * - mean regulated output, 1 MOhm and 100 pF, typical corner
      - 4.85 to 5.15 V
      - tt
-     - 4.984 V
-     - 0.134 V
+     - 4.983 V
+     - 0.133 V
      - extracted stages, comparator and divider
    * - mean regulated output, 1 MOhm and 100 pF
      - 4.85 to 5.15 V
      - tt
-     - 4.984 V
-     - 0.134 V
+     - 4.983 V
+     - 0.133 V
      - extracted stages, comparator and divider
    * - mean regulated output, 1 MOhm and 100 pF
      - 4.85 to 5.15 V
      - slow_cold
-     - 4.984 V
-     - 0.134 V
+     - 4.983 V
+     - 0.133 V
      - extracted stages, comparator and divider
    * - mean regulated output, 1 MOhm and 100 pF
      - 4.85 to 5.15 V
      - fast_hot
-     - 4.988 V
-     - 0.138 V
+     - 4.987 V
+     - 0.137 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 1
-     - 4.992 V
-     - 0.142 V
+     - 4.99 V
+     - 0.14 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 2
-     - 4.977 V
-     - 0.127 V
-     - extracted stages, comparator and divider
-   * - mean regulated output with untrimmed mismatch
-     - 4.85 to 5.15 V
-     - tt sample 3
-     - 4.989 V
-     - 0.139 V
-     - extracted stages, comparator and divider
-   * - mean regulated output with untrimmed mismatch
-     - 4.85 to 5.15 V
-     - tt sample 4
-     - 4.973 V
-     - 0.123 V
-     - extracted stages, comparator and divider
-   * - mean regulated output with untrimmed mismatch
-     - 4.85 to 5.15 V
-     - tt sample 5
-     - 4.996 V
-     - 0.146 V
-     - extracted stages, comparator and divider
-   * - mean regulated output with untrimmed mismatch
-     - 4.85 to 5.15 V
-     - tt sample 6
-     - 4.986 V
-     - 0.136 V
-     - extracted stages, comparator and divider
-   * - mean regulated output with untrimmed mismatch
-     - 4.85 to 5.15 V
-     - tt sample 7
-     - 4.974 V
-     - 0.124 V
-     - extracted stages, comparator and divider
-   * - mean regulated output with untrimmed mismatch
-     - 4.85 to 5.15 V
-     - tt sample 8
-     - 4.985 V
-     - 0.135 V
-     - extracted stages, comparator and divider
-   * - mean regulated output with untrimmed mismatch
-     - 4.85 to 5.15 V
-     - tt sample 9
      - 4.976 V
      - 0.126 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
+     - tt sample 3
+     - 4.987 V
+     - 0.137 V
+     - extracted stages, comparator and divider
+   * - mean regulated output with untrimmed mismatch
+     - 4.85 to 5.15 V
+     - tt sample 4
+     - 4.971 V
+     - 0.121 V
+     - extracted stages, comparator and divider
+   * - mean regulated output with untrimmed mismatch
+     - 4.85 to 5.15 V
+     - tt sample 5
+     - 4.994 V
+     - 0.144 V
+     - extracted stages, comparator and divider
+   * - mean regulated output with untrimmed mismatch
+     - 4.85 to 5.15 V
+     - tt sample 6
+     - 4.984 V
+     - 0.134 V
+     - extracted stages, comparator and divider
+   * - mean regulated output with untrimmed mismatch
+     - 4.85 to 5.15 V
+     - tt sample 7
+     - 4.973 V
+     - 0.123 V
+     - extracted stages, comparator and divider
+   * - mean regulated output with untrimmed mismatch
+     - 4.85 to 5.15 V
+     - tt sample 8
+     - 4.984 V
+     - 0.134 V
+     - extracted stages, comparator and divider
+   * - mean regulated output with untrimmed mismatch
+     - 4.85 to 5.15 V
+     - tt sample 9
+     - 4.975 V
+     - 0.125 V
+     - extracted stages, comparator and divider
+   * - mean regulated output with untrimmed mismatch
+     - 4.85 to 5.15 V
      - tt sample 10
-     - 4.992 V
-     - 0.142 V
+     - 4.99 V
+     - 0.14 V
      - extracted stages, comparator and divider
    * - power conversion efficiency at 5 uA load
      - at least 35 %
      - tt
-     - 55.09 %
+     - 55.1 %
      - 20.1 %
      - extracted stages, comparator and divider
    * - power conversion efficiency at 5 uA load
      - at least 35 %
      - slow_cold
-     - 61.52 %
-     - 26.5 %
+     - 61.61 %
+     - 26.6 %
      - extracted stages, comparator and divider
    * - power conversion efficiency at 5 uA load
      - at least 35 %
      - fast_hot
-     - 43.01 %
-     - 8.01 %
+     - 43.11 %
+     - 8.11 %
      - extracted stages, comparator and divider
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
@@ -133,14 +133,14 @@
    * - supply current at 5 uA load
      - at most 60 uA
      - tt
-     - 25.04 uA
+     - 24.98 uA
      - 35 uA
      - extracted stages, comparator and divider
    * - power conversion efficiency at 5 uA load, stretch
      - at least 55 %, stretch
      - tt
-     - 55.09 %
-     - 0.0912 %
+     - 55.1 %
+     - 0.104 %
      - extracted stages, comparator and divider
    * - enable to within 2% of the final output, reservoir from 0 V
      - at most 100 us
@@ -151,7 +151,7 @@
    * - least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up and steady state
      - at least 0 V
      - tt
-     - 0.2257 V
+     - 0.2256 V
      - 0.226 V
      - extracted stages, comparator and divider
    * - least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up and steady state
@@ -163,8 +163,8 @@
    * - least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up and steady state
      - at least 0 V
      - fast_hot
-     - 0.04586 V
-     - 0.0459 V
+     - 0.04596 V
+     - 0.046 V
      - extracted stages, comparator and divider
    * - mean output change from no load to 10 uA
      - at most 2 %
@@ -220,6 +220,42 @@
      - 1.059 %
      - 0.941 %
      - model and extracted stages, comparator and divider
+   * - the model's regulated mean output, from the same corner's block runs
+     - 4.85 to 5.15 V
+     - tt
+     - 5.017 V
+     - 0.133 V
+     - extracted stages, comparator and divider
+   * - the model's regulated mean output, from the same corner's block runs
+     - 4.85 to 5.15 V
+     - slow_cold
+     - 5.032 V
+     - 0.118 V
+     - extracted stages, comparator and divider
+   * - the model's regulated mean output, from the same corner's block runs
+     - 4.85 to 5.15 V
+     - fast_hot
+     - 5.022 V
+     - 0.128 V
+     - extracted stages, comparator and divider
+   * - gated clock toggles that differ in count from those of the REQ pattern
+     - at most 0 toggles
+     - tt
+     - 0 toggles
+     - 0 toggles
+     - extracted stages, comparator and divider
+   * - gated clock toggles that differ in count from those of the REQ pattern
+     - at most 0 toggles
+     - slow_cold
+     - 0 toggles
+     - 0 toggles
+     - extracted stages, comparator and divider
+   * - gated clock toggles that differ in count from those of the REQ pattern
+     - at most 0 toggles
+     - fast_hot
+     - 0 toggles
+     - 0 toggles
+     - extracted stages, comparator and divider
    * - mean regulated output, 1 MOhm and 100 pF
      - 4.85 to 5.15 V
      - weak
@@ -327,6 +363,132 @@
      - fast_hot
      - 0.1282 %
      - 0.872 %
+     - extracted
+   * - APD variant: mean regulated output, 1.2 MOhm and 100 pF, steady window of the start-up run
+     - 5.82 to 6.18 V
+     - tt
+     - 5.991 V
+     - 0.171 V
+     - extracted stages, comparator and APD divider
+   * - APD variant: mean regulated output, 1.2 MOhm and 100 pF, steady window of the start-up run
+     - 5.82 to 6.18 V
+     - slow_cold
+     - 6.002 V
+     - 0.178 V
+     - extracted stages, comparator and APD divider
+   * - APD variant: mean regulated output, 1.2 MOhm and 100 pF, steady window of the start-up run
+     - 5.82 to 6.18 V
+     - fast_hot
+     - 5.989 V
+     - 0.169 V
+     - extracted stages, comparator and APD divider
+   * - APD variant: output ripple peak to peak, 1.2 MOhm and 100 pF
+     - at most 150 mV
+     - tt
+     - 94.05 mV
+     - 55.9 mV
+     - extracted stages, comparator and APD divider
+   * - APD variant: output ripple peak to peak, 1.2 MOhm and 100 pF
+     - at most 150 mV
+     - slow_cold
+     - 108.9 mV
+     - 41.1 mV
+     - extracted stages, comparator and APD divider
+   * - APD variant: output ripple peak to peak, 1.2 MOhm and 100 pF
+     - at most 150 mV
+     - fast_hot
+     - 97.78 mV
+     - 52.2 mV
+     - extracted stages, comparator and APD divider
+   * - APD variant: power conversion efficiency at 5 uA load (6.0 V into 1.2 MOhm)
+     - at least 35 %
+     - tt
+     - 53.93 %
+     - 18.9 %
+     - extracted stages, comparator and APD divider
+   * - APD variant: power conversion efficiency at 5 uA load (6.0 V into 1.2 MOhm)
+     - at least 35 %
+     - slow_cold
+     - 59.31 %
+     - 24.3 %
+     - extracted stages, comparator and APD divider
+   * - APD variant: power conversion efficiency at 5 uA load (6.0 V into 1.2 MOhm)
+     - at least 35 %
+     - fast_hot
+     - 42.99 %
+     - 7.99 %
+     - extracted stages, comparator and APD divider
+   * - APD variant: enable to within 2% of the final output, reservoir from 0 V
+     - at most 100 us
+     - slow_cold
+     - 51.25 us
+     - 48.7 us
+     - extracted stages, comparator and APD divider
+   * - APD variant: least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up, steady state and restart
+     - at least 0 V
+     - tt
+     - 0.2256 V
+     - 0.226 V
+     - extracted stages, comparator and APD divider
+   * - APD variant: least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up, steady state and restart
+     - at least 0 V
+     - slow_cold
+     - 0.375 V
+     - 0.375 V
+     - extracted stages, comparator and APD divider
+   * - APD variant: least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up, steady state and restart
+     - at least 0 V
+     - fast_hot
+     - 0.04594 V
+     - 0.0459 V
+     - extracted stages, comparator and APD divider
+   * - APD variant: mean output change from no load to 10 uA
+     - at most 2 %
+     - weak
+     - 0.5897 %
+     - 1.41 %
+     - extracted stages, comparator and APD divider
+   * - APD variant: least stress margin from 2 to 12 us in regulation at 6.0 V
+     - at least 0 V
+     - tt
+     - 0.2266 V
+     - 0.227 V
+     - extracted stages, comparator and APD divider
+   * - APD last stage: mean output of one stage over its VDD input, 5 uA load
+     - at least 1.6 VDD
+     - tt
+     - 1.74 VDD
+     - 0.14 VDD
+     - extracted
+   * - APD last stage: mean output of one stage over its VDD input, 5 uA load
+     - at least 1.6 VDD
+     - slow_cold
+     - 1.788 VDD
+     - 0.188 VDD
+     - extracted
+   * - APD last stage: mean output of one stage over its VDD input, 5 uA load
+     - at least 1.6 VDD
+     - fast_hot
+     - 1.69 VDD
+     - 0.0899 VDD
+     - extracted
+   * - APD divider: largest tap error, scaled to the output, through a 45 us ramp from 0 to 6 V, against 6 V
+     - at most 1 %
+     - tt
+     - 0.07767 %
+     - 0.922 %
+     - extracted
+   * - APD divider: largest tap error, scaled to the output, through a 45 us ramp from 0 to 6 V, against 6 V
+     - at most 1 %
+     - slow_cold
+     - 0.133 %
+     - 0.867 %
+     - extracted
+   * - APD divider: largest tap error, scaled to the output, through a 45 us ramp from 0 to 6 V, against 6 V
+     - at most 1 %
+     - fast_hot
+     - 0.1612 %
+     - 0.839 %
      - extracted
    * - Model: regulated mean output
      - none

@@ -14,8 +14,9 @@ rest on the schematic. R7 and R8 came from a review of the drawn-stage pump,
 and X1 to X5 from a review of the plan beyond the specification, and their
 results are those of the present pump: two chains of 6.75 pF stages, with
 the stages, the comparator and the divider drawn and extracted and the clock
-generators and skip gate on the schematic. X4 concerns the four-stage
-variant, which is not built yet. The table below gives each failing case,
+generators and skip gate on the schematic. X4 concerns the four-stage APD
+variant, whose result is that of its drawn fourth stage and divider. The
+table below gives each failing case,
 its severity, the fix, and the testbench or run that covers it, and each
 figure names its testbench and corner.
 
@@ -239,8 +240,8 @@ figure names its testbench and corner.
    * - R6
      - CI took 31.5 minutes before the drawn stages and crossing rows.
      - medium
-     - Testbenches end once their figures settle (regulation 70 us,
-       start-up 130 us, load regulation 140 us), each transfer switch is
+     - Testbenches end once their figures settle (regulation 60 us,
+       start-up 115 us, load regulation 140 us), each transfer switch is
        drawn as two fingers, and the configurations run side by side.
      - ``.ci/run`` in a fresh clone with an empty HOME, at commit c638286:
        49.8 minutes on 8 cores, with another sign-off run sharing the
@@ -325,28 +326,74 @@ figure names its testbench and corner.
        LVS fails with ``divider_wrong_tap_strap`` (TAP strapped one unit
        high) and ``comp_steer_gate_swap`` (a steering switch gate on
        REQ).
+   * - X4
+     - In the APD variant the fourth stage's PMOS bodies sit at 6.0 V. The
+       stress measure judged every PMOS body against the substrate (margin
+       -0.50 V), and neither the schematic nor an extraction of capacitance
+       says which n-well sits on a deep n-well. Merging the wells in the
+       shared stage would change the 5.0 V pump and break its grounded bar.
+     - medium
+     - ``kedro_stage_hv``, a second cell drawn by the stage script, with one
+       deep n-well under the pocket and the PMOS n-well and no grounded bar
+       over it. Its well subcircuit ``kedro_wells_stage_hv`` names the deep
+       n-well as a port ``DNW``; the stress measure excuses a PMOS body
+       from the substrate check only on a net wired to such a port. The
+       5.0 V stage is unchanged.
+     - pytest cases each way in ``tests/test_stress.py`` (a declared body
+       at 6 V passes, an undeclared one fails, both orders). ``.ci/run`` at
+       commit 85b89e9: ``stress_margin_v`` of ``apd_startup``
+       0.226, 0.375 and 0.046 V at tt, slow_cold and fast_hot, set outside
+       the stages, with 8 PMOS bodies on a declared deep n-well; 0.227 V in
+       regulation (``apd_steady``, tt), and -0.504 V there with the fourth
+       stage planted as the plain stage (``apd_stage4_plain``). The fourth
+       stage's devices see at most 2.76 V on any pair and its nodes A and B
+       at most 2.20 V apart (fast_hot, restart), against the reviewer's
+       3.9 V estimate. The APD rows are met at every corner (the
+       datasheet, section 7).
    * - X5
      - The four-stage variant and the drawn blocks add long runs, projecting
        47 to 72 minutes of CI against 32 to 49.
      - medium
      - The drawn blocks' rows use their own short testbenches, and the
        crossing start-ups, the load sweep and the offset are make targets
-       with recorded results.
-     - ``make signoff`` at commit d48b858: 46.5 minutes on 8 cores
-       (282 CPU minutes), of which the faults took 9.8 minutes after the
-       pump rows. The faults now fail short rows, which take about two
-       minutes.
+       with recorded results. The variant's mean, ripple and PCE come from
+       the steady window of its start-up runs, so it adds five runs: three
+       start-ups, the load regulation at weak and a 12 us run in
+       regulation for its fault. Regulation runs end at 60 us and start-up
+       runs 15 and 10 us after the restart.
+     - Before the variant, ``make signoff`` at commit d48b858 took 46.5
+       minutes, with two design runs sharing the machine for ten of them,
+       and ``.ci/run`` on a clean clone at commit 4fed4b1 41.0 minutes,
+       with design runs sharing its last 15. With the variant, ``.ci/run``
+       on a clean clone took 50.4 minutes at commit 44e3a73 and 45.0
+       minutes at commit 85b89e9 with the shorter runs, on 8 cores with
+       nothing else running. The faults fail short rows, which took 115 s
+       for the pump and 77 s for the variant after their rows.
 
 2. Open items
 -------------
 
-The stress margin at fast_hot is 45.9 mV against the 50 mV aim
-(``make signoff`` at commit d48b858). The no-load current misses its
+The stress margin at fast_hot is 46.0 mV against the 50 mV aim
+(``.ci/run`` at commit 85b89e9), set by 2.054 V across a 1.8 V PMOS of the
+comparator, and 45.9 mV in the APD variant, set by the same voltage from
+drain to gate of a clock generator output PMOS. The no-load current misses its
 stretch goal at fast_hot and is on the pending list. With its mean error
 added, the output offset of the drawn blocks is 0.9 mV over its 40 mV
 budget at fast_hot (section 3). The divider's guard ring encloses an empty
 area of about 40 um by 160 um above the capacitor array, which a floor plan
 of the whole pump can use.
+
+The well subcircuit of the 5.0 V stage, ``kedro_wells_stage``, still gives
+the pocket's p-well junction an estimated 500 um2 and 90 um, against
+118.7 um2 and 44.8 um as drawn, which ``kedro_wells_stage_hv`` uses. The
+estimate overstates that junction's capacitance and leakage; the 5.0 V pump
+is left as signed off. A deep n-well drawn under the pocket alone in the
+fourth stage, which would leave the PMOS n-well on the substrate at 6.0 V,
+is caught by no check: Magic's and KLayout's DRC accept it, netgen matches
+it because the wells are not devices of the schematic, and the extraction
+keeps no well junctions, so the stress row still sees the declared port. A
+grounded bar left over the deep n-well is caught by Magic's DRC only;
+KLayout's deck of the kit accepts it.
 
 The drawn comparator releases 50 to 70 ns later than its schematic, and
 asserts later too, so the output droops a few millivolts further below the

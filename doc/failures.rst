@@ -508,3 +508,18 @@ of a 1.8 V PMOS in the first 0.5 us of ``apd_steady`` at tt, a margin of
 stress only after 2 us (``stress --after 2u``), past the first full clock
 period, and the start-up runs, which open at rest from 0 V, judge the
 whole run.
+
+44. Sign-off run over its 50 minutes with the variant
+-----------------------------------------------------
+
+With the APD variant's five runs added, the first whole sign-off run on a
+clean clone (``.ci/run`` at commit 44e3a73) took 50.4 minutes on 8 cores,
+over the 50 minutes allowed. All 28 long runs shared the cores, so each
+ended only near the end of the run. The regulation runs had run 70 us,
+although their figures settle by 60 us (over 25 to 60 us of the same waves,
+the mean moves by at most 1.4 mV, the ripple not at all and the PCE by at
+most 0.11 % at the three corners), and the start-up
+runs had run 15 us of restart after the restart's worst stress, which comes
+within its first 5 us. The regulation runs now end at 60 us, the 5.0 V
+start-up disables at 80 us and ends at 115 us, and the APD start-up ends at
+110 us.

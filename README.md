@@ -17,6 +17,13 @@ hand-written SPICE on the kit's devices. The stage, the comparator and the
 divider are drawn by `layout/kedro_stage.py`, `layout/kedro_comp.py` and
 `layout/kedro_div.py`.
 
+A second top cell, `kedro_apd`, biases an avalanche photodiode at 6.0 V with
+the same pins. Its chains have four stages on the same skip gate, clock
+generators and comparator, and its divider taps 5 of 25 units. The fourth
+stage of each chain, `kedro_stage_hv`, keeps its PMOS n-well inside its deep
+n-well, so no n-well meets the substrate at 6.0 V. The 5.0 V pump is
+unchanged.
+
 ```
            VDD                                                          VOUT
             |                                                            |
@@ -30,9 +37,9 @@ CLK ->[kedro_skip]-GCLK-->[kedro_clkgen]=PH1,PH2=>[stage 1]->[stage 2]->[stage 3
 
 ## 1. Results
 
-The figures below come from `make signoff` at commit d48b858 (every
-configuration in `signoff/`, one ngspice run for each testbench, corner and
-sample). The stages, the comparator and the divider are drawn and simulated
+The figures below come from `make signoff` in the clean-clone `.ci/run`
+at commit 85b89e9 (every configuration in `signoff/`, one ngspice run for
+each testbench, corner and sample). The stages, the comparator and the divider are drawn and simulated
 from their extracted netlists (capacitance only), with the stages' well
 junctions and pocket bipolars beside them and estimated wires between the
 blocks. The view column calls this "drawn blocks extracted". The clock
@@ -43,10 +50,10 @@ with its margin, the curves and the model sweeps.
 
 | Row | Limit | tt | slow_cold | fast_hot | View | Testbench |
 |---|---|---|---|---|---|---|
-| Mean output (V) | 4.85 to 5.15 | 4.984 | 4.984 | 4.988 | drawn blocks extracted | regulation |
-| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.973 to 4.996 | | | drawn blocks extracted | regulation |
+| Mean output (V) | 4.85 to 5.15 | 4.983 | 4.983 | 4.987 | drawn blocks extracted | regulation |
+| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.971 to 4.994 | | | drawn blocks extracted | regulation |
 | Ripple (mV) | at most 150 | 97.3 | 104.5 | 106.6 | drawn blocks extracted | regulation |
-| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.1 | 61.5 | 43.0 | drawn blocks extracted | regulation |
+| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.1 | 61.6 | 43.1 | drawn blocks extracted | regulation |
 | Supply current at 5 uA (uA) | at most 60 at tt | 25.0 | | | drawn blocks extracted | regulation |
 | Start-up to 2 % (us) | at most 100 at slow_cold | 28.3 | 39.3 | 23.8 | drawn blocks extracted | startup |
 | Stress margin (V) | at least 0 | 0.226 | 0.375 | 0.046 | drawn blocks extracted | startup |
@@ -63,7 +70,10 @@ at tt, slow_cold and fast_hot, against aims of 5.10 V at slow_cold and
 The
 no-load current misses its stretch goal at fast_hot, where the plate drivers
 leak, and is on `signoff/pending`. The ripple of the mismatch samples is not
-a row; the ten give 95.4 to 107.0 mV.
+a row; the ten give 95.2 to 105.6 mV. The regulation runs end at 60 us
+since this run; at 70 us, with the same circuit (`.ci/run` at commit
+44e3a73), the means were 0.6 to 1.9 mV higher and the ripple at the
+corners the same.
 
 The crossings of the specification's ranges are rows of their own in
 `signoff/crossings.toml`, with the specification's limits. Each regulation
@@ -90,12 +100,38 @@ fault that LVS catches, and one row on the extracted block alone.
 | `kedro_comp` | release after a 2 mV step on a 12 mV/us ramp (ns) | at most 400 | 264 | 303 | 229 | extracted |
 | `kedro_div` | tap error through a 45 us ramp to 5 V (% of 5 V) | at most 1 | 0.078 | 0.157 | 0.128 | extracted |
 
-Two rows of the project were added to `signoff/kedro.toml` after that run,
-for the planted faults: the model's regulated mean, 4.85 to 5.15 V, which
-the model testbench of the run gives as 5.017, 5.032 and 5.022 V at tt,
-slow_cold and fast_hot, and the skip gate's toggle count against its REQ
-pattern, no toggle off, which `benches/blocks/skip.sp` gives at every corner
-(`signoff sim`, schematic skip gate).
+The APD variant has the rows of `signoff/kedro_apd.toml`, the
+specification's limits applied to 6.0 V. Its mean, ripple and PCE come from
+the steady window of the start-up run, into 1.2 MOhm and 100 pF. The rows
+were met in the same run, with the stages, the fourth
+stages, the comparator and the APD divider drawn and extracted.
+
+| Row | Limit | tt | slow_cold | fast_hot | weak | View | Testbench |
+|---|---|---|---|---|---|---|---|
+| Mean output (V) | 5.82 to 6.18 | 5.991 | 6.002 | 5.989 | | drawn blocks extracted | apd_startup |
+| Ripple (mV) | at most 150 | 94.1 | 108.9 | 97.8 | | drawn blocks extracted | apd_startup |
+| PCE at 5 uA (%) | at least 35 | 53.9 | 59.3 | 43.0 | | drawn blocks extracted | apd_startup |
+| Start-up to 2 % (us) | at most 100 at slow_cold | 36.3 | 51.3 | 30.3 | | drawn blocks extracted | apd_startup |
+| Stress margin (V) | at least 0 | 0.226 | 0.375 | 0.046 | | drawn blocks extracted | apd_startup |
+| Stress margin in regulation (V) | at least 0 at tt | 0.227 | | | | drawn blocks extracted | apd_steady |
+| Load regulation, 0 to 10 uA (%) | at most 2 at weak | | | | 0.590 | drawn blocks extracted | apd_loadreg |
+| `kedro_stage_hv`: mean output over VDD, IN at VDD, 5 uA | at least 1.6 | 1.740 | 1.788 | 1.690 | | extracted | stage_alone_hv |
+| `kedro_div_apd`: tap error through a 45 us ramp to 6 V (% of 6 V) | at most 1 | 0.078 | 0.133 | 0.161 | | extracted | div_apd_ramp |
+
+The stress margin of the variant is set outside the stages, as in the
+5.0 V pump. The fourth stage's devices see at most 2.76 V across any
+terminal pair (fast_hot, start-up), and its pumped nodes at most 2.20 V
+apart (fast_hot, restart). With the fourth stage instanced as the plain
+stage, its PMOS n-well meets the substrate at 6.0 V and the margin in
+regulation falls to -0.504 V, which the planted fault `apd_stage4_plain`
+shows. The datasheet's section 7 gives the variant in full, with the model's
+sweeps for four stages.
+
+Two rows of `signoff/kedro.toml` are the project's, for the planted faults:
+the model's regulated mean, 4.85 to 5.15 V, which the model testbench gives
+as 5.017, 5.032 and 5.022 V at tt, slow_cold and fast_hot, and the skip
+gate's toggle count against its REQ pattern (`benches/blocks/skip.sp`,
+schematic skip gate), no toggle off at any corner.
 
 The extracted comparator's hysteresis is 3.22, 2.49 and 3.92 mV at the tap
 at tt, slow_cold and fast_hot (`benches/blocks/comp_step.sp` in the same
@@ -137,6 +173,7 @@ four crossings, `make ripple-load` the regulation at tt with the divider
 alone, 5 uA and 10 uA, and `make offset` the mismatch runs of the output
 offset. `make race` sweeps a REQ edge across a CLK edge at the skip gate,
 and `make blocks` runs the block testbenches at the three corners.
+`make sweeps` also draws the model's sweeps for the APD variant.
 `scripts/datasheet_table.py` writes the datasheet's row table from the
 `build/signoff` folder of a whole sign-off run.
 
@@ -146,40 +183,43 @@ The tree is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: `kedro_stage`, `kedro_clkgen`, `kedro_skip`, `kedro_div`, `kedro_comp`, the top cell `kedro`, and the estimated loads and well devices |
-| `benches/` | the sign-off testbenches `regulation`, `startup`, `loadreg`, `stage_alone` and `div_ramp` |
+| `cells/` | one subcircuit a file: `kedro_stage`, `kedro_clkgen`, `kedro_skip`, `kedro_div`, `kedro_comp`, the top cell `kedro`, the APD variant's `kedro_stage_hv`, `kedro_div_apd` and top cell `kedro_apd`, and the estimated loads and well devices |
+| `benches/` | the sign-off testbenches `regulation`, `startup`, `loadreg`, `stage_alone` and `div_ramp`, and the APD variant's `apd_startup`, `apd_steady`, `apd_loadreg`, `stage_alone_hv` and `div_apd_ramp` |
 | `benches/model/` | the stage and free-running chain decks of the model testbench |
 | `benches/blocks/` | block testbenches, run by `make blocks`; `comp_step` is also the comparator's sign-off testbench |
 | `pump_measure/` | waveform measurements used after each testbench run |
 | `pump_model/` | the charge-transfer model, its testbench `model` and its sweeps (`make sweeps`) |
 | `scripts/` | `gmid_tables.py`, which writes `tables/`, `blockrun.py` for block runs, `offset_runs.py` for the mismatch runs of the output offset, `race_runs.py` for the skip gate's REQ edge sweep, `plot_curves.py` and `datasheet_table.py` for the datasheet |
-| `layout/` | `kedro_stage.py`, `kedro_comp.py` and `kedro_div.py`, which draw the blocks as GDS, their shared layers and shapes in `drawing.py`, and `kedro_png.py` for the pictures |
-| `signoff/` | the configurations (`kedro`, `crossings`, `kedro_stage`, `kedro_comp`, `kedro_div`), the locked limits, the pending list, and the design runs' configuration in `design/` |
+| `layout/` | `kedro_stage.py`, `kedro_comp.py` and `kedro_div.py`, which draw the blocks as GDS (the stage and divider scripts also draw `kedro_stage_hv` and `kedro_div_apd`), their shared layers and shapes in `drawing.py`, and `kedro_png.py` for the pictures |
+| `signoff/` | the configurations (`kedro`, `crossings`, `kedro_stage`, `kedro_comp`, `kedro_div`, and for the APD variant `kedro_apd`, `kedro_stage_hv`, `kedro_div_apd`), the locked limits, the pending list, and the design runs' configuration in `design/` |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review and the design failures met |
 
 ## 4. Run times
 
 Each testbench run takes one ngspice thread. The times below were taken in
-`make signoff` at commit d48b858, on 8 cores with the five configurations
-running side by side, so up to 16 runs shared the cores. The whole run
-took 46.5 minutes (282 CPU minutes), with two design runs sharing the
-machine for about ten minutes of it. Every row was met, every planted fault
-was caught, and every configuration printed SIGNOFF PASS. The three planted
-circuit faults were then aimed at the typical-corner function row and took
-9.8 minutes after the pump rows. They now fail the short rows of the block
-that each one guards: the divider's ramp row, the model's regulated mean and
-the skip gate's toggle count, which take about two minutes.
+the clean-clone `.ci/run` at commit 85b89e9, on 8 cores with nothing else
+running. The eight configurations ran side by side, each starting all its
+runs at once, so 28 long runs shared the cores and each one's time below is
+the wall time of a run with about a quarter of a core. The whole `.ci/run`,
+with its set-up and tests, took 45.0 minutes. Every row was met, every
+planted fault was caught, and every configuration printed SIGNOFF PASS.
+The planted faults fail short rows, which took 115 s for the pump and 77 s
+for the APD variant after their rows. The same run at commit 44e3a73, with
+70 us regulation runs and the longer start-up runs, took 50.4 minutes.
 
 | Testbench | Simulated | Time for one run |
 |---|---|---|
-| regulation (kedro) | 70 us | 599 to 959 s |
-| regulation (crossings) | 60 us | 799 to 935 s |
-| startup | 130 us | 1054 to 1164 s |
-| loadreg (kedro) | 140 us | 612 to 637 s |
-| loadreg (crossings) | 140 us | 1119 s |
-| model, three decks | 2 x 12 us, 60 us | 103 to 145 s |
-| stage_alone, comp_step and div_ramp, with DRC, LVS and extraction | 20 to 204 us | 3 to 11 s for the rows |
+| regulation (kedro) | 60 us | 1927 to 2090 s |
+| regulation (crossings) | 60 us | 1842 to 2100 s |
+| startup | 115 us | 2413 to 2515 s |
+| loadreg (kedro) | 140 us | 2298 to 2339 s |
+| loadreg (crossings) | 140 us | 2313 s |
+| apd_startup | 110 us | 2476 to 2597 s |
+| apd_loadreg | 110 us | 2288 s |
+| apd_steady | 12 us | 508 s |
+| model, three decks | 2 x 12 us, 60 us | 463 to 512 s |
+| stage_alone, stage_alone_hv, comp_step, div_ramp and div_apd_ramp, with DRC, LVS and extraction | 20 to 204 us | 4 to 22 s for the rows |
 
 ## 5. Area
 
@@ -194,6 +234,9 @@ gate are not drawn, and their figure is an estimate from the device sizes.
 | Divider and speed-up capacitors | 77.9 by 264.4 | 20,607 | drawn |
 | Two clock generators and the skip gate | | 2,000 | estimate |
 | Whole pump, with 30 % for wiring | | 110,000 | estimate |
+| APD variant: fourth stage | 142.0 by 63.0 | 8,939 | drawn |
+| APD variant: divider and speed-up capacitors | 81.2 by 264.4 | 21,479 | drawn |
+| APD variant: whole, eight stages, with 30 % for wiring | | 135,000 | estimate |
 
 The divider's guard ring encloses an empty area of about 40 um by 160 um
 above its capacitor array, which a floor plan of the whole pump can use.
