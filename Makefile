@@ -29,8 +29,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, and each starts up to 24 runs at
-# once, which is every run of the largest, so the cores stay busy until the
-# last long run ends instead of waiting for a configuration's runs in waves.
+# once, which holds every long run of the largest, so the cores stay busy
+# until the last long run ends instead of waiting for runs in waves.
 # About 28 long runs of 0.3 to 0.85 GB each then share the cores. Each log
 # is printed whole at the end.
 signoff: layout

@@ -349,7 +349,10 @@ figure names its testbench and corner.
        stage's devices see at most 2.76 V on any pair and its nodes A and B
        at most 2.20 V apart (fast_hot, restart), against the reviewer's
        3.9 V estimate. The APD rows are met at every corner (the
-       datasheet, section 7).
+       datasheet, section 7). ``tests/test_layout_wells.py`` reads the
+       drawn fourth stage and finds no n-well beyond its deep n-well's
+       enclosure; with the deep n-well under the pocket only
+       (``stage_hv_deep_under_pocket_only``) it finds 425 um2.
    * - X5
      - The four-stage variant and the drawn blocks add long runs, projecting
        47 to 72 minutes of CI against 32 to 49.
@@ -389,11 +392,16 @@ the pocket's p-well junction an estimated 500 um2 and 90 um, against
 estimate overstates that junction's capacitance and leakage; the 5.0 V pump
 is left as signed off. A deep n-well drawn under the pocket alone in the
 fourth stage, which would leave the PMOS n-well on the substrate at 6.0 V,
-is caught by no check: Magic's and KLayout's DRC accept it, netgen matches
-it because the wells are not devices of the schematic, and the extraction
-keeps no well junctions, so the stress row still sees the declared port. A
-grounded bar left over the deep n-well is caught by Magic's DRC only;
-KLayout's deck of the kit accepts it.
+passes every sign-off check: with the layout of commit cc72826 so changed
+(``signoff run signoff/kedro_stage_hv.toml --only drc,lvs,pex,spec``), Magic's and KLayout's DRC accepted it, netgen matched it
+because the wells are not devices of the schematic, and the stage's row
+passed, while the stress row still sees the declared port. The project's
+own check in ``tests/test_layout_wells.py`` reads the drawn cell and fails
+on any n-well beyond the deep n-well's enclosure, and the same slip is
+planted as ``stage_hv_deep_under_pocket_only``. A grounded bar left over
+the deep n-well is caught by Magic's DRC only; KLayout's deck of the kit
+accepts it (the planted fault ``stage_hv_ground_bar_over_deep`` in
+``.ci/run`` at commit 85b89e9).
 
 The drawn comparator releases 50 to 70 ns later than its schematic, and
 asserts later too, so the output droops a few millivolts further below the

@@ -30,7 +30,7 @@ NODES = {
     "xdut.xstage2.dnw":  [0.0, 8.0, 8.0],
 }
 
-# Largest pair voltage of each device, worked by hand from NODES. A PMOS body
+# Largest pair voltage of each device, worked out from NODES. A PMOS body
 # is also judged against the substrate at ground (pair b-sub).
 EXPECTED = {
     "xdut.xinv.xmn":     (1.95, 2.1, "d-s"),
