@@ -5,8 +5,17 @@
 * a multiplexer on the buffered clock, hold GCLK, GCLK before the last CLK
 * edge, whether GCLK toggled at the two edges before that, and GCLK2. Chain
 * 2 counts GCLK's own toggles, so only the GCLK latches decide what REQ was
-* at earlier edges. EN low sets the storage node of every latch high, which
-* clears every output.
+* at earlier edges.
+*
+* EN low holds GCLK and GCLK2 at their present levels and clears the history.
+* The GCLK and GCLK2 flip-flops carry no reset, because a gated clock forced
+* to a fixed level while it is high would pass one plate edge. Their selects
+* hold them instead, since EN_PUMP is low. The latches of GCLK before the
+* last edge turn transparent to GCLK, so no toggle is recorded, and the two
+* toggle-history flip-flops are set to no toggle. A burst after EN rises
+* therefore starts from the held levels, and chain 2 joins from its fourth
+* edge. The gated clocks power up at whatever level their latches start in,
+* so decks that start with uic give those latches initial conditions.
 *
 * Each latch stores on its input node, which a weak inverter drives at all
 * times and the input transmission gate overpowers while the latch is open,
@@ -63,15 +72,22 @@ xpbp2  PUMPB  REQ    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xpmpn  PUMP   PUMPB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpmpp  PUMP   PUMPB  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* PS floats while EN is low and EN's fall kicks it, -0.022 V at the peak.
-* EN is the lower device, so REQ's edges do not reach PS.
+* PS is pulled high while EN is low, so it never floats in the hold. EN is
+* the lower device, so REQ's edges do not reach PS. The capacitor holds EN's
+* fall, which kicks PS below ground before the pull-up turns on, to -0.020 V.
+xpsp   PS     EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcps   VDD    PS     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* EN inverted, for the hold gates of the GCLK history latches
+xenbn  ENB    EN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenbp  ENB    EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * ============================================================================
 * GCLK toggle
 * ============================================================================
 
 * next-state select, D = GCLK when EN_PUMP is high, else its inverse GN
+* The hold while EN is low comes from this select alone.
 * The PMOS is a unit wide, because D writes the latches against their keepers.
 * GN comes from its own inverter, because the Schmitt output's stacked pull-up
 * writes the latches too slowly for a REQ edge 0.5 ns ahead of CLK at slow_cold.
@@ -91,11 +107,8 @@ xcd    VSS    D      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.
 * a driven node writes LX at slow_cold. The gate is never switched by LY,
 * whose edges would couple onto LX through long keeper devices.
 * The input PMOS is a unit wide because it pulls LX up against the keeper.
-* EN low pulls LX high directly, because a NOR on LY would leave its stack
-* node floating in reset.
 xlin   LX     CKB    D      VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlip   LX     CK     D      VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xlsp   LX     EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xlyn   LY     LX     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlyp   LY     LX     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xlkn   LK     LY     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -109,7 +122,6 @@ xclx   VSS    LX     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.
 * latch transparent while CLK is high
 xhin   HX     CK     D      VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhip   HX     CKB    D      VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xhsp   HX     EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xhyn   HY     HX     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhyp   HY     HX     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xhkn   HK     HY     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -166,11 +178,16 @@ xodp   GCLK   GCLKB  VDD    VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.
 * but only once GCLK has toggled at the three edges before.
 * The input is GN, which moves four gates after the CLK edge, as D does for
 * the GCLK latches, so these latches close before it changes.
+* While EN is low a second transmission gate, sized as the clocked one, keeps
+* both latches open to GN. GP then equals the held GCLK and T stays low, so
+* a burst after EN rises starts with no toggle recorded. A reset to a fixed
+* level would record a toggle whenever GCLK is held high.
 
 * latch transparent while CLK is low
 xqlin  QLX    CKB    GN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqlip  QLX    CK     GN     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xqlsp  QLX    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqlen  QLX    ENB    GN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqlep  QLX    EN     GN     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xqlyn  QLY    QLX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqlyp  QLY    QLX    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xqlkn  QLK    QLY    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -178,13 +195,14 @@ xqlkp  QLK    QLY    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.
 xqlrn  QLX    VDD    QLK    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqlrp  QLX    VSS    QLK    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* QLX, 2.034 V peak
+* QLX, 2.029 V peak
 xcqlx  VSS    QLX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * latch transparent while CLK is high
 xqhin  QHX    CK     GN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqhip  QHX    CKB    GN     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xqhsp  QHX    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqhen  QHX    ENB    GN     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqhep  QHX    EN     GN     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xqhyn  QHY    QHX    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqhyp  QHY    QHX    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xqhkn  QHK    QHY    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -227,7 +245,7 @@ xtbp   TB     T      VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.
 xtan   TA     TB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtap   TA     TB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* T, TB and TA carry gate capacitors of the sizes on QR, QB and QA
+* T and TA carry gate capacitors of the size on QA, TB that on QB
 xct    VSS    T      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 xctb   VSS    TB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58
 xcta   VSS    TA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -238,6 +256,7 @@ xcta   VSS    TA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.
 
 * TB moves at least four gates after the CLK edge (QM, QB, QA or the GCLK
 * path, then T and TB), so these latches close before the new value arrives.
+* EN low sets both storage nodes high, so RM records no toggle.
 * latch transparent while CLK is low
 xrlin  RLX    CKB    TB     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrlip  RLX    CK     TB     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -282,6 +301,7 @@ xcra   VSS    RA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.
 * ============================================================================
 
 * third inverter after RM, so these latches close before the new RM arrives
+* EN low sets both storage nodes high, as for RM.
 xscn   SC     RA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xscp   SC     RA     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
@@ -342,9 +362,13 @@ x1bn   QRB    QR     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.
 x1bp   QRB    QR     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 x1an   QRA    QRB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x1ap   QRA    QRB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xcqr   VSS    QR     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* QR's capacitor is the longer one against EN's fall, which clears RM while
+* TA still holds QR high, 2.038 V peak.
+xcqr   VSS    QR     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.8  ad=0.29   as=0.29   pd=2.58 ps=2.58
 xcqrb  VSS    QRB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58
 xcqra  VSS    QRA    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
 xandgn AND    SA     QRA    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xandgp AND    SB     QRA    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xandln AND    SB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -361,6 +385,7 @@ xcaa   VSS    AA     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.
 * Chain 2 joins only from the fourth edge of a burst, so a burst of up to
 * three edges moves half packets, and a burst that two half packets leave
 * just short of the upper trip ends on a third half packet.
+* EN low, or a cleared history, leaves both paths on G2N, so GCLK2 holds.
 xg2nn  G2N    GCLK2  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xg2np  G2N    GCLK2  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xe2gn  E2     AA     GCLK2  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -379,7 +404,6 @@ xcd2   VSS    D2     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.
 * latch transparent while CLK is low
 x2lin  L2X    CKB    D2     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2lip  L2X    CK     D2     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-x2lsp  L2X    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 x2lyn  L2Y    L2X    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2lyp  L2Y    L2X    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 x2lkn  L2K    L2Y    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -393,7 +417,6 @@ xcl2x  VSS    L2X    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.
 * latch transparent while CLK is high
 x2hin  H2X    CK     D2     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2hip  H2X    CKB    D2     VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-x2hsp  H2X    EN     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 x2hyn  H2Y    H2X    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2hyp  H2Y    H2X    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 x2hkn  H2K    H2Y    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
