@@ -3,9 +3,10 @@
 # -----------------------------------------------------------------------------
 """Run by signoff as the command bench 'model', once for each corner.
 
-Simulates the stage, the comparator and one chain with skipping disabled
-through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the model's parameters to
-the first two, and prints the model's unregulated output against the chain's.
+Simulates the stage, the comparator, the idle pump and one chain with
+skipping disabled through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the
+model's parameters to the first three, and prints the model's unregulated
+output against the chain's.
 """
 
 import math
@@ -103,6 +104,28 @@ def fit_comparator(run):
                       delay=figure_in_log(run, "release_delay_ns") * 1e-9)
 
 
+def fit_static(vdd, run):
+    """Comparator and idle currents of the static run, in A.
+
+    The run must have held both chains with their plates high and REQ low
+    through its window, and each current must have settled.
+    """
+    if figure_in_log(run, "req_max_v") > 0.5 * vdd:
+        raise MeasureError("REQ rose in the static run, so edges were passed")
+    for plate in ("ph1", "ph3"):
+        if figure_in_log(run, f"{plate}_min_v") < 0.9 * vdd or figure_in_log(run, f"{plate}_move_v") > 0.05 * vdd:
+            raise MeasureError(f"{plate.upper()} was not held high through the static run")
+    for name in ("comp_drift_pct", "logic_drift_pct"):
+        drift = figure_in_log(run, name)
+        if abs(drift) > 1:
+            raise MeasureError(f"{name} = {drift:g}, so the static current had not settled")
+    comparator = figure_in_log(run, "comp_ua") * 1e-6
+    idle = figure_in_log(run, "logic_ua") * 1e-6
+    if not comparator > 0 or idle < 0:
+        raise MeasureError(f"static currents of {comparator:g} and {idle:g} A flow the wrong way")
+    return comparator, idle
+
+
 # =============================================================================
 # Bench
 # =============================================================================
@@ -127,9 +150,11 @@ def main():
             for index, gain in enumerate(gains)]
     stage, divider, ratio = fit_stage(vdd, runs, gains)
     comparator = fit_comparator(simulate("benches/blocks/comp_step.sp", "comparator"))
+    comparator_current, idle_current = fit_static(vdd, simulate("benches/model/static.sp", "static"))
+    static = comparator_current + idle_current
     load = LOAD * divider / (LOAD + divider)
 
-    chain = Pump(stage=stage, chains=1, frequency=FREQUENCY)
+    chain = Pump(stage=stage, static_current=static, chains=1, frequency=FREQUENCY)
     predicted = equations.unregulated_output(chain, vdd, load, 1)
     measured = figure_in_log(simulate("benches/model/pump_free.sp", "chain", {"vstart": predicted}), "vout_v")
 
@@ -142,13 +167,16 @@ def main():
     report("comp_upper_mv", comparator.upper * 1e3)
     report("comp_lower_mv", comparator.lower * 1e3)
     report("comp_delay_ns", comparator.delay * 1e9)
+    report("comp_ua", comparator_current * 1e6)
+    report("idle_ua", idle_current * 1e6)
+    report("static_ua", static * 1e6)
     report("divider_mohm", divider * 1e-6)
     report("divider_ratio", ratio)
     report("unreg_model_v", predicted)
     report("unreg_transistor_v", measured)
     report("unreg_err_pct", agreement_pct(predicted, measured))
 
-    pump = Pump(stage=stage, chains=2, frequency=FREQUENCY)
+    pump = Pump(stage=stage, static_current=static, chains=2, frequency=FREQUENCY)
     regulated = equations.regulation(pump, comparator, vdd, VREF, ratio, load, RESERVOIR)
     supply = equations.supply_current(pump, vdd, regulated.mean / load, regulated.edges_per_second)
     report("model_vout_mean_v", regulated.mean)

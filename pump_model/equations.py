@@ -32,10 +32,15 @@ class Comparator:
 @dataclass(frozen=True)
 class Pump:
     stage: Stage
+    static_current: float      # supply current with every edge skipped, CLK running, A
     stages: int = 3
     chains: int = 2
     frequency: float = 1e6     # CLK, Hz
     late_edge: int = 4         # first edge of a burst that drives the second chain
+
+    def __post_init__(self):
+        if not self.static_current >= 0:
+            raise ValueError(f"a static current of {self.static_current:g} A would lower the supply current")
 
 
 # =============================================================================
@@ -86,13 +91,14 @@ def supply_current(pump, vdd, output_current, edges_per_second):
     Each stage draws supply_ratio - 1 of its output charge from its plates and
     stage 1 the rest from VDD. The switching loss was measured with every edge
     passed at the stage run's clock and VDD, so it scales with the edges passed
-    and with VDD squared.
+    and with VDD squared. The static current flows whether edges pass or not,
+    and is taken as it was measured, at the corner's VDD and a 1 MHz CLK.
     """
     stage = pump.stage
     charge = output_current * (1 + pump.stages * (stage.supply_ratio - 1))
     scale = (vdd / stage.reference_vdd) ** 2 / (2 * stage.reference_frequency)
     loss = sum(stage.loss_current * edges * scale for edges in edges_per_second)
-    return charge + loss
+    return charge + loss + pump.static_current
 
 
 def efficiency(vdd, vout, load, supply):

@@ -50,15 +50,16 @@ def read_model(text, vdd):
                   supply_ratio=figure_in_log(text, "stage_supply_ratio"),
                   loss_current=figure_in_log(text, "stage_loss_ua") * 1e-6,
                   reference_vdd=vdd, reference_frequency=FREQUENCY)
+    static = figure_in_log(text, "static_ua") * 1e-6
     comparator = Comparator(upper=figure_in_log(text, "comp_upper_mv") * 1e-3,
                             lower=figure_in_log(text, "comp_lower_mv") * 1e-3,
                             delay=figure_in_log(text, "comp_delay_ns") * 1e-9)
-    return stage, comparator, figure_in_log(text, "divider_mohm") * 1e6, figure_in_log(text, "divider_ratio")
+    return stage, static, comparator, figure_in_log(text, "divider_mohm") * 1e6, figure_in_log(text, "divider_ratio")
 
 
-def operating_point(stage, comparator, divider, ratio, vdd, load_current, frequency=FREQUENCY, stages=3):
+def operating_point(stage, static, comparator, divider, ratio, vdd, load_current, frequency=FREQUENCY, stages=3):
     """Output, efficiency and ripple at a load current, regulated while the pump can hold it."""
-    pump = Pump(stage=stage, frequency=frequency, stages=stages)
+    pump = Pump(stage=stage, static_current=static, frequency=frequency, stages=stages)
     target = VREF / ratio
     load = target / load_current if load_current > 0 else math.inf
     total = 1 / (1 / load + 1 / divider)
@@ -125,8 +126,9 @@ def sweep_supply(models, folder):
 
 
 def apd_model(model):
-    stage, comparator, divider, ratio = model
-    return stage, comparator, divider, ratio * APD_TAP
+    # same comparator, skip gate and clock generators, so the same static current
+    stage, static, comparator, divider, ratio = model
+    return stage, static, comparator, divider, ratio * APD_TAP
 
 
 def sweep_load_apd(models, folder):
@@ -165,14 +167,14 @@ def efficiency_map(models, folder):
     plt.close(figure)
 
 
-def ripple_waveform(stage, comparator, divider, ratio, vdd, load_current, periods=400, steps=50):
+def ripple_waveform(stage, static, comparator, divider, ratio, vdd, load_current, periods=400, steps=50):
     """Output in time from the burst rules, one point every 1/steps of a half period.
 
     Edges pass while the output is below the lower trip or a burst is running,
     a burst ends once the output has been above the upper trip for the release
     delay, and the output droops with the load in between.
     """
-    pump = Pump(stage=stage)
+    pump = Pump(stage=stage, static_current=static)
     upper = (VREF + comparator.upper) / ratio
     lower = (VREF + comparator.lower) / ratio
     load = 1 / (load_current / upper + 1 / divider)

@@ -8,13 +8,13 @@ import pytest
 
 from pump_measure import MeasureError
 from pump_model import equations
-from pump_model.bench import agreement_pct, fit_stage
+from pump_model.bench import agreement_pct, fit_stage, fit_static
 from pump_model.equations import Comparator, Pump, Stage
 
 # 6.75 pF, alpha 0.1, an ideal switch, the plate swinging the full VDD
 STAGE = Stage(capacitance=6.75e-12, alpha=0.1, switch_resistance=0.0, plate_swing=1.0,
               supply_ratio=2.0, loss_current=0.0, reference_vdd=1.8, reference_frequency=1e6)
-CHAIN = Pump(stage=STAGE, chains=1, frequency=1e6)
+CHAIN = Pump(stage=STAGE, static_current=0.0, chains=1, frequency=1e6)
 
 
 def test_known_chain_by_hand():
@@ -34,7 +34,7 @@ def test_two_chains_halve_the_output_resistance():
 @pytest.mark.parametrize("field, value", [("alpha", 0.2), ("capacitance", 3.4e-12),
                                           ("switch_resistance", 20e3), ("plate_swing", 0.9)])
 def test_each_loss_lowers_the_output(field, value):
-    worse = Pump(stage=dataclasses.replace(STAGE, **{field: value}), chains=1)
+    worse = Pump(stage=dataclasses.replace(STAGE, **{field: value}), static_current=0.0, chains=1)
     assert equations.unregulated_output(worse, 1.8, 1e6, 1) < equations.unregulated_output(CHAIN, 1.8, 1e6, 1)
 
 
@@ -56,7 +56,7 @@ def test_packet_is_the_charge_of_one_edge():
 
 
 def test_regulation_band_packet_and_droop():
-    pump = Pump(stage=STAGE, chains=2, frequency=1e6)
+    pump = Pump(stage=STAGE, static_current=0.0, chains=2, frequency=1e6)
     comparator = Comparator(upper=1.5e-3, lower=-1.5e-3, delay=0.0)
     found = equations.regulation(pump, comparator, 1.8, 1.2, 0.24, 1e6, 100e-12)
     assert found.upper - found.lower == pytest.approx(0.0125, rel=1e-6)
@@ -73,7 +73,7 @@ def test_regulation_band_packet_and_droop():
 def test_release_delay_adds_a_share_of_the_next_packet():
     # The burst ends on its second edge, the third would drive chain 1 alone, and
     # the delay is half a half period.
-    pump = Pump(stage=STAGE, chains=2, frequency=1e6)
+    pump = Pump(stage=STAGE, static_current=0.0, chains=2, frequency=1e6)
     quick = equations.regulation(pump, Comparator(1.5e-3, -1.5e-3, 0.0), 1.8, 1.2, 0.24, 1e6, 100e-12)
     slow = equations.regulation(pump, Comparator(1.5e-3, -1.5e-3, 250e-9), 1.8, 1.2, 0.24, 1e6, 100e-12)
     assert slow.ripple - quick.ripple == pytest.approx(0.5 * quick.half_packet, rel=1e-6)
@@ -114,3 +114,69 @@ def test_stage_fit_refuses_currents_that_rise_with_the_gain():
 def test_stage_fit_refuses_a_garbled_log():
     with pytest.raises(MeasureError):
         fit_stage(1.8, ["out_a = x\n", "out_a = 1e-5\n"], (0.99, 1.44))
+
+
+# =============================================================================
+# Static current
+# =============================================================================
+
+def test_static_current_adds_to_the_supply_exactly():
+    # 5 uA out at 5 V into 1 MOhm, 1 MHz edges on chain 1: 2 uA static adds
+    # 2 uA, and the PCE falls by the ratio of the two supply currents.
+    quiet = Pump(stage=STAGE, static_current=0.0)
+    idle = Pump(stage=STAGE, static_current=2e-6)
+    edges = (1e6, 0.0)
+    before = equations.supply_current(quiet, 1.8, 5e-6, edges)
+    after = equations.supply_current(idle, 1.8, 5e-6, edges)
+    assert after - before == pytest.approx(2e-6, rel=1e-9)
+    ratio = equations.efficiency(1.8, 5.0, 1e6, after) / equations.efficiency(1.8, 5.0, 1e6, before)
+    assert ratio == pytest.approx(before / after, rel=1e-12)
+
+
+@pytest.mark.parametrize("static", [0.0, 1e-9, 0.8e-6, 4.8e-6, 50e-6])
+@pytest.mark.parametrize("output", [0.0, 5e-6, 20e-6])
+def test_static_current_never_lowers_the_supply(static, output):
+    edges = (2e5, 1e5)
+    quiet = equations.supply_current(Pump(stage=STAGE, static_current=0.0), 1.8, output, edges)
+    assert equations.supply_current(Pump(stage=STAGE, static_current=static), 1.8, output, edges) >= quiet
+
+
+def test_negative_static_current_is_refused():
+    with pytest.raises(ValueError):
+        Pump(stage=STAGE, static_current=-1e-7)
+
+
+STATIC_LOG = """comp_ua = 0.80
+comp_drift_pct = 0.01
+logic_ua = 0.11
+logic_drift_pct = -0.02
+req_max_v = 5e-05
+ph1_min_v = 1.8
+ph3_min_v = 1.8
+ph1_move_v = 0
+ph3_move_v = 0
+"""
+
+
+def test_static_fit_reads_both_currents():
+    comparator, idle = fit_static(1.8, STATIC_LOG)
+    assert comparator == pytest.approx(0.80e-6)
+    assert idle == pytest.approx(0.11e-6)
+
+
+@pytest.mark.parametrize("name", ["comp_ua", "logic_ua", "req_max_v", "ph3_min_v", "logic_drift_pct"])
+def test_static_fit_refuses_a_missing_figure(name):
+    log = "".join(line + "\n" for line in STATIC_LOG.splitlines() if not line.startswith(name + " "))
+    with pytest.raises(MeasureError):
+        fit_static(1.8, log)
+
+
+@pytest.mark.parametrize("line, garbled", [("comp_ua = 0.80", "comp_ua = nan"),
+                                           ("logic_ua = 0.11", "logic_ua = 1e+30"),
+                                           ("logic_ua = 0.11", "logic_ua = -0.11"),
+                                           ("req_max_v = 5e-05", "req_max_v = 1.79"),
+                                           ("ph1_min_v = 1.8", "ph1_min_v = 0.01"),
+                                           ("comp_drift_pct = 0.01", "comp_drift_pct = 12")])
+def test_static_fit_refuses_a_garbled_run(line, garbled):
+    with pytest.raises(MeasureError):
+        fit_static(1.8, STATIC_LOG.replace(line, garbled))

@@ -13,7 +13,7 @@ from pump_model.sweeps import apd_model, operating_point, read_model, ripple_wav
 STAGE = Stage(capacitance=6.75e-12, alpha=0.1, switch_resistance=500.0, plate_swing=1.0,
               supply_ratio=2.0, loss_current=5e-6, reference_vdd=1.8, reference_frequency=1e6)
 COMPARATOR = Comparator(upper=1.5e-3, lower=-1.5e-3, delay=200e-9)
-MODEL = (STAGE, COMPARATOR, 20e6, 0.24)
+MODEL = (STAGE, 0.9e-6, COMPARATOR, 20e6, 0.24)
 
 LOG = """stage_c_pf = 6.75
 stage_alpha = 0.1
@@ -21,6 +21,7 @@ stage_switch_ohm = 500
 stage_plate_ratio = 1.0
 stage_supply_ratio = 2.0
 stage_loss_ua = 5.0
+static_ua = 0.9
 comp_upper_mv = 1.5
 comp_lower_mv = -1.5
 comp_delay_ns = 200
@@ -30,18 +31,20 @@ divider_ratio = 0.24
 
 
 def test_model_is_read_back_from_its_figures():
-    stage, comparator, divider, ratio = read_model(LOG, 1.8)
+    stage, static, comparator, divider, ratio = read_model(LOG, 1.8)
     for name, value in STAGE.__dict__.items():
         assert getattr(stage, name) == pytest.approx(value)
+    assert static == pytest.approx(0.9e-6)
     for name, value in COMPARATOR.__dict__.items():
         assert getattr(comparator, name) == pytest.approx(value)
     assert divider == pytest.approx(20e6)
     assert ratio == pytest.approx(0.24)
 
 
-def test_missing_figure_is_refused():
+@pytest.mark.parametrize("line", ["stage_alpha = 0.1\n", "static_ua = 0.9\n"])
+def test_missing_figure_is_refused(line):
     with pytest.raises(MeasureError):
-        read_model(LOG.replace("stage_alpha = 0.1\n", ""), 1.8)
+        read_model(LOG.replace(line, ""), 1.8)
 
 
 def test_light_load_is_regulated_and_heavy_load_is_not():
@@ -56,7 +59,7 @@ def test_light_load_is_regulated_and_heavy_load_is_not():
 def test_apd_variant_regulates_to_6v():
     # tap at 5 of 25 units: 1.2 V / 0.2 = 6.0 V, held by four stages at 5 uA
     model = apd_model(MODEL)
-    assert model[3] == pytest.approx(0.2)
+    assert model[4] == pytest.approx(0.2)
     vout, efficiency, ripple = operating_point(*model, 1.8, 5e-6, stages=4)
     assert vout == pytest.approx(6.0, abs=0.1)
     assert not math.isnan(ripple)
@@ -83,3 +86,10 @@ def test_waveform_stays_near_the_band():
     assert step == pytest.approx(10e-9)
     assert 4.9 < steady.min() < steady.max() < 5.15
     assert steady.max() - steady.min() > 0.02
+
+
+def test_static_current_lowers_the_efficiency_most_at_light_load():
+    idle = (STAGE, 5e-6, *MODEL[2:])
+    light = operating_point(*MODEL, 1.8, 1e-6)[1] - operating_point(*idle, 1.8, 1e-6)[1]
+    heavy = operating_point(*MODEL, 1.8, 10e-6)[1] - operating_point(*idle, 1.8, 10e-6)[1]
+    assert light > heavy > 0
