@@ -4,15 +4,22 @@
 
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN     := signoff/kedro.toml
+OTHERS   := signoff/kedro_apd.toml signoff/crossings.toml $(filter-out $(MAIN) signoff/kedro_apd.toml signoff/crossings.toml,$(CONFIGS))
 CORNERS  := tt slow_cold fast_hot
 BLOCKS   := comp_step comp_dc resistor_tc skip clock stage pump_open offset
 DRAWN    := kedro_stage kedro_comp kedro_div
 PICTURES := kedro_stage kedro_stage_hv kedro_comp kedro_div kedro_div_apd
-DESIGN   := signoff/design/kedro_design.toml
+DESIGN   := design/kedro_design.toml
 CROSSINGS := weak,hot_mim_high,cold_mim_high,hot_low_supply
-RUNS     := 24
+COMMA    := ,
 
-.PHONY: pump test pytest signoff layout layout-png tables blocks offset race startup-crossings ripple-load sweeps curves datasheet clean
+# One ngspice run a core, and about 1 GB of memory each
+CORES    := $(shell nproc)
+MEMORY   := $(shell awk '/MemAvailable/ {print int($$2 / 1048576)}' /proc/meminfo)
+JOBS     := $(shell echo $$(( $(CORES) < $(MEMORY) ? $(CORES) : $(MEMORY) )))
+
+.PHONY: pump test pytest signoff layout layout-png tables blocks offset race state startup-crossings startup-rails ripple-load disturb apd-10ua sweeps curves datasheet clean
 
 # ============================================================================
 # Main job and tests
@@ -28,20 +35,26 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, and each starts up to 24 runs at
-# once, which holds every long run of the largest, so the cores stay busy
-# until the last long run ends instead of waiting for runs in waves.
-# About 28 long runs of 0.3 to 0.85 GB each then share the cores. Each log
-# is printed whole at the end.
+# No more ngspice runs are alive at once than JOBS, across every
+# configuration, because runs that share a core take three times the CPU.
+# With four or more, the main configuration takes five eighths of them and
+# the others run one after another beside it, which ends both lanes at about
+# the same time. Each log is printed whole at the end.
 signoff: layout
 	@mkdir -p build
-	@pids=""; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  echo "signoff run $$config, log in build/$$name.signoff.log"; \
-	  signoff run -j $(RUNS) $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
+	@main=$$(( $(JOBS) >= 4 ? ($(JOBS) * 5 + 4) / 8 : $(JOBS) )); \
+	others=$$(( $(JOBS) >= 4 ? $(JOBS) - main : $(JOBS) )); \
+	echo "signoff: $(JOBS) runs at once, $$main for $(MAIN) and $$others for the others"; \
+	run() { name=$$(basename $$1 .toml); echo "signoff run -j $$2 $$1, log in build/$$name.signoff.log"; \
+	        signoff run -j $$2 $$1 > build/$$name.signoff.log 2>&1; }; \
+	lane() { status=0; for config in $(OTHERS); do run $$config $$others || status=1; done; return $$status; }; \
+	if [ $(JOBS) -ge 4 ]; then \
+	  run $(MAIN) $$main & first=$$!; lane & second=$$!; \
+	  status=0; wait $$first || status=1; wait $$second || status=1; \
+	else \
+	  status=0; run $(MAIN) $$main || status=1; lane || status=1; \
+	fi; \
+	for config in $(MAIN) $(OTHERS); do \
 	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; \
 	exit $$status
@@ -77,13 +90,45 @@ blocks:
 offset: layout
 	$(PYTHON) scripts/offset_runs.py $(CORNERS) --samples 40
 
-# Start-up peak and time at the four crossings
+# Pump state at the end of start-up at every corner, typed out for the
+# regulation, load regulation and APD steady testbenches
+# (seven runs, then four)
+STATE_RUN = make state at commit $(shell git describe --always --dirty)
+state: layout
+	signoff sim $(MAIN) startup --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/state/kedro & \
+	signoff sim $(DESIGN) startup --corner $(CROSSINGS) --samples 0 -j 4 --out build/state/crossings & \
+	wait
+	signoff sim signoff/kedro_apd.toml apd_startup --corner tt,slow_cold,fast_hot,weak --samples 0 -j 4 --out build/state/apd
+	$(PYTHON) scripts/pump_state.py benches/state/kedro_state.spice --before 79.9u --run "$(STATE_RUN)" \
+	  $(foreach corner,tt slow_cold fast_hot,$(corner)=build/state/kedro/spec/startup/$(corner)) \
+	  $(foreach corner,$(subst $(COMMA), ,$(CROSSINGS)),$(corner)=build/state/crossings/spec/startup/$(corner))
+	$(PYTHON) scripts/pump_state.py benches/state/kedro_apd_state.spice --before 84.9u --run "$(STATE_RUN)" \
+	  $(foreach corner,tt slow_cold fast_hot weak,$(corner)=build/state/apd/spec/apd_startup/$(corner))
+
+# Start-up peak, time and stress margin at the four crossings
 startup-crossings: layout
 	signoff sim $(DESIGN) startup --corner $(CROSSINGS) --samples 0 -j 4 --out build/startup_crossings
+
+# Start-up at fast_hot with 1 nH and 0.5 Ohm in each rail
+startup-rails: layout
+	signoff sim $(DESIGN) startup_rails --corner fast_hot --samples 0 --out build/startup_rails
 
 # Ripple at tt with the divider alone, 5 uA and 10 uA
 ripple-load: layout
 	signoff sim $(DESIGN) regulation --corner tt --samples 0 --at rload=1e12,1meg,500k -j 3 --out build/ripple_load
+
+# Regulation from the start-up state, disturbed at 20 us, at tt and fast_hot:
+# none, EN low for 0.5 and 1 us, 5 mV peak to peak of VREF ripple at 100
+# kHz, and a load step from 5 to 10 uA
+disturb: layout
+	signoff sim $(DESIGN) disturb --corner tt,fast_hot --samples 0 -j 2 --out build/disturb/none
+	signoff sim $(DESIGN) disturb --corner tt,fast_hot --samples 0 --at en_low=0.5u,1u -j 4 --out build/disturb/en_low
+	signoff sim $(DESIGN) disturb --corner tt,fast_hot --samples 0 --at vref_ripple=5m -j 2 --out build/disturb/vref_ripple
+	signoff sim $(DESIGN) disturb --corner tt,fast_hot --samples 0 --at istep=5u -j 2 --out build/disturb/load_step
+
+# APD variant started into 10 uA at the weak crossing
+apd-10ua: layout
+	signoff sim $(DESIGN) apd_startup --corner weak_10ua --samples 0 --out build/apd_10ua
 
 # REQ edges swept across a CLK edge at the skip gate, about 100 bursts a corner
 race:

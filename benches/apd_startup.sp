@@ -16,7 +16,9 @@ KEDRO APD start-up from 0 V, steady window, restart after 15 us disabled
 
 .param vdd=1.8
 .param rload=1.2meg
-.option trtol=1 method=gear reltol=1e-4
+.param tdisable=85u
+.param tstop=110u
+.option method=gear reltol=1e-4 klu
 
 * ============================================================================
 * Sources
@@ -29,9 +31,10 @@ vdd    VDD   0     pwl(0 0 0.2u {vdd})
 vclk   CLKS  0     pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 rclk   CLKS  CLK   1k
 
-* enable at 1 us, low from 85 us to 100 us; the restart's worst stress comes
+* enable at 1 us, low for 15 us from tdisable; the restart's worst stress comes
 * within its first 5 us
-ven    ENS   0     pwl(0 0 1u 0 1.002u {vdd} 85u {vdd} 85.002u 0 100u 0 100.002u {vdd})
+ven    ENS   0     pwl(0 0 1u 0 1.002u {vdd} {tdisable} {vdd} {tdisable + 2n} 0 {tdisable + 15u} 0
++                      {tdisable + 15.002u} {vdd})
 ren    ENS   EN    1k
 
 * reference, 10 kOhm source
@@ -54,9 +57,11 @@ cres   VOUT  0     100p
 .ic v(xdut.A5)=0 v(xdut.B5)=0 v(xdut.A6)=0 v(xdut.B6)=0 v(xdut.A7)=0 v(xdut.B7)=0 v(xdut.A8)=0 v(xdut.B8)=0
 .ic v(xdut.PW1)=0 v(xdut.PW2)=0 v(xdut.PW3)=0 v(xdut.PW4)=0 v(xdut.PW5)=0 v(xdut.PW6)=0 v(xdut.PW7)=0 v(xdut.PW8)=0
 
+.tran 10n {tstop} 0 uic
+
 .control
 set num_threads=1
-tran 10n 110u 0 uic
+run
 write waves.raw
 .endc
 

@@ -88,7 +88,7 @@ fast_hot, so its hysteresis is 3.22, 2.49 and 3.92 mV at the tap, 13.4,
 run).
 
 Design runs outside the sign-off give the rest of the characteristics. They
-use ``signoff/design/kedro_design.toml`` with the same drawn blocks, and
+use ``design/kedro_design.toml`` with the same drawn blocks, and
 were run with the circuit of commit a3095ab, which is that of d48b858. The
 start-up at the four crossings (``make startup-crossings``) is given in the
 table below.

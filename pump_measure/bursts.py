@@ -50,3 +50,50 @@ def late_join_misses(runs, late_edge=4):
         if gclk2 != max(0, gclk - late_edge + 1):
             misses.append(index)
     return misses
+
+
+# =============================================================================
+# Second chain
+# =============================================================================
+
+def join_steps(time, vout, gclk, gclk2, vdd, start, stop, settle=0.3e-6):
+    """Output rise at the first GCLK2 toggle in [start, stop], and at the GCLK edge before it.
+
+    The rise is the largest output within `settle` after the gated clock's
+    crossing less the output at the crossing, before the plates move. The
+    difference of the two is the second chain's packet after its idle time.
+    """
+    check_window(time, start, stop)
+    joins, _ = crossings(time, gclk2, vdd / 2)
+    joins = joins[(joins >= start) & (joins <= stop)]
+    if not joins.size:
+        return None
+    edges, _ = crossings(time, gclk, vdd / 2)
+    # the GCLK edge of the same CLK edge lies within a few gate delays
+    together = edges[np.abs(edges - joins[0]) < 0.1 * settle]
+    earlier = edges[edges < joins[0] - 0.1 * settle]
+    if not together.size or not earlier.size:
+        raise MeasureError(f"no GCLK edge with, and before, the GCLK2 toggle at {joins[0]:g} s")
+
+    def rise(edge):
+        if edge + settle > time[-1]:
+            raise MeasureError(f"the run ends within {settle:g} s of the edge at {edge:g} s")
+        inside = (time >= edge) & (time <= edge + settle)
+        return float(vout[inside].max() - np.interp(edge, time, vout))
+
+    return rise(together[0]), rise(earlier[-1])
+
+
+def idle_drift(time, nodes, gclk2, vdd, start, stop, shortest=10e-6):
+    """Slope of each node, in V/s, from start to the first GCLK2 toggle or stop.
+
+    The nodes of a chain whose clock is held drift with their leakage alone.
+    """
+    check_window(time, start, stop)
+    toggles, _ = crossings(time, gclk2, vdd / 2)
+    toggles = toggles[(toggles > start) & (toggles < stop)]
+    end = toggles[0] if toggles.size else stop
+    if end - start < shortest:
+        raise MeasureError(f"the second chain idles only {end - start:g} s from {start:g} s")
+    inside = (time >= start) & (time <= end)
+    return {name: float(np.polyfit(time[inside], wave[inside], 1)[0]) for name, wave in nodes.items()}

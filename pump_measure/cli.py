@@ -107,6 +107,9 @@ def steady_figures(args, waves, vdd, start, stop, out):
     with out.part():
         out.figure("vout_mean_v", window.mean(time, vout, start, stop))
         out.figure("ripple_mv", 1e3 * window.ripple(time, vout, start, stop))
+        _, inside = window.span(time, vout, start, stop)
+        out.figure("vout_max_v", float(inside.max()))
+        out.figure("vout_min_v", float(inside.min()))
 
     with out.part():
         current = waves.vector(args.supply)
@@ -127,11 +130,33 @@ def steady_figures(args, waves, vdd, start, stop, out):
             out.note("no whole burst of the gated clock lies in the window, so transfers per burst are not measured")
 
 
+def second_chain(args, waves, vdd, start, stop, out):
+    """Drift of the second chain's nodes while it idles, and its packet when it joins."""
+    if not (args.idle or args.join):
+        return
+    time, gclk2 = waves.time, waves.vector(args.gclk2)
+    if args.idle:
+        with out.part():
+            nodes = {name: waves.vector(name) for name in args.idle}
+            slopes = bursts.idle_drift(time, nodes, gclk2, vdd, start, stop)
+            for name, slope in slopes.items():
+                out.figure(f"drift_{name.split('.')[-1].lower()}_mv_per_us", 1e-3 * slope)
+    if args.join:
+        with out.part():
+            steps = bursts.join_steps(time, waves.vector(args.vout), waves.vector(args.gclk), gclk2, vdd, start, stop)
+            if steps is None:
+                out.note("the second chain does not join in the window, so its packet is not measured")
+            else:
+                out.figure("join_step_mv", 1e3 * steps[0])
+                out.figure("join_step_before_mv", 1e3 * steps[1])
+
+
 def regulation(args, out):
     waves = load_waves(args)
     vdd = supply_level(args)
     start, stop = window_of(args.window, waves, 100e-6)
     steady_figures(args, waves, vdd, start, stop, out)
+    second_chain(args, waves, vdd, start, stop, out)
 
     with out.part():
         report_levels(args, waves, vdd, out)
@@ -233,6 +258,7 @@ def parser():
         ("--vout",   "vout",       "output"),
         ("--en",     "en",         "enable"),
         ("--gclk",   "xdut.gclk",  "gated clock"),
+        ("--gclk2",  "xdut.gclk2", "second gated clock"),
         ("--ph1",    "xdut.ph1",   "phase 1"),
         ("--ph2",    "xdut.ph2",   "phase 2"),
         ("--comp",   "xdut.req",   "comparator output"),
@@ -248,6 +274,10 @@ def parser():
     bench.add_argument("--load", type=value, help="load resistance in Ohm (default the last .param rload of the deck)")
     bench.add_argument("--reservoir", type=value, required=True, help="reservoir capacitance in F")
     bench.add_argument("--period", type=value, default=1e-6, help="CLK period (default 1u)")
+    bench.add_argument("--idle", action="append", metavar="NODE",
+                       help="print the drift of this second-chain node until GCLK2 first toggles (repeatable)")
+    bench.add_argument("--join", action="store_true",
+                       help="print the output rise where GCLK2 first toggles, and at the GCLK edge before")
 
     bench = benches.add_parser("startup", parents=[common], help="settling time and device stress")
     bench.add_argument("--final", nargs=2, type=value, metavar=("T0", "T1"), help="default the last 10 us")

@@ -4,7 +4,7 @@
 # -----------------------------------------------------------------------------
 """Usage: offset_runs.py CORNER [CORNER ...] [--samples N] [--jobs N]
 
-Runs benches/blocks/offset.sp through signoff/design/kedro_design.toml, so
+Runs benches/blocks/offset.sp through design/kedro_design.toml, so
 the comparator and divider are simulated as drawn wherever they have a
 layout there, once for each of N fixed mismatch seeds, and prints the centre
 of the output trip points against 5.0 V: its mean error, sigma, 3 sigma,
@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 from pump_measure.errors import MeasureError  # noqa: E402
 from pump_measure.spread import row_samples, three_sigma  # noqa: E402
 
-CONFIG = "signoff/design/kedro_design.toml"
+CONFIG = "design/kedro_design.toml"
 ROW = "output_trip_centre"
 TARGET = 5.0
 

@@ -58,8 +58,8 @@ def test_regulation(tmp_path):
     assert code == 0, errors
     pce = 100 * mean_square(4.95, 5.05) / 1e6 / (VDD * 25e-6)
     assert figures == pytest.approx({
-        "vout_mean_v": 5.0, "ripple_mv": 100.0, "pce_pct": pce, "idd_ua": 25.0,
-        "bursts_in_window": 3, "transfers_per_burst_max": 3, "transfers_per_burst_mean": 2,
+        "vout_mean_v": 5.0, "ripple_mv": 100.0, "vout_max_v": 5.05, "vout_min_v": 4.95,
+        "pce_pct": pce, "idd_ua": 25.0, "bursts_in_window": 3, "transfers_per_burst_max": 3, "transfers_per_burst_mean": 2,
         "init_gclk_v": 0.0, "init_ph1_v": 0.0, "init_ph2_v": VDD, "init_req_v": VDD,
     }, rel=1e-5)
     assert figures["pce_pct"] == pytest.approx(55.557, abs=0.001)

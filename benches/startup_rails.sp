@@ -1,0 +1,70 @@
+KEDRO start-up and restart with package impedance in the rails
+* -----------------------------------------------------------------------------
+* startup_rails.sp  Start-up of the whole pump through rail impedance
+* -----------------------------------------------------------------------------
+
+.include $ROOT/cells/kedro.spice
+.include $ROOT/cells/kedro_loads.spice
+.include $ROOT/cells/kedro_stage.spice
+.include $ROOT/cells/kedro_clkgen.spice
+.include $ROOT/cells/kedro_skip.spice
+.include $ROOT/cells/kedro_comp.spice
+.include $ROOT/cells/kedro_div.spice
+
+.param vdd=1.8
+* Trapezoidal ringing drove floating stack nodes a volt past the rails. The
+* comparator's hysteresis is a few millivolts at the tap, so reltol stays at
+* 1e-4. KLU and the default truncation tolerance take 40 % less CPU than the
+* sparse solver with trtol=1, and move the supply current by about 1 %
+* (the datasheet gives both at each corner).
+.option method=gear reltol=1e-4 klu
+
+* ============================================================================
+* Sources
+* ============================================================================
+
+* supply ramped from 0 V, so the start is a real power-up
+vdd    VDDS  0     pwl(0 0 0.2u {vdd})
+
+* package of each rail, a bond wire and its pad
+.param rail_l=1n
+.param rail_r=0.5
+lvdd   VDDS  VDDP  {rail_l}
+rvdd   VDDP  VDD   {rail_r}
+lvss   VSS   VSSP  {rail_l}
+rvss   VSSP  0     {rail_r}
+
+* 1 MHz clock, 2 ns edges, 1 kOhm source
+vclk   CLKS  0     pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
+rclk   CLKS  CLK   1k
+
+* enable at 1 us, low from 80 us to 100 us; the restart's worst stress comes
+* within its first 5 us
+ven    ENS   0     pwl(0 0 1u 0 1.002u {vdd} 80u {vdd} 80.002u 0 100u 0 100.002u {vdd})
+ren    ENS   EN    1k
+
+* reference, 10 kOhm source
+vref   REFS  0     1.2
+rref   REFS  VREF  10k
+
+* ============================================================================
+* Pump and load
+* ============================================================================
+
+xdut   VDD   VSS   CLK   EN    VREF  VOUT  kedro
+rload  VOUT  0     1meg
+cres   VOUT  0     100p
+
+* every node discharged at power-up
+.ic v(VOUT)=0 v(xdut.TAP)=0 v(xdut.OUT1)=0 v(xdut.OUT2)=0 v(xdut.OUT4)=0 v(xdut.OUT5)=0
+.ic v(xdut.A1)=0 v(xdut.B1)=0 v(xdut.A2)=0 v(xdut.B2)=0 v(xdut.A3)=0 v(xdut.B3)=0
+.ic v(xdut.A4)=0 v(xdut.B4)=0 v(xdut.A5)=0 v(xdut.B5)=0 v(xdut.A6)=0 v(xdut.B6)=0
+.ic v(xdut.PW1)=0 v(xdut.PW2)=0 v(xdut.PW3)=0 v(xdut.PW4)=0 v(xdut.PW5)=0 v(xdut.PW6)=0
+
+.control
+set num_threads=1
+tran 10n 115u 0 uic
+write waves.raw
+.endc
+
+.end

@@ -167,7 +167,7 @@ and runs `make test`, which draws the blocks first.
 
 Outside CI, `make datasheet` remakes the plots of the datasheet (the layout
 pictures, `make sweeps` for the model sweeps and `make curves` for the
-transistor curves). The design runs use `signoff/design/kedro_design.toml`,
+transistor curves). The design runs use `design/kedro_design.toml`,
 which no CI run reads: `make startup-crossings` runs the start-up at the
 four crossings, `make ripple-load` the regulation at tt with the divider
 alone, 5 uA and 10 uA, and `make offset` the mismatch runs of the output
