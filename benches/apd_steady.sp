@@ -28,8 +28,8 @@ vdd    VDD   0     {vdd}
 vclk   CLKS  0     pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 rclk   CLKS  CLK   1k
 
-* enable after the reset has settled
-ven    ENS   0     pwl(0 0 1u 0 1.002u {vdd})
+* enabled, as at the end of start-up
+ven    ENS   0     {vdd}
 ren    ENS   EN    1k
 
 * reference, 10 kOhm source
@@ -44,7 +44,7 @@ xdut   VDD   0     CLK   EN    VREF  VOUT  kedro_apd
 rload  VOUT  0     1.2meg
 cres   VOUT  0     100p
 
-* pump state at the end of a start-up at this corner, gated clocks held
+* every pump node as at the end of a start-up at this corner
 .include $ROOT/benches/state/kedro_apd_state.spice
 
 .control

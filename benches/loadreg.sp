@@ -30,8 +30,8 @@ vdd    VDD   0     {vdd}
 vclk   CLKS  0     pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 rclk   CLKS  CLK   1k
 
-* enable after the reset has settled
-ven    ENS   0     pwl(0 0 1u 0 1.002u {vdd})
+* enabled, as at the end of start-up
+ven    ENS   0     {vdd}
 ren    ENS   EN    1k
 
 * reference, 10 kOhm source
@@ -48,7 +48,7 @@ cres   VOUT  0     100p
 * 10 uA from 90 us
 iload  VOUT  0     pwl(0 0 90u 0 90.1u 10u)
 
-* pump state at the end of a start-up at this corner, gated clocks held
+* every pump node as at the end of a start-up at this corner
 .include $ROOT/benches/state/kedro_state.spice
 
 .control

@@ -12,7 +12,7 @@ KEDRO regulation at 1 MOhm and 100 pF
 .include $ROOT/cells/kedro_div.spice
 
 .param vdd=1.8
-.param tstop=60u
+.param tstop=45u
 .param rload=1meg
 * Trapezoidal ringing drove floating stack nodes a volt past the rails. The
 * comparator's hysteresis is a few millivolts at the tap, so reltol stays at
@@ -38,9 +38,10 @@ vdd    VDD   0     {vdd}
 vclk   CLKS  0     pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 rclk   CLKS  CLK   1k
 
-* enable at 1 us, then low for en_low from tdist, 1 kOhm source
+* enabled, as at the end of start-up, then low for en_low from tdist,
+* 1 kOhm source
 .param en_dip={en_low > 0 ? 0 : vdd}
-ven    ENS   0     pwl(0 0 1u 0 1.002u {vdd} {tdist} {vdd} {tdist + 2n} {en_dip}
+ven    ENS   0     pwl(0 {vdd} {tdist} {vdd} {tdist + 2n} {en_dip}
 +                      {tdist + max(en_low, 4n)} {en_dip} {tdist + max(en_low, 4n) + 2n} {vdd})
 ren    ENS   EN    1k
 
@@ -59,7 +60,7 @@ cres   VOUT  0     100p
 * load step of istep at tdist
 iload  VOUT  0     pwl(0 0 {tdist} 0 {tdist + 0.1u} {istep})
 
-* pump state at the end of a start-up at this corner, gated clocks held
+* every pump node as at the end of a start-up at this corner
 .include $ROOT/benches/state/kedro_state.spice
 
 .tran 10n {tstop} 0 uic

@@ -9,20 +9,20 @@ import numpy as np
 from .errors import MeasureError
 from .window import value_at
 
-# Nodes that carry the pump's charge, and the skip gate's and clock
-# generators' own nodes, which must agree with the plates they drive.
-PUMPED = re.compile(r"xdut\.(out\d+|a\d+|b\d+|pw\d+|dnw\d+|ph\d+|tap)")
-DIVIDER = re.compile(r"xdut\.xdiv\.r\d+")
-CLOCK = re.compile(r"xdut\.(gclk\d*|xskip\.\w+|xclkgen\d*\.\w+)")
+# Every node of the pump, so that a testbench continues the run it was read
+# from, and the pumped nodes that such a run must have. Device-internal nodes
+# (m.xdut...) belong to the models and are left out.
+NODE = re.compile(r"xdut\.[\w.]+")
+PUMPED = re.compile(r"xdut\.(out\d+|a\d+|b\d+|pw\d+|ph\d+|tap)")
 
 
-def idle_instant(time, clocks, vdd, before, quiet, guard=0.1e-6):
-    """The last instant at or before `before` with every clock at one logic level for `quiet` seconds.
+def idle_instant(time, clocks, vdd, before, quiet, period, guard=0.1e-6):
+    """The last whole period at or before `before` with every clock at one logic level for `quiet` seconds.
 
-    The pump then rests between bursts with its plates settled, so a testbench
-    can start there with its gated clocks held. The instant keeps `guard`
-    from the edge that ends the stretch, which starts to move the nodes a
-    sample ahead of its crossing.
+    The pump then rests between bursts with its plates settled, and a
+    testbench whose clock starts its period at zero continues from there. The
+    instant keeps `guard` from the edge that ends the stretch, which starts to
+    move the nodes a sample ahead of its crossing.
     """
     if not time[0] + quiet <= before <= time[-1]:
         raise MeasureError(f"no {quiet:g} s of history before {before:g} s in a run of {time[0]:g} to {time[-1]:g} s")
@@ -43,6 +43,7 @@ def idle_instant(time, clocks, vdd, before, quiet, guard=0.1e-6):
     _, first = np.unique(group, return_index=True)
     last = np.append(first[1:], times.size) - 1
     ends = np.where(times[last] < before, times[last] - guard, before)
+    ends = np.floor(ends / period + 1e-9) * period
     long_enough = ends - times[first] >= quiet
     if long_enough.any():
         return float(ends[long_enough][-1])
@@ -50,11 +51,11 @@ def idle_instant(time, clocks, vdd, before, quiet, guard=0.1e-6):
 
 
 def node_names(waves):
-    """The state nodes of the pump in a run that saved every node, sorted."""
+    """The nodes of the pump in a run that saved every node, sorted."""
     names = set()
     for name in waves.vectors:
         bare = re.sub(r"^v\((.*)\)$", r"\1", name)
-        if PUMPED.fullmatch(bare) or DIVIDER.fullmatch(bare) or CLOCK.fullmatch(bare):
+        if NODE.fullmatch(bare):
             names.add(bare)
     if not any(PUMPED.fullmatch(name) for name in names):
         raise MeasureError(f"no pumped node of xdut in {waves.source}")

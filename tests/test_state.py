@@ -30,37 +30,44 @@ def clocks(first, second):
 
 def test_last_quiet_stretch_before_the_limit():
     time, waves = clocks(GCLK, GCLK2)
-    assert idle_instant(time, waves, VDD, 14 * US, 1 * US) == pytest.approx(14 * US, abs=1e-12)
-    assert idle_instant(time, waves, VDD, 12.5 * US, 1 * US) == pytest.approx(11.9 * US - 0.5e-9, abs=1e-12)
-    assert idle_instant(time, waves, VDD, 11 * US, 0.5 * US) == pytest.approx(11 * US, abs=1e-12)
-    assert idle_instant(time, waves, VDD, 19 * US, 1 * US) == pytest.approx(19 * US, abs=1e-12)
+    assert idle_instant(time, waves, VDD, 14 * US, 1 * US, 1 * US) == pytest.approx(14 * US, abs=1e-12)
+    assert idle_instant(time, waves, VDD, 12.5 * US, 0.5 * US, 1 * US) == pytest.approx(11 * US, abs=1e-12)
+    assert idle_instant(time, waves, VDD, 19.5 * US, 1 * US, 1 * US) == pytest.approx(19 * US, abs=1e-12)
+
+
+def test_instant_on_the_period_grid():
+    # 10 to 12 us ends 0.1 us early at a quarter period, 11.75 us, one whole period in
+    time, waves = clocks(GCLK, GCLK2)
+    assert idle_instant(time, waves, VDD, 12.5 * US, 1 * US, 0.25 * US) == pytest.approx(11.75 * US, abs=1e-12)
+    # on a whole period, 11 us is too early in the stretch for 1 us of quiet
+    assert idle_instant(time, waves, VDD, 12.5 * US, 1 * US, 1 * US) == pytest.approx(8 * US, abs=1e-12)
 
 
 def test_a_short_stretch_is_passed_over():
     # 12 to 14 us and 10 to 12 us last 2 us, so a 3 us quiet time goes back to 3 to 9 us
     time, waves = clocks(GCLK, GCLK2)
-    assert idle_instant(time, waves, VDD, 14 * US, 3 * US) == pytest.approx(8.9 * US - 0.5e-9, abs=1e-12)
+    assert idle_instant(time, waves, VDD, 14 * US, 3 * US, 1 * US) == pytest.approx(8 * US, abs=1e-12)
 
 
-def test_either_clock_high_breaks_the_stretch_in_both_orders():
+def test_either_clock_moving_breaks_the_stretch_in_both_orders():
     time, waves = clocks(GCLK2, GCLK)
-    assert idle_instant(time, waves, VDD, 14 * US, 3 * US) == pytest.approx(8.9 * US - 0.5e-9, abs=1e-12)
+    assert idle_instant(time, waves, VDD, 14 * US, 3 * US, 1 * US) == pytest.approx(8 * US, abs=1e-12)
     time, waves = clocks(GCLK, GCLK2)
-    assert idle_instant(time, waves, VDD, 14 * US, 3 * US) == pytest.approx(8.9 * US - 0.5e-9, abs=1e-12)
+    assert idle_instant(time, waves, VDD, 14 * US, 3 * US, 1 * US) == pytest.approx(8 * US, abs=1e-12)
 
 
 def test_never_quiet_fails():
     busy = toggles([k * US for k in range(1, 20)], VDD, STOP)
     time, waves = clocks(busy, GCLK2)
     with pytest.raises(MeasureError, match="never rest together"):
-        idle_instant(time, waves, VDD, 19 * US, 1.5 * US)
+        idle_instant(time, waves, VDD, 19 * US, 1.5 * US, 1 * US)
 
 
 @pytest.mark.parametrize("before", [0.5 * US, 21 * US])
 def test_limit_outside_the_run_fails(before):
     time, waves = clocks(GCLK, GCLK2)
     with pytest.raises(MeasureError, match="history"):
-        idle_instant(time, waves, VDD, before, 1 * US)
+        idle_instant(time, waves, VDD, before, 1 * US, 1 * US)
 
 
 # =============================================================================
@@ -78,6 +85,7 @@ def pump_waves(tmp_path, extra=None):
         "v(xdut.xclkgen2.gb)": [1.8, 0.0, 1.8],
         "v(xdut.xcomp.tail)": [0.0, 0.3, 0.3],
         "v(xdut.xskip.lx)": [0.0, 1.8, 1.8],
+        "v(m.xdut.xcomp.x1.msky130_fd_pr__pfet_01v8#body)": [0.0, 1.8, 1.8],
         "v(xdut.gclk)": [0.0, 0.0, 0.0],
         "i(vdd)": [0.0, 1e-6, 2e-6],
     }
@@ -85,10 +93,10 @@ def pump_waves(tmp_path, extra=None):
     return read_raw(write_raw(tmp_path / "waves.raw", time, vectors))
 
 
-def test_state_nodes_are_the_pumped_divider_and_clock_nodes(tmp_path):
+def test_state_nodes_are_the_pump_nodes_without_device_internals(tmp_path):
     waves = pump_waves(tmp_path)
     assert node_names(waves) == ["xdut.a1", "xdut.gclk", "xdut.out2", "xdut.out10", "xdut.xclkgen2.gb",
-                                 "xdut.xdiv.r3", "xdut.xskip.lx"]
+                                 "xdut.xcomp.tail", "xdut.xdiv.r3", "xdut.xskip.lx"]
 
 
 def test_snapshot_interpolates(tmp_path):
