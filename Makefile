@@ -119,11 +119,11 @@ startup-rails: layout
 ripple-load: layout
 	signoff sim $(DESIGN) regulation --corner tt --samples 0 --at rload=1e12,1meg,500k -j 3 --out build/ripple_load
 
-# Regulation from the start-up state, disturbed at 20 us, at tt and fast_hot:
-# none, EN low for 0.5 and 1 us, 5 mV peak to peak of VREF ripple at 100
-# kHz, and a load step from 5 to 10 uA
+# Regulation from the start-up state at tt and fast_hot, undisturbed with the
+# idle chain's drift, then disturbed at 20 us: EN low for 0.5 and 1 us, 5 mV
+# peak to peak of VREF ripple at 100 kHz, and a load step from 5 to 10 uA
 disturb: layout
-	signoff sim $(DESIGN) disturb --corner tt,fast_hot --samples 0 -j 2 --out build/disturb/none
+	signoff sim $(DESIGN) idle_chain --corner tt,fast_hot --samples 0 -j 2 --out build/disturb/none
 	signoff sim $(DESIGN) disturb --corner tt,fast_hot --samples 0 --at en_low=0.5u,1u -j 4 --out build/disturb/en_low
 	signoff sim $(DESIGN) disturb --corner tt,fast_hot --samples 0 --at vref_ripple=5m -j 2 --out build/disturb/vref_ripple
 	signoff sim $(DESIGN) disturb --corner tt,fast_hot --samples 0 --at istep=5u -j 2 --out build/disturb/load_step

@@ -38,8 +38,8 @@ The pins are listed in the table below.
      - 1 MHz clock, 1.8 V logic levels
    * - EN
      - input
-     - high enables the pump; low resets the skip gate and turns the
-       comparator off
+     - high enables the pump; low holds the gated clocks at their levels,
+       clears the skip gate's history and turns the comparator off
    * - VREF
      - input
      - 1.2 V reference; the output regulates to VREF times 25/6

@@ -70,9 +70,11 @@ figure names its testbench and corner.
      - The skip gate had no reset, and a 5.000 V precharge put the
        comparator mid-band, so a latch could start at mid-rail.
      - medium
-     - EN low resets the skip gate with GCLK low. The reservoir is
-       precharged to 4.9 V. Every pump testbench prints the initial levels
-       and fails on a level between 20 % and 80 % of VDD.
+     - EN low holds GCLK and GCLK2 at their levels and clears the skip
+       gate's history (Y7). The regulation testbenches start from every
+       node of the pump at the end of a start-up run (Y5). Every pump
+       testbench prints the initial levels and fails on a level between
+       20 % and 80 % of VDD.
      - ``regulation``, ``startup`` and ``loadreg`` at the three corners: all
        initial levels within 0.1 mV of a rail.
    * - DR5
@@ -161,7 +163,8 @@ figure names its testbench and corner.
        LX floated while the clock moved and was kicked 0.13 V above VDD.
      - high
      - Every latch stores on a node that a weak inverter drives at all
-       times, EN low sets every storage node, and each node kicked past a
+       times, EN low set every storage node (since Y7 only those of the
+       skip gate's history), and each node kicked past a
        rail carries a MOS gate capacitor. The stress measure also judges
        each PMOS n-well against the substrate.
      - Skip gate with two clock generators at fast_hot: every node within

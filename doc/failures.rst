@@ -217,9 +217,10 @@ corners. The phases do not overlap at any of the five corners run.
 The latch input node LX was left floating while the clock moved (item 17).
 Every latch now stores on a node that a weak inverter drives at all times,
 behind an always-on long transmission gate, and the input gate overpowers it
-while the latch is open. EN low sets every storage node high directly. The
-remaining kicks from gate overlap capacitance, up to 0.14 V above VDD on the
-Schmitt outputs, are held by MOS gate capacitors on each kicked node.
+while the latch is open. EN low set every storage node high directly (since
+item 47, only the history latches). The remaining kicks from gate overlap
+capacitance, up to 0.14 V above VDD on the Schmitt outputs, are held by MOS
+gate capacitors on each kicked node.
 
 22. NMOS junctions forward biased against the p-well
 ----------------------------------------------------
@@ -523,3 +524,72 @@ runs had run 15 us of restart after the restart's worst stress, which comes
 within its first 5 us. The regulation runs now end at 60 us, the 5.0 V
 start-up disables at 80 us and ends at 115 us, and the APD start-up ends at
 110 us.
+
+45. Regulation testbenches started from a state the pump never reaches
+-----------------------------------------------------------------------
+
+The regulation and load regulation testbenches set chain 2's OUT5, A6 and
+B6 to 3 VDD, 5.40 V at tt and above the output. At 1 MOhm a burst ends by
+its third edge, so chain 2 kept that charge until the first long burst,
+whose fourth edge then dumped about 130 mV into the reservoir. A 1 us EN
+pulse in regulation peaked at 5.123 V from that state and 5.050 V from the
+end of a real start-up. The testbenches also enabled the comparator at 1 us,
+and its bias settled over the whole window, so the 5 us means of the output
+rose from 4.943 to 4.990 V over 60 us at tt. Every node of the pump is now
+typed out by ``scripts/pump_state.py`` from the start-up runs of ``make
+state`` at each corner, and the testbenches start there with EN high, so
+they continue a real start-up. The 5 us means then lie within 4.988 to
+4.995 V from the first microsecond, and the window runs from 5 to 45 us.
+
+46. Pump state read before the pump had started
+-----------------------------------------------
+
+The first version of the state script read the nodes at the last instant
+with both gated clocks low for 1 us. An odd burst leaves GCLK high, and at
+slow_cold, cold_mim_high and hot_low_supply it rested high after every
+burst of the last 70 us, so the state came from 2.3 to 2.8 us, before the
+pump had started. Either level is a rest, so the script now takes the last
+instant at which neither gated clock has moved for 1 us. Its first cut took
+the last sample of that stretch, which at slow_cold was already on the
+next edge (GCLK at 1.30 V). The instant now keeps 0.1 us from the edge that
+ends the stretch and falls on a whole clock period, where CLK is low and
+the testbench's clock starts.
+
+47. EN low drove the gated clocks low
+-------------------------------------
+
+The skip gate set every latch when EN fell, which drove GCLK and GCLK2 low,
+so a gated clock that was high made one plate transfer at the disable
+(5.086 V in steady regulation at tt). The GCLK and GCLK2 flip-flops now have
+no reset and hold through their selects, since EN_PUMP is low. The first cut
+still forced the latches of GCLK before the last edge high, which recorded a
+toggle whenever GCLK was held high, so chain 2 would have joined one edge
+early after EN rose. Those latches now open to GN while EN is low, so no
+toggle is recorded. EN's fall with chain 2 joined kicked QR to 2.049 V at
+fast_hot, and its gate capacitor is now 0.8 um long (2.038 V). PS floated
+while EN and REQ were both low and now has a weak pull-up.
+
+48. Static current read negative
+--------------------------------
+
+The first static-current deck of the model testbench started every stage
+node of a chain at one voltage. Charge then flowed between the nodes through
+the switches for the whole run, and the supply meter read -0.75 uA. The
+nodes now start where a burst leaves them, with each A node one stage step
+above its input, and the deck checks that no plate moved and that each meter
+agrees over two halves of its window.
+
+49. Sign-off over its CPU budget
+--------------------------------
+
+The clean-clone ``.ci/run`` at commit f8f4e6e took 48.7 minutes and 367 CPU
+minutes on 8 cores. The eight configurations started about 28 long runs at
+once, and a regulation run that took 237 CPU seconds alone took about 790
+with the cores shared that way. A 2-core machine would have needed about 184
+minutes against the 120 that a CI run is given. ``make signoff`` now starts
+no more runs than cores, five eighths of them for ``signoff/kedro.toml``
+and the rest for the other configurations one after another. The long
+testbenches use KLU and the default truncation tolerance, which take about
+40 % less CPU than the sparse solver with ``trtol=1`` (the datasheet,
+section 5, gives the figures that moved), and the regulation runs end at
+45 us, since they start settled.
