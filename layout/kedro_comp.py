@@ -35,12 +35,6 @@ sketch = Sketch("kedro_comp")
 box, cuts, label = sketch.box, sketch.cuts, sketch.label
 
 
-
-
-
-
-
-
 def via1(x, y):
     box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
@@ -77,8 +71,6 @@ def tap_strip(x0, y0, x1, y1):
         box(layer, x0, y0, x1, y1)
     for layer in (LICON, MCON):
         cuts(layer, x0 + 0.1, y0, x1 - 0.1, y1, 0.17, 0.5)
-
-
 
 
 # =============================================================================
