@@ -97,3 +97,21 @@ def idle_drift(time, nodes, gclk2, vdd, start, stop, shortest=10e-6):
         raise MeasureError(f"the second chain idles only {end - start:g} s from {start:g} s")
     inside = (time >= start) & (time <= end)
     return {name: float(np.polyfit(time[inside], wave[inside], 1)[0]) for name, wave in nodes.items()}
+
+
+def whole_periods(time, gclk, vdd, period, start, stop):
+    """From the first burst that starts in [start, stop] to the last, or the window if fewer than two start there.
+
+    A mean over a window that is not a whole number of burst periods counts
+    one burst too many or too few, which at no load, with a burst every
+    20 us, moves the supply current by a tenth.
+    """
+    check_window(time, start, stop)
+    edges, _ = crossings(time, gclk, vdd / 2)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        return start, stop
+    firsts = np.concatenate(([edges[0]], edges[1:][np.diff(edges) > 1.25 * period]))
+    if firsts.size < 2:
+        return start, stop
+    return float(firsts[0]), float(firsts[-1])

@@ -209,7 +209,10 @@ def loadreg(args, out):
 
     with out.part():
         current = waves.vector(args.supply)
-        out.figure("idd_noload_ua", 1e6 * power.supply_current(time, current, *args.noload))
+        start, stop = bursts.whole_periods(time, waves.vector(args.gclk), vdd, args.period, *args.noload)
+        if (start, stop) == tuple(args.noload):
+            out.note("fewer than two bursts start in the no-load window, so its current is the window's mean")
+        out.figure("idd_noload_ua", 1e6 * power.supply_current(time, current, start, stop))
 
     with out.part():
         report_levels(args, waves, vdd, out)
@@ -291,6 +294,7 @@ def parser():
     bench = benches.add_parser("loadreg", parents=[common], help="load regulation and no-load current")
     bench.add_argument("--noload", nargs=2, type=value, required=True, metavar=("T0", "T1"))
     bench.add_argument("--loaded", nargs=2, type=value, required=True, metavar=("T0", "T1"), help="10 uA load")
+    bench.add_argument("--period", type=value, default=1e-6, help="CLK period (default 1u)")
 
     bench = benches.add_parser("stress", parents=[common], help="device stress alone")
     bench.add_argument("--after", type=value,

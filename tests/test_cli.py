@@ -257,6 +257,44 @@ def test_loadreg_drop_and_rise(tmp_path, loaded):
     assert figures["idd_noload_ua"] == pytest.approx(3.0, rel=1e-9)
 
 
+def burst_current(starts, stop, level=-1e-6, pulse=-101e-6):
+    """Supply current of 1 uA with a 100 uA, 0.1 us pulse at each burst start."""
+    corners = [(0, level)]
+    for start in starts:
+        corners += [(start, level), (start + 1e-9, pulse), (start + 0.1 * US, pulse), (start + 0.1 * US + 1e-9, level)]
+    return corners + [(stop, level)]
+
+
+@pytest.mark.parametrize("window", [("10u", "55u"), ("5u", "58u")])
+def test_loadreg_noload_over_whole_burst_periods(tmp_path, window):
+    # bursts every 20 us at 11, 31 and 51 us (a 0.5 us gap joins the second
+    # edge of the burst at 31 us), so 20 us hold one pulse of 10 pC over
+    # 1 uA: 1.5 uA. The plain means of these windows are 1.67 and 1.57 uA.
+    stop = 60 * US
+    starts = [11 * US, 31 * US, 51 * US]
+    waves = logic_levels(stop)
+    waves["v(xdut.gclk)"] = toggles([11 * US, 31 * US, 31.5 * US, 51 * US], VDD, stop)
+    waves["v(vout)"] = [(0, 5.0), (stop, 5.0)]
+    waves["i(vdd)"] = burst_current(starts, stop)
+    folder = run_folder(tmp_path, waves)
+    code, figures, errors = run_measure(folder, "loadreg", "--noload", *window, "--loaded", "56u", "59u")
+    assert code == 0, errors
+    assert figures["idd_noload_ua"] == pytest.approx(1.5, rel=2e-3)
+
+
+def test_loadreg_noload_without_two_bursts_uses_the_window(tmp_path):
+    stop = 60 * US
+    waves = logic_levels(stop)
+    waves["v(xdut.gclk)"] = toggles([31 * US], VDD, stop)
+    waves["v(vout)"] = [(0, 5.0), (stop, 5.0)]
+    waves["i(vdd)"] = burst_current([31 * US], stop)
+    folder = run_folder(tmp_path, waves)
+    code, figures, errors = run_measure(folder, "loadreg", "--noload", "10u", "50u", "--loaded", "52u", "58u")
+    assert code == 0, errors
+    assert figures["idd_noload_ua"] == pytest.approx(1.25, rel=2e-3)
+    assert "fewer than two bursts" in errors
+
+
 def test_loadreg_needs_its_windows(tmp_path):
     code, figures, errors = run_measure(tmp_path, "loadreg", "--noload", "10u", "20u")
     assert code == 2 and "--loaded" in errors
