@@ -17,7 +17,7 @@ COMMA    := ,
 # One ngspice run a core, and about 1 GB of memory each
 CORES    := $(shell nproc)
 MEMORY   := $(shell awk '/MemAvailable/ {print int($$2 / 1048576)}' /proc/meminfo)
-JOBS     := $(shell echo $$(( $(CORES) < $(MEMORY) ? $(CORES) : $(MEMORY) )))
+JOBS     := $(shell jobs=$$(( $(CORES) < $(MEMORY) ? $(CORES) : $(MEMORY) )); echo $$(( jobs > 0 ? jobs : 1 )))
 
 .PHONY: pump test pytest signoff layout layout-png tables blocks offset race state startup-crossings startup-rails ripple-load disturb apd-10ua sweeps curves datasheet clean
 
@@ -36,7 +36,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # No more ngspice runs are alive at once than JOBS, across every
-# configuration, because runs that share a core take three times the CPU.
+# configuration, because runs that share a core take up to three times the
+# CPU.
 # With four or more, the main configuration takes five eighths of them and
 # the others run one after another beside it, which ends both lanes at about
 # the same time. Each log is printed whole at the end.

@@ -14,9 +14,9 @@ KEDRO load regulation, divider only then 10 uA
 .param vdd=1.8
 * Trapezoidal ringing drove floating stack nodes a volt past the rails. The
 * comparator's hysteresis is a few millivolts at the tap, so reltol stays at
-* 1e-4. KLU and the default truncation tolerance take 40 % less CPU than the
-* sparse solver with trtol=1, and move the supply current by about 1 %
-* (the datasheet gives both at each corner).
+* 1e-4. KLU and the default truncation tolerance take about half the CPU of
+* the sparse solver with trtol=1. They read the supply current about 1 %
+* lower and move a stress margin by up to 20 mV (the datasheet, section 5).
 .option method=gear reltol=1e-4 klu
 
 * ============================================================================

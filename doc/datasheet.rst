@@ -78,7 +78,7 @@ The model's ripple is the worst case of its burst rules (band, last packet,
 the share of the next packet inside the release delay and one half period of
 droop), so it lies above the transistor figure.
 
-The start-up peaks at 5.076 V at tt, 5.056 V at slow_cold and
+The start-up peaks at 5.040 V at tt, 5.061 V at slow_cold and
 5.047 V at fast_hot in the same run, against aims of 5.10 V at
 slow_cold and 5.15 V elsewhere (``vout_peak_v`` of ``startup``, before the
 disable). The extracted comparator's trip points lie 1.60 and -1.62 mV from
@@ -88,10 +88,10 @@ fast_hot, so its hysteresis is 3.22, 2.49 and 3.92 mV at the tap, 13.4,
 run).
 
 Design runs outside the sign-off give the rest of the characteristics. They
-use ``design/kedro_design.toml`` with the same drawn blocks, and
-were run with the circuit of commit a3095ab, which is that of d48b858. The
-start-up at the four crossings (``make startup-crossings``) is given in the
-table below.
+use ``design/kedro_design.toml`` with the same drawn blocks. The start-up
+at the four crossings comes from the start-up runs of ``make state`` at
+commit 2057e2a, whose circuit is that of the sign-off run, and is given in
+the table below.
 
 .. list-table::
    :header-rows: 1
@@ -103,25 +103,128 @@ table below.
      - cold_mim_high
      - hot_low_supply
    * - Start-up peak (V), aim at most 5.15
-     - 5.040
-     - 5.065
-     - 5.063
+     - 5.039
+     - 5.064
+     - 5.087
      - 5.037
    * - Start-up to 2 % (us)
      - 48.3
      - 19.8
      - 24.8
      - 36.8
-   * - Stress margin (V)
-     - 0.375
-     - 0.046
-     - 0.038
-     - 0.403
+   * - Stress margin (mV), aim at least 50
+     - 372.1
+     - 46.8
+     - 17.4
+     - 408.2
+
+The stress margin at cold_mim_high is set by 2.083 V from drain to source
+of a stack PMOS in chain 2's clock generator during the start-up. With
+``trtol=1`` and the sparse solver the same run gives 37.1 mV there, set by
+that clock generator's inverter NMOS, so the figure depends on the solver
+by 20 mV. With 1 nH and 0.5 Ohm in each supply rail (``make
+startup-rails``, fast_hot, circuit of commit d4cc00c) the on-chip supply
+swings from 1.742 to 2.021 V and the ground from -0.088 to 0.149 V during
+the plate edges, and the margin falls to 4.7 mV (7.0 mV with ``trtol=1``),
+set by 2.095 V across the skip gate's CK buffer PMOS. Both aims are open
+items of the design review.
+
+The regulation testbenches start from every node of the pump as a start-up
+run at the same corner leaves it (``benches/state/``, typed out by ``make
+state``), with EN high, so they continue that run and their figures settle
+from the first microsecond. ``make disturb`` disturbs the same state at
+20 us (circuit of commit d4cc00c). The figures span 15 to 45 us, so the
+steady bursts before and after the disturbance count too. The aims at
+1 MOhm are a peak of at most 5.10 V and a ripple of at most 150 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Disturbance
+     - Peak at tt (V)
+     - Ripple at tt (mV)
+     - Peak at fast_hot (V)
+     - Ripple at fast_hot (mV)
+   * - None, 5 to 45 us
+     - 5.032
+     - 85.9
+     - 5.037
+     - 94.4
+   * - EN low for 0.5 us
+     - 5.056
+     - 140.1
+     - 5.076
+     - 180.1
+   * - EN low for 1 us
+     - 5.039
+     - 144.4
+     - 5.057
+     - 184.2
+   * - 5 mV of VREF ripple at 100 kHz, peak to peak
+     - 5.037
+     - 103.6
+     - 5.045
+     - 111.7
+   * - Load step from 5 to 10 uA
+     - 5.057
+     - 153.9
+     - 5.067
+     - 157.1
+
+Every peak meets its aim. The EN pulses miss the ripple aim at fast_hot,
+because the output droops for the whole pulse and for the comparator's
+wake-up after it. EN rises at 20.5 us and REQ at 21.27 us, so the first
+edge passes at 21.75 us with the output at 4.896 V, 85 mV below its level
+when EN fell. The fourth edge of that burst brings chain 2 in and lifts the
+peak 39 mV above the steady one. With no packet from chain 2 the 1 us
+pulse would still span 164 mV, from the steady peak of 5.037 V to its
+trough of 4.873 V, so a later join of chain 2 cannot meet the aim, and the
+rule is left as it is. The load step runs at 10 uA, where the ripple is
+not a row.
+
+The ripple at 1 MOhm is built from the lines below (tt and fast_hot). The
+packets come from the load step runs, in which chain 2 joins after idling
+since the start-up. Its first edge moves a packet within 2 mV of the first
+chain's, so an idle chain carries no stored excess.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Line
+     - tt (mV)
+     - fast_hot (mV)
+   * - First chain, one edge, the edge before chain 2 joins
+     - 39.8
+     - 47.1
+   * - Idle chain, its first edge (join step less the first chain's)
+     - 39.6
+     - 45.2
+   * - Droop over half a clock period at 5 uA
+     - 25
+     - 25
+   * - Hysteresis at the output (``comp_step``)
+     - 13.4
+     - 16.3
+   * - Idle chain's drift with its plates held (``make disturb``, 5 to
+       45 us, largest of OUT4, OUT5, A4, B4, A5 and B5)
+     - 0.0026 per us
+     - 0.0025 per us
+   * - Ripple at 1 MOhm, undisturbed
+     - 85.9
+     - 94.4
+
+The APD variant started into 10 uA (6.0 V into 600 kOhm) at the weak
+crossing, where that load is close to its capacity, reaches 2 % of its
+final output after 85.8 us and peaks at 6.022 V (``make apd-10ua``,
+circuit of commit d4cc00c).
 
 The ripple grows with the load, because a long burst brings both chains in
 and the droop over the comparator's release grows with the load current.
 1 MOhm is the specification's load, so only that column is a row (``make
-ripple-load``, tt, 70 us runs).
+ripple-load``, tt, 70 us runs from the former bench precharge, circuit of
+commit a3095ab).
 
 .. list-table::
    :header-rows: 1
@@ -144,8 +247,9 @@ ripple-load``, tt, 70 us runs).
      - 5
      - 10
 
-With 40 mismatch samples at each corner (``make offset``), the output
-offset from the comparator and divider has a sigma of 11.2, 10.9 and
+With 40 mismatch samples at each corner (``make offset``, circuit of
+commit a3095ab, whose comparator and divider are those of the sign-off
+run), the output offset from the comparator and divider has a sigma of 11.2, 10.9 and
 12.2 mV at tt, slow_cold and fast_hot, so 3 sigma is 33.7, 32.8 and
 36.5 mV, about a centre 4.3, 4.0 and 4.5 mV below 5.0 V. With tt devices
 and both passives at their high or low corner, every block works and every
@@ -153,17 +257,22 @@ row is met (the design review, section 3, schematic blocks). The largest
 source-to-well forward bias of a stage switch is 0.39 V over the corners
 and crossings (``benches/blocks/stage.sp``, schematic stages). The ripple
 is a row at the corners only; the ten mismatch samples of the sign-off run
-give 95.2 to 105.6 mV. A REQ edge swept across a CLK edge in 98 steps at each
+give 82.9 to 96.9 mV. A REQ edge swept across a CLK edge in 98 steps at each
 corner (``make race`` at commit 2be0fce, ``benches/blocks/skip_race.sp``,
 schematic skip gate) never brings the second chain in before the fourth
-edge that the first chain takes.
+edge that the first chain takes. That sweep was made before EN held the
+gated clocks and has not been run since. The hold took the EN pull-ups off
+the GCLK and GCLK2 latches and added hold gates, off while EN is high, to
+the latches of GCLK before the last edge, so only their loads on the latch
+nodes differ while the pump runs.
 
 3. Typical curves
 -----------------
 
-The first two figures are the transistor runs at tt of the run in section
-5, with the drawn blocks extracted, drawn by ``scripts/plot_curves.py``
-(``make curves`` makes the same runs on their own). The output rises to
+The first two figures are the transistor runs at tt of ``make curves`` on
+the circuit and testbenches of the run in section 5 (commit f1c9680), with
+the drawn blocks extracted, drawn by ``scripts/plot_curves.py``. The burst
+plot starts from the pump's state after start-up. The output rises to
 the upper trip with one packet of overshoot and holds there, because the
 tap follows the ramp. The start-up run enables the pump with the reservoir
 at 0 V, disables it at 80 us and enables it again at 100 us.
@@ -173,12 +282,56 @@ at 0 V, disables it at 80 us and enables it again at 100 us.
 .. image:: curve_bursts.png
 
 The sweeps below come from the model, with the parameters that the model
-testbench of the same run fitted at each corner (``python3 -m
-pump_model.sweeps``; ``make sweeps`` makes the testbench runs too). Each
+testbench fitted at each corner in ``make sweeps`` at commit f1c9680, the
+same as in the run of section 5 (``python3 -m pump_model.sweeps``). Each
 point holds 5.0 V while the pump can, and shows the unregulated output of
-both chains beyond that. The efficiency counts the load power only, against the supply
-current of the stages and clock generators, and leaves out the comparator's
-1 uA.
+both chains beyond that. The efficiency counts the load power only,
+against the supply current of the stages and clock generators and the
+static current of the comparator, the skip gate and the held clock
+generators, which the model testbench takes from a block run at each
+corner and holds fixed over each sweep.
+
+The model's supply current and PCE at 5 uA come within 6 % and 3.5 points
+of the regulation runs at every corner, as the table below shows (model
+testbench and ``regulation`` of the run in section 5). The static current
+is the comparator's and that of the skip gate and both clock generators
+with their plates held, from the model testbench's block run at the same
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure at 5 uA
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Static current in the model (uA)
+     - 0.91
+     - 0.71
+     - 4.70
+   * - Supply current, model (uA)
+     - 23.64
+     - 24.50
+     - 28.00
+   * - Supply current, transistors (uA)
+     - 24.94
+     - 24.26
+     - 29.06
+   * - PCE, model (%)
+     - 59.2
+     - 63.8
+     - 45.5
+   * - PCE, transistors (%)
+     - 55.7
+     - 61.9
+     - 42.9
+
+Without the static current the model gave 22.7, 23.8 and 23.3 uA and a PCE
+4 to 12 points high (model testbench at commit f8f4e6e). The stage run's
+switching loss already holds one clock generator's leakage while its edges
+pass, so the model counts an estimated 0.6 uA of the static current twice
+at fast_hot and 0.02 uA at the other corners.
 
 .. image:: model_load.png
 
@@ -262,57 +415,219 @@ schematic in netgen. The blocks take the areas in the table below.
 ------------
 
 The figures of this datasheet come from ``make signoff`` in the clean-clone
-``.ci/run`` at commit 85b89e9 on 8 cores, with nothing else running. The
-eight sign-off configurations ran side by side, each starting all its runs
-at once, so 28 long ngspice runs of one thread each shared the cores, and
-the whole ``.ci/run`` took 45.0 minutes. The table below gives the wall
-time of one run of each testbench in it, with about a quarter of a core
-each.
+``.ci/run`` at commit f1c9680 on 8 cores, with nothing else running. It
+took 17.1 minutes and 105.4 CPU minutes (user and system, as ``time``
+prints them). ``make signoff`` starts no more ngspice runs than cores, five
+eighths of them for the main configuration and the rest for the other
+configurations one after another, so each run has a core to itself and its
+wall time is about its CPU time. The table below gives the runs of each
+testbench, written by ``scripts/run_times.py``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 18 36 10 18 18
 
-   * - Testbench
-     - Simulated
-     - Time for one run
-   * - regulation (pump rows)
-     - 60 us
-     - 1927 to 2090 s
-   * - regulation (crossing rows)
-     - 60 us
-     - 1842 to 2100 s
-   * - startup
-     - 115 us
-     - 2413 to 2515 s
-   * - loadreg (pump rows)
-     - 140 us
-     - 2298 to 2339 s
-   * - loadreg (weak crossing)
-     - 140 us
-     - 2313 s
-   * - apd_startup
-     - 110 us
-     - 2476 to 2597 s
-   * - apd_loadreg (weak crossing)
-     - 110 us
-     - 2288 s
-   * - apd_steady
-     - 12 us
-     - 508 s
-   * - model, three decks
-     - 2 x 12 us and 60 us
-     - 463 to 512 s
-   * - stage_alone, stage_alone_hv, comp_step, div_ramp and div_apd_ramp,
-       with DRC, LVS and extraction
-     - 20 to 204 us
-     - 4 to 22 s for the rows
+   * - Configuration
+     - Testbench
+     - Runs
+     - Minutes a run
+     - Minutes in all
+   * - kedro
+     - regulation
+     - 13
+     - 2.0 to 2.6
+     - 29.1
+   * - kedro_apd
+     - apd_startup
+     - 3
+     - 5.5 to 6.3
+     - 17.5
+   * - kedro
+     - startup
+     - 3
+     - 4.7 to 5.3
+     - 15.1
+   * - kedro
+     - loadreg
+     - 3
+     - 3.6 to 4.4
+     - 11.7
+   * - crossings
+     - regulation
+     - 4
+     - 1.7 to 2.3
+     - 7.8
+   * - kedro
+     - model
+     - 3
+     - 1.4 to 1.6
+     - 4.6
+   * - kedro
+     - model (fault divider_unit_short)
+     - 3
+     - 1.4 to 1.5
+     - 4.5
+   * - crossings
+     - loadreg
+     - 1
+     - 4.2
+     - 4.2
+   * - kedro_apd
+     - apd_loadreg
+     - 1
+     - 3.8
+     - 3.8
+   * - kedro
+     - skip
+     - 3
+     - 0.7 to 0.8
+     - 2.3
+   * - kedro
+     - skip (fault skip_select_inverted)
+     - 3
+     - 0.6
+     - 1.7
+   * - kedro_apd
+     - apd_steady
+     - 1
+     - 0.6
+     - 0.6
+   * - kedro_apd
+     - apd_steady (fault apd_stage4_plain)
+     - 1
+     - 0.6
+     - 0.6
+   * - kedro_div
+     - div_ramp (fault divider_tap_7)
+     - 3
+     - 0.0 to 0.1
+     - 0.2
+   * - kedro_div
+     - div_ramp
+     - 3
+     - 0.0 to 0.1
+     - 0.2
+   * - kedro_div_apd
+     - div_apd_ramp
+     - 3
+     - 0.0 to 0.1
+     - 0.2
+   * - kedro_comp
+     - comp_step
+     - 3
+     - 0.0 to 0.1
+     - 0.1
+   * - kedro_stage
+     - stage_alone
+     - 3
+     - 0.0
+     - 0.1
+   * - kedro_stage_hv
+     - stage_alone_hv
+     - 3
+     - 0.0
+     - 0.1
+   * - all
+     -
+     - 60
+     -
+     - 104.3
 
-The planted faults fail short rows (the design review, X3 and X4), which
-took 115 s for the pump and 77 s for the APD variant after their rows.
-The same run at commit 44e3a73, with 70 us regulation runs and start-up
-runs of 130 and 115 us, took 50.4 minutes. Design runs outside the sign-off
-are not timed here.
+The long testbenches use KLU and the default truncation tolerance. The same
+circuit and testbenches with the sparse solver and ``trtol=1``, the setting
+of every earlier sign-off run, give the figures below (``signoff sim`` of
+``regulation``, ``loadreg`` and ``startup`` with the circuit of commit
+d4cc00c, eight runs at once on 8 cores). The supply current reads about
+1 % lower and the PCE 0.3 to 0.6 points higher. The stress margin moves by
+up to 9 mV at the corners, and by 20 mV at cold_mim_high, where the looser
+setting reads it lower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt, trtol=1
+     - tt
+     - slow_cold, trtol=1
+     - slow_cold
+     - fast_hot, trtol=1
+     - fast_hot
+   * - Mean output (V)
+     - 4.9926
+     - 4.9926
+     - 4.9936
+     - 4.9936
+     - 4.9932
+     - 4.9932
+   * - Ripple (mV)
+     - 85.8
+     - 85.9
+     - 103.5
+     - 103.6
+     - 94.4
+     - 94.4
+   * - PCE at 5 uA (%)
+     - 55.19
+     - 55.71
+     - 61.27
+     - 61.92
+     - 42.60
+     - 42.90
+   * - Supply current at 5 uA (uA)
+     - 25.17
+     - 24.94
+     - 24.51
+     - 24.26
+     - 29.27
+     - 29.06
+   * - Load regulation (%)
+     - 0.704
+     - 0.705
+     - 0.808
+     - 0.808
+     - 0.529
+     - 0.528
+   * - No-load supply current (uA)
+     - 2.26
+     - 2.25
+     - 1.85
+     - 1.84
+     - 6.44
+     - 6.43
+   * - Start-up to 2 % (us)
+     - 27.76
+     - 27.76
+     - 39.25
+     - 38.76
+     - 23.75
+     - 23.75
+   * - Start-up peak (V)
+     - 5.039
+     - 5.040
+     - 5.060
+     - 5.061
+     - 5.047
+     - 5.047
+   * - Stress margin (mV)
+     - 225.7
+     - 226.1
+     - 375.0
+     - 383.9
+     - 46.1
+     - 47.0
+   * - Minutes a run: regulation, loadreg, startup
+     - 4.4, 8.0, 11.3
+     - 2.5, 3.8, 5.1
+     - 4.1, 8.3, 10.8
+     - 2.5, 4.4, 5.3
+     - 4.0, 7.4, 10.1
+     - 2.2, 3.6, 4.7
+
+The PCE stretch row at tt is met with either setting. With ``trtol=1`` the
+start-up at cold_mim_high keeps a stress margin of 37.1 mV, and the start-up
+with package impedance at fast_hot 7.0 mV, against 17.4 and 4.7 mV with the
+default (section 2). Design runs outside the sign-off are not timed here.
 
 6. Changes from the 180 nm publication
 --------------------------------------
@@ -385,52 +700,52 @@ the start-up run, 55 to 85 us, into 1.2 MOhm and 100 pF.
      - fast_hot
    * - Mean output (V)
      - 5.82 to 6.18
-     - 5.991
-     - 6.002
-     - 5.989
+     - 5.992
+     - 6.003
+     - 5.990
    * - Ripple (mV)
      - at most 150
-     - 94.1
-     - 108.9
-     - 97.8
+     - 94.2
+     - 106.1
+     - 97.2
    * - PCE at 5 uA (%)
      - at least 35
-     - 53.9
-     - 59.3
-     - 43.0
+     - 54.4
+     - 60.1
+     - 42.9
    * - Supply current at 5 uA (uA)
      - none
-     - 31.3
-     - 31.0
-     - 35.9
+     - 30.1
+     - 30.6
+     - 34.8
    * - Start-up to 2 % (us)
      - at most 100 at slow_cold
      - 36.3
-     - 51.3
+     - 50.8
      - 30.3
    * - Start-up peak (V)
      - none
-     - 6.038
-     - 6.059
-     - 6.066
+     - 6.047
+     - 6.060
+     - 6.067
    * - Stress margin, start-up run (V)
      - at least 0
      - 0.226
-     - 0.375
-     - 0.046
+     - 0.384
+     - 0.047
    * - Stress margin, 2 to 12 us in regulation (V)
      - at least 0 at tt
-     - 0.227
+     - 0.229
      -
      -
 
 The load regulation from no load to 10 uA at the weak crossing (ss, 1.62 V,
--40 C, high resistors, low MIM) is 0.590 % against at most 2 %, with
-2.95 uA of supply current at no load (``apd_loadreg``). The least stress
-margin lies outside the stages at every corner: in the comparator at tt
-(1.874 V from drain to source of a 1.8 V PMOS), the skip gate at slow_cold
-and the clock generator at fast_hot (2.054 V from drain to gate), as in the
-5.0 V pump, where the comparator sees the same 2.054 V at fast_hot. With
+-40 C, high resistors, low MIM) is 0.741 % against at most 2 %, with
+2.24 uA of supply current at no load (``apd_loadreg``, which starts from
+the variant's own state after start-up). The least stress margin lies
+outside the stages at every corner: in the comparator at tt and fast_hot
+(1.874 and 2.053 V from drain to source of a 1.8 V PMOS) and in the skip
+gate at slow_cold, as in the 5.0 V pump. With
 the fourth stage instanced as the plain ``kedro_stage`` and its wells as
 the 5 V pocket's, the margin in regulation falls to
 -0.504 V at tt, because the PMOS n-well meets the substrate at 6.0 V (the
@@ -438,11 +753,11 @@ planted fault ``apd_stage4_plain``, which the row catches).
 
 The fourth stage is the one that the variant adds at 6.0 V. Read from the
 start-up runs above (``pump_measure stress --show``), the largest voltage
-across any terminal pair of its devices is 2.39, 1.95 and 2.76 V over the
+across any terminal pair of its devices is 2.34, 1.87 and 2.76 V over the
 whole run at tt, slow_cold and fast_hot (source to p-well of a recharge
 switch), and 1.92, 1.63 and 2.20 V from 99 us on, in the restart after
 15 us disabled (gate to source of a transfer switch). Its pumped nodes A
-and B lie at most 1.84, 1.63 and 2.04 V apart in the start-up and 1.92,
+and B lie at most 1.84, 1.63 and 2.05 V apart in the start-up and 1.92,
 1.63 and 2.20 V in the restart. Every figure is well inside the 5.5 V
 rating of the 5 V devices. The stage inputs of the fourth stages, OUT3 and
 OUT7, reach at most 4.95, 4.91 and 5.01 V, so the first three stages stay

@@ -13,194 +13,194 @@
    * - mean regulated output, 1 MOhm and 100 pF, typical corner
      - 4.85 to 5.15 V
      - tt
-     - 4.983 V
-     - 0.133 V
+     - 4.993 V
+     - 0.143 V
      - extracted stages, comparator and divider
    * - mean regulated output, 1 MOhm and 100 pF
      - 4.85 to 5.15 V
      - tt
-     - 4.983 V
-     - 0.133 V
+     - 4.993 V
+     - 0.143 V
      - extracted stages, comparator and divider
    * - mean regulated output, 1 MOhm and 100 pF
      - 4.85 to 5.15 V
      - slow_cold
-     - 4.983 V
-     - 0.133 V
+     - 4.994 V
+     - 0.144 V
      - extracted stages, comparator and divider
    * - mean regulated output, 1 MOhm and 100 pF
      - 4.85 to 5.15 V
      - fast_hot
-     - 4.987 V
-     - 0.137 V
+     - 4.993 V
+     - 0.143 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 1
-     - 4.99 V
-     - 0.14 V
+     - 4.984 V
+     - 0.134 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 2
-     - 4.976 V
-     - 0.126 V
+     - 5.001 V
+     - 0.149 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 3
-     - 4.987 V
-     - 0.137 V
+     - 4.993 V
+     - 0.143 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 4
-     - 4.971 V
-     - 0.121 V
+     - 4.988 V
+     - 0.138 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 5
-     - 4.994 V
-     - 0.144 V
+     - 5 V
+     - 0.15 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 6
-     - 4.984 V
-     - 0.134 V
+     - 4.986 V
+     - 0.136 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 7
-     - 4.973 V
-     - 0.123 V
+     - 4.99 V
+     - 0.14 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 8
-     - 4.984 V
-     - 0.134 V
+     - 5.005 V
+     - 0.145 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 9
-     - 4.975 V
-     - 0.125 V
+     - 4.997 V
+     - 0.147 V
      - extracted stages, comparator and divider
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 10
-     - 4.99 V
-     - 0.14 V
+     - 4.988 V
+     - 0.138 V
      - extracted stages, comparator and divider
    * - power conversion efficiency at 5 uA load
      - at least 35 %
      - tt
-     - 55.1 %
-     - 20.1 %
+     - 55.71 %
+     - 20.7 %
      - extracted stages, comparator and divider
    * - power conversion efficiency at 5 uA load
      - at least 35 %
      - slow_cold
-     - 61.61 %
-     - 26.6 %
+     - 61.92 %
+     - 26.9 %
      - extracted stages, comparator and divider
    * - power conversion efficiency at 5 uA load
      - at least 35 %
      - fast_hot
-     - 43.11 %
-     - 8.11 %
+     - 42.9 %
+     - 7.9 %
      - extracted stages, comparator and divider
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - tt
-     - 97.34 mV
-     - 52.7 mV
+     - 85.9 mV
+     - 64.1 mV
      - extracted stages, comparator and divider
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - slow_cold
-     - 104.5 mV
-     - 45.5 mV
+     - 103.6 mV
+     - 46.4 mV
      - extracted stages, comparator and divider
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - fast_hot
-     - 106.6 mV
-     - 43.4 mV
+     - 94.43 mV
+     - 55.6 mV
      - extracted stages, comparator and divider
    * - supply current at 5 uA load
      - at most 60 uA
      - tt
-     - 24.98 uA
-     - 35 uA
+     - 24.94 uA
+     - 35.1 uA
      - extracted stages, comparator and divider
    * - power conversion efficiency at 5 uA load, stretch
      - at least 55 %, stretch
      - tt
-     - 55.1 %
-     - 0.104 %
+     - 55.71 %
+     - 0.714 %
      - extracted stages, comparator and divider
    * - enable to within 2% of the final output, reservoir from 0 V
      - at most 100 us
      - slow_cold
-     - 39.26 us
-     - 60.7 us
+     - 38.76 us
+     - 61.2 us
      - extracted stages, comparator and divider
    * - least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up and steady state
      - at least 0 V
      - tt
-     - 0.2256 V
+     - 0.2261 V
      - 0.226 V
      - extracted stages, comparator and divider
    * - least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up and steady state
      - at least 0 V
      - slow_cold
-     - 0.375 V
-     - 0.375 V
+     - 0.3839 V
+     - 0.384 V
      - extracted stages, comparator and divider
    * - least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up and steady state
      - at least 0 V
      - fast_hot
-     - 0.04596 V
-     - 0.046 V
+     - 0.04704 V
+     - 0.047 V
      - extracted stages, comparator and divider
    * - mean output change from no load to 10 uA
      - at most 2 %
      - tt
-     - 1.146 %
-     - 0.854 %
+     - 0.7046 %
+     - 1.3 %
      - extracted stages, comparator and divider
    * - mean output change from no load to 10 uA
      - at most 2 %
      - slow_cold
-     - 1.135 %
-     - 0.865 %
+     - 0.808 %
+     - 1.19 %
      - extracted stages, comparator and divider
    * - mean output change from no load to 10 uA
      - at most 2 %
      - fast_hot
-     - 0.5268 %
+     - 0.5283 %
      - 1.47 %
      - extracted stages, comparator and divider
    * - supply current with no load, stretch
      - at most 5 uA, stretch
      - tt
-     - 1.581 uA
-     - 3.42 uA
+     - 2.247 uA
+     - 2.75 uA
      - extracted stages, comparator and divider
    * - supply current with no load, stretch
      - at most 5 uA, stretch
      - slow_cold
-     - 1.212 uA
-     - 3.79 uA
+     - 1.84 uA
+     - 3.16 uA
      - extracted stages, comparator and divider
    * - supply current with no load, stretch
      - at most 5 uA, stretch
      - fast_hot
-     - 6.502 uA
-     - -1.5 uA
+     - 6.431 uA
+     - -1.43 uA
      - extracted stages, comparator and divider
    * - model against transistors, unregulated output at 1 MOhm, skipping disabled
      - at most 2 %
@@ -259,56 +259,56 @@
    * - mean regulated output, 1 MOhm and 100 pF
      - 4.85 to 5.15 V
      - weak
-     - 4.975 V
-     - 0.125 V
-     - extracted stages, comparator and divider
-   * - mean regulated output, 1 MOhm and 100 pF
-     - 4.85 to 5.15 V
-     - hot_mim_high
-     - 4.989 V
-     - 0.139 V
-     - extracted stages, comparator and divider
-   * - mean regulated output, 1 MOhm and 100 pF
-     - 4.85 to 5.15 V
-     - cold_mim_high
      - 4.986 V
      - 0.136 V
      - extracted stages, comparator and divider
    * - mean regulated output, 1 MOhm and 100 pF
      - 4.85 to 5.15 V
+     - hot_mim_high
+     - 4.998 V
+     - 0.148 V
+     - extracted stages, comparator and divider
+   * - mean regulated output, 1 MOhm and 100 pF
+     - 4.85 to 5.15 V
+     - cold_mim_high
+     - 4.996 V
+     - 0.146 V
+     - extracted stages, comparator and divider
+   * - mean regulated output, 1 MOhm and 100 pF
+     - 4.85 to 5.15 V
      - hot_low_supply
-     - 4.978 V
-     - 0.128 V
+     - 4.983 V
+     - 0.133 V
      - extracted stages, comparator and divider
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - weak
-     - 102.4 mV
-     - 47.6 mV
+     - 95.28 mV
+     - 54.7 mV
      - extracted stages, comparator and divider
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - hot_mim_high
-     - 117.9 mV
-     - 32.1 mV
+     - 122.3 mV
+     - 27.7 mV
      - extracted stages, comparator and divider
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - cold_mim_high
-     - 121.2 mV
-     - 28.8 mV
+     - 106 mV
+     - 44 mV
      - extracted stages, comparator and divider
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - hot_low_supply
-     - 102.5 mV
-     - 47.5 mV
+     - 96.05 mV
+     - 54 mV
      - extracted stages, comparator and divider
    * - mean output change from no load to 10 uA
      - at most 2 %
      - weak
-     - 1.026 %
-     - 0.974 %
+     - 0.8543 %
+     - 1.15 %
      - extracted stages, comparator and divider
    * - mean output of one stage over its VDD input, 5 uA load
      - at least 1.6 VDD
@@ -367,92 +367,92 @@
    * - APD variant: mean regulated output, 1.2 MOhm and 100 pF, steady window of the start-up run
      - 5.82 to 6.18 V
      - tt
-     - 5.991 V
-     - 0.171 V
+     - 5.992 V
+     - 0.172 V
      - extracted stages, comparator and APD divider
    * - APD variant: mean regulated output, 1.2 MOhm and 100 pF, steady window of the start-up run
      - 5.82 to 6.18 V
      - slow_cold
-     - 6.002 V
-     - 0.178 V
+     - 6.003 V
+     - 0.177 V
      - extracted stages, comparator and APD divider
    * - APD variant: mean regulated output, 1.2 MOhm and 100 pF, steady window of the start-up run
      - 5.82 to 6.18 V
      - fast_hot
-     - 5.989 V
-     - 0.169 V
+     - 5.99 V
+     - 0.17 V
      - extracted stages, comparator and APD divider
    * - APD variant: output ripple peak to peak, 1.2 MOhm and 100 pF
      - at most 150 mV
      - tt
-     - 94.05 mV
-     - 55.9 mV
+     - 94.18 mV
+     - 55.8 mV
      - extracted stages, comparator and APD divider
    * - APD variant: output ripple peak to peak, 1.2 MOhm and 100 pF
      - at most 150 mV
      - slow_cold
-     - 108.9 mV
-     - 41.1 mV
+     - 106.1 mV
+     - 43.9 mV
      - extracted stages, comparator and APD divider
    * - APD variant: output ripple peak to peak, 1.2 MOhm and 100 pF
      - at most 150 mV
      - fast_hot
-     - 97.78 mV
-     - 52.2 mV
+     - 97.22 mV
+     - 52.8 mV
      - extracted stages, comparator and APD divider
    * - APD variant: power conversion efficiency at 5 uA load (6.0 V into 1.2 MOhm)
      - at least 35 %
      - tt
-     - 53.93 %
-     - 18.9 %
+     - 54.4 %
+     - 19.4 %
      - extracted stages, comparator and APD divider
    * - APD variant: power conversion efficiency at 5 uA load (6.0 V into 1.2 MOhm)
      - at least 35 %
      - slow_cold
-     - 59.31 %
-     - 24.3 %
+     - 60.09 %
+     - 25.1 %
      - extracted stages, comparator and APD divider
    * - APD variant: power conversion efficiency at 5 uA load (6.0 V into 1.2 MOhm)
      - at least 35 %
      - fast_hot
-     - 42.99 %
-     - 7.99 %
+     - 42.91 %
+     - 7.91 %
      - extracted stages, comparator and APD divider
    * - APD variant: enable to within 2% of the final output, reservoir from 0 V
      - at most 100 us
      - slow_cold
-     - 51.25 us
-     - 48.7 us
+     - 50.76 us
+     - 49.2 us
      - extracted stages, comparator and APD divider
    * - APD variant: least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up, steady state and restart
      - at least 0 V
      - tt
-     - 0.2256 V
+     - 0.2261 V
      - 0.226 V
      - extracted stages, comparator and APD divider
    * - APD variant: least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up, steady state and restart
      - at least 0 V
      - slow_cold
-     - 0.375 V
-     - 0.375 V
+     - 0.3839 V
+     - 0.384 V
      - extracted stages, comparator and APD divider
    * - APD variant: least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up, steady state and restart
      - at least 0 V
      - fast_hot
-     - 0.04594 V
-     - 0.0459 V
+     - 0.04687 V
+     - 0.0469 V
      - extracted stages, comparator and APD divider
    * - APD variant: mean output change from no load to 10 uA
      - at most 2 %
      - weak
-     - 0.5897 %
-     - 1.41 %
+     - 0.7409 %
+     - 1.26 %
      - extracted stages, comparator and APD divider
    * - APD variant: least stress margin from 2 to 12 us in regulation at 6.0 V
      - at least 0 V
      - tt
-     - 0.2266 V
-     - 0.227 V
+     - 0.2286 V
+     - 0.229 V
      - extracted stages, comparator and APD divider
    * - APD last stage: mean output of one stage over its VDD input, 5 uA load
      - at least 1.6 VDD
@@ -505,7 +505,13 @@
    * - Model: PCE at 5 uA
      - none
      - tt
-     - 61.54 %
+     - 59.16 %
+     - 
+     - model
+   * - Model: supply current at 5 uA
+     - none
+     - tt
+     - 23.64 uA
      - 
      - model
    * - Model: regulated mean output
@@ -523,7 +529,13 @@
    * - Model: PCE at 5 uA
      - none
      - slow_cold
-     - 65.7 %
+     - 63.79 %
+     - 
+     - model
+   * - Model: supply current at 5 uA
+     - none
+     - slow_cold
+     - 24.5 uA
      - 
      - model
    * - Model: regulated mean output
@@ -541,6 +553,12 @@
    * - Model: PCE at 5 uA
      - none
      - fast_hot
-     - 54.68 %
+     - 45.5 %
+     - 
+     - model
+   * - Model: supply current at 5 uA
+     - none
+     - fast_hot
+     - 28 uA
      - 
      - model

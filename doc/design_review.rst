@@ -11,11 +11,15 @@ C5 from a second one. Their results are those of the first cut, one chain of
 three 13.5 pF stages on the schematic with estimated loads. R1 to R6 came
 from a review of that first cut, with the stages drawn and extracted and the
 rest on the schematic. R7 and R8 came from a review of the drawn-stage pump,
-and X1 to X5 from a review of the plan beyond the specification, and their
-results are those of the present pump: two chains of 6.75 pF stages, with
-the stages, the comparator and the divider drawn and extracted and the clock
-generators and skip gate on the schematic. X4 concerns the four-stage APD
-variant, whose result is that of its drawn fourth stage and divider. The
+and X1 to X5 from a review of the plan beyond the specification. R9 to R14
+came from runs on that pump, and Y1 to Y9 from two reviews of the second
+round of that plan. Their results are those of the present pump: two
+chains of 6.75 pF stages, with the stages, the comparator and the divider
+drawn and extracted and the clock generators and skip gate on the
+schematic. X4 concerns the four-stage APD variant, whose result is that of
+its drawn fourth stage and divider. Y1, Y2 and Y4 belong to the drawing of
+the clock generators, the skip gate and the whole pump, which is not yet
+built. The
 table below gives each failing case,
 its severity, the fix, and the testbench or run that covers it, and each
 figure names its testbench and corner.
@@ -375,6 +379,141 @@ figure names its testbench and corner.
        minutes at commit 85b89e9 with the shorter runs, on 8 cores with
        nothing else running. The faults fail short rows, which took 115 s
        for the pump and 77 s for the variant after their rows.
+   * - R9
+     - CI cost: 48.7 minutes and 367 CPU minutes on 8 cores at commit
+       f8f4e6e, because about 28 long runs shared the cores. A 2-core
+       machine would need about 184 minutes against the 120 of a CI run.
+     - high
+     - ``make signoff`` starts no more runs than cores (``nproc``, bounded
+       by the memory at 1 GB a run), five eighths for the main
+       configuration and the rest for the others in turn. The long
+       testbenches use KLU and the default truncation tolerance. No row,
+       corner or sample is dropped.
+     - ``.ci/run`` on a clean clone at commit f1c9680: 17.1 minutes
+       and 105.4 CPU minutes (``time``), every configuration SIGNOFF
+       PASS. The README gives the table of runs.
+   * - R10
+     - EN low for 1 us in steady regulation at tt: VOUT droops to 4.914 V,
+       and chain 2 lifts it to 5.123 V in one edge. EN falling passed one
+       plate edge (5.086 V).
+     - medium
+     - The regulation testbenches start from the pump's state after
+       start-up (Y5), and EN low holds the gated clocks (Y7).
+     - ``make disturb`` (design runs, drawn blocks extracted, circuit of
+       commit d4cc00c): EN low for 0.5 and 1 us peaks at 5.056 and 5.039 V
+       at tt and 5.076 and 5.057 V at fast_hot, against the 5.10 V aim.
+       The span from 15 to 45 us is 140 and 144 mV at tt and 180 and
+       184 mV at fast_hot, against the 150 mV aim, which fast_hot misses
+       (section 2).
+   * - R11
+     - 5 mV of VREF ripple at 100 kHz at tt: 219 mV of ripple and a
+       5.139 V peak from the bench's chain-2 precharge.
+     - medium
+     - As R10.
+     - ``make disturb``, same runs: peaks 5.037 V at tt and 5.045 V at
+       fast_hot, ripple 103.6 and 111.7 mV.
+   * - R12
+     - Stress away from the corners: 32.7 mV at cold_mim_high in start-up
+       and 33.1 mV at fast_hot with 1 nH and 0.5 Ohm in each rail.
+     - medium
+     - Recorded by ``make startup-crossings`` and ``make startup-rails``;
+       the 50 mV aim is met with the drawn clock generator.
+     - Start-up margins (``make state``, circuit of commit 2057e2a): 372.1,
+       46.8, 17.4 and 408.2 mV at weak, hot_mim_high, cold_mim_high and
+       hot_low_supply. With 1 nH and 0.5 Ohm in each rail at fast_hot
+       (``make startup-rails``, circuit of commit d4cc00c) 4.7 mV, set by
+       2.095 V across the skip gate's CK buffer PMOS as the rails bounce
+       to 1.742 to 2.021 V and -0.088 to 0.149 V. With ``trtol=1`` and
+       the sparse solver the same runs give 37.1 mV at cold_mim_high and
+       7.0 mV with the rails. Open item (section 2).
+   * - R13
+     - The APD variant into 10 uA at the weak crossing takes about 88 us to
+       start.
+     - low
+     - Stated in the datasheet.
+     - ``make apd-10ua`` (circuit of commit d4cc00c): 85.8 us to within
+       2 %, peak 6.022 V.
+   * - R14
+     - The model's supply current at 5 uA was 9 to 23 % low and its PCE 4
+       to 12 points high, because it left out the static current.
+     - medium
+     - The model testbench simulates the comparator, the skip gate and
+       both clock generators with their stages held (``static.sp``), and
+       adds that current.
+     - Model testbench and ``regulation`` of R9's run at tt, slow_cold and
+       fast_hot: supply current 23.6, 24.5 and 28.0 uA against 24.9, 24.3
+       and 29.1 uA, PCE 59.2, 63.8 and 45.5 % against 55.7, 61.9 and
+       42.9 %, with 0.91, 0.71 and 4.70 uA of static current (the
+       datasheet, section 3).
+   * - Y1
+     - ``kedro_core`` as the only listed cell would hide the leaf cells
+       from the model and block testbenches.
+     - high
+     - For the drawing of the whole pump.
+     - Not yet built.
+   * - Y2
+     - 34 whole-pump runs and Magic's one device a finger would take the
+       CI past 200 CPU minutes.
+     - high
+     - The job count and the solver settings are set here (R9); the
+       clock generators' wide fingers come with their drawing.
+     - R9's run. The drawn clock generator is not yet built.
+   * - Y3
+     - A restart moved into a run of its own would leave the locked
+       stress row without its worst case.
+     - medium
+     - The disable and restart stay in ``startup``.
+     - ``startup`` of R9's run: stress margin 226.1, 383.9 and 47.0 mV at
+       tt, slow_cold and fast_hot. At fast_hot it is set 2 ns after the
+       restart, by 2.053 V from drain to source of the comparator's
+       STAGE2 load PMOS.
+   * - Y4
+     - A clock track beside a kick-capped skip gate node lifts it past
+       2.1 V at fast_hot.
+     - medium
+     - For the drawing of the skip gate.
+     - Not yet built. The skip gate's testbench prints the peaks of its
+       kick-capped nodes: at most 2.042 V (SP) at fast_hot.
+   * - Y5
+     - The regulation testbenches started chain 2 at 3 VDD, so the first
+       long burst dumped about 130 mV.
+     - high
+     - Every node of the pump starts as at the end of a start-up run at
+       the same corner, typed out by ``scripts/pump_state.py`` (``make
+       state``), with EN high, so the testbench continues that run.
+     - ``make disturb``: with the plates held, the idle chain's nodes
+       drift by at most 2.6 uV/us at tt and 2.5 uV/us at fast_hot, and
+       its first edge adds 39.6 mV at tt and 45.2 mV at fast_hot, against
+       39.8 and 47.1 mV for the first chain's edge before it (load step
+       to 10 uA).
+   * - Y6
+     - A second comparator threshold for chain 2 fails the ripple or load
+       regulation row on about 9 % of parts.
+     - high
+     - No second threshold. The join rule is unchanged, because the one
+       aim missed, the EN pulse's span at fast_hot, is set by the droop
+       while EN is low.
+     - R10's runs.
+   * - Y7
+     - EN falling drove a high gated clock low and passed one plate edge.
+     - high
+     - EN low holds GCLK and GCLK2 through their selects and clears the
+       history latches.
+     - ``benches/blocks/skip.sp`` with an EN fall while both gated clocks
+       are high: no toggle while EN is low and none off against the
+       pattern (27 and 8 toggles) at tt, slow_cold and fast_hot;
+       ``skip_select_inverted`` still fails ``skip_edges`` (27 toggles
+       off).
+   * - Y8
+     - A copy of the comparator would cost the PCE stretch row at tt.
+     - medium
+     - No second comparator (Y6).
+     - PCE stretch row at tt in R9's run: 55.71 %.
+   * - Y9
+     - Shortened windows alone leave about 275 CPU minutes.
+     - high
+     - As R9.
+     - R9's run.
 
 2. Open items
 -------------
@@ -425,6 +564,19 @@ ENB away from STAGE2 in the comparator's layout would recover it.
 
 The ripple row is judged at the corners only. The ten mismatch samples at
 tt give 95.4 to 107.0 mV (``make signoff`` at commit d48b858).
+
+An EN pulse of 0.5 or 1 us in regulation at fast_hot spans 180 and 184 mV
+from 15 to 45 us, against the 150 mV aim of the disturbance runs (R10).
+The output droops while EN is low and for the comparator's 0.8 us wake-up
+after it, and with no packet from chain 2 the 1 us pulse would still span
+164 mV, so the join rule is not the remedy. A comparator that keeps its
+bias through a short disable would shorten the droop, at the cost of the
+standby current. The stress margin away from the corners is 17.4 mV at
+cold_mim_high in start-up and 4.7 mV at fast_hot with 1 nH and 0.5 Ohm in
+each rail (R12), against the 50 mV aim that the drawn clock generator and
+skip gate are to meet. The rail case is set by the skip gate's clock
+buffer as the on-chip supply and ground bounce during the plate edges, so
+on-chip decoupling of the plate drivers belongs with their drawing.
 
 3. Crossing and mismatch runs
 -----------------------------

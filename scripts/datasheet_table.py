@@ -30,7 +30,8 @@ SOURCES = [
 ]
 MODEL_FIGURES = [("model_vout_mean_v", "Model: regulated mean output", "V"),
                  ("model_ripple_mv", "Model: ripple, worst case", "mV"),
-                 ("model_pce_pct", "Model: PCE at 5 uA", "%")]
+                 ("model_pce_pct", "Model: PCE at 5 uA", "%"),
+                 ("model_idd_ua", "Model: supply current at 5 uA", "uA")]
 
 
 def limit_text(spec):

@@ -47,7 +47,7 @@ def startup(runs, folder):
 def bursts(runs, folder):
     waves = read_raw(runs / "spec/regulation/tt/waves.raw")
     time = waves.time * US
-    start, stop = 50.0, 58.0
+    start, stop = 35.0, 43.0
     inside = (time >= start) & (time <= stop)
     rows = [("VOUT (V)", ["VOUT"]), ("REQ, GCLK (V)", ["xdut.REQ", "xdut.GCLK"]),
             ("PH1, PH2 (V)", ["xdut.PH1", "xdut.PH2"])]

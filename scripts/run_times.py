@@ -16,10 +16,14 @@ from collections import defaultdict
 from pathlib import Path
 
 
+LOGS = ("run.log", "command.log")
+
+
 def run_folders(bench):
-    """The top-most folders under a testbench folder that hold a run log."""
+    """The top-most folders under a testbench folder that hold a deck's or a command's log."""
     found = []
-    for log in sorted(bench.rglob("run.log"), key=lambda path: (len(path.parts), path)):
+    logs = [log for name in LOGS for log in bench.rglob(name)]
+    for log in sorted(logs, key=lambda path: (len(path.parts), path)):
         folder = log.parent
         if not any(parent in found for parent in folder.parents):
             found.append(folder)

@@ -11,10 +11,10 @@ from conftest import ROOT
 SCRIPT = ROOT / "scripts/run_times.py"
 
 
-def run_folder(folder, start, seconds, nested=None):
+def run_folder(folder, start, seconds, nested=None, log="run.log"):
     """A run folder whose files were written from start to start + seconds."""
     folder.mkdir(parents=True)
-    for name, when in (("run.sp", start), ("run.log", start + seconds / 2), ("waves.raw", start + seconds)):
+    for name, when in (("run.sp", start), (log, start + seconds / 2), ("waves.raw", start + seconds)):
         (folder / name).write_text(name)
         os.utime(folder / name, (when, when))
     if nested:
@@ -32,7 +32,7 @@ def test_runs_grouped_by_configuration_and_testbench(tmp_path):
     root = tmp_path / "signoff"
     run_folder(root / "kedro/spec/regulation/tt", 1000, 120)
     run_folder(root / "kedro/spec/regulation/fast_hot", 5000, 300)
-    run_folder(root / "kedro/spec/model/tt", 1000, 60, nested="chain")
+    run_folder(root / "kedro/spec/model/tt", 1000, 60, nested="chain", log="command.log")
     run_folder(root / "kedro/faults/skip_select_inverted/run/spec/skip/tt", 9000, 30)
     run_folder(root / "crossings/spec/regulation/weak", 2000, 600)
     done = times(root)

@@ -38,52 +38,54 @@ CLK ->[kedro_skip]-GCLK-->[kedro_clkgen]=PH1,PH2=>[stage 1]->[stage 2]->[stage 3
 ## 1. Results
 
 The figures below come from `make signoff` in the clean-clone `.ci/run`
-at commit 85b89e9 (every configuration in `signoff/`, one ngspice run for
+at commit f1c9680 (every configuration in `signoff/`, one ngspice run for
 each testbench, corner and sample). The stages, the comparator and the divider are drawn and simulated
 from their extracted netlists (capacitance only), with the stages' well
 junctions and pocket bipolars beside them and estimated wires between the
 blocks. The view column calls this "drawn blocks extracted". The clock
 generators and the skip gate are simulated on the schematic with estimated
-wire loads. The datasheet,
+wire loads. The regulation and load regulation testbenches start from
+every node of the pump as a start-up run at the same corner leaves it
+(`make state`). The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner
 with its margin, the curves and the model sweeps.
 
 | Row | Limit | tt | slow_cold | fast_hot | View | Testbench |
 |---|---|---|---|---|---|---|
-| Mean output (V) | 4.85 to 5.15 | 4.983 | 4.983 | 4.987 | drawn blocks extracted | regulation |
-| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.971 to 4.994 | | | drawn blocks extracted | regulation |
-| Ripple (mV) | at most 150 | 97.3 | 104.5 | 106.6 | drawn blocks extracted | regulation |
-| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.1 | 61.6 | 43.1 | drawn blocks extracted | regulation |
-| Supply current at 5 uA (uA) | at most 60 at tt | 25.0 | | | drawn blocks extracted | regulation |
-| Start-up to 2 % (us) | at most 100 at slow_cold | 28.3 | 39.3 | 23.8 | drawn blocks extracted | startup |
-| Stress margin (V) | at least 0 | 0.226 | 0.375 | 0.046 | drawn blocks extracted | startup |
-| Load regulation, 0 to 10 uA (%) | at most 2 | 1.15 | 1.14 | 0.53 | drawn blocks extracted | loadreg |
-| No-load supply current (uA) | stretch, at most 5 | 1.58 | 1.21 | 6.50 | drawn blocks extracted | loadreg |
+| Mean output (V) | 4.85 to 5.15 | 4.993 | 4.994 | 4.993 | drawn blocks extracted | regulation |
+| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.984 to 5.005 | | | drawn blocks extracted | regulation |
+| Ripple (mV) | at most 150 | 85.9 | 103.6 | 94.4 | drawn blocks extracted | regulation |
+| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.7 | 61.9 | 42.9 | drawn blocks extracted | regulation |
+| Supply current at 5 uA (uA) | at most 60 at tt | 24.9 | | | drawn blocks extracted | regulation |
+| Start-up to 2 % (us) | at most 100 at slow_cold | 27.8 | 38.8 | 23.8 | drawn blocks extracted | startup |
+| Stress margin (V) | at least 0 | 0.226 | 0.384 | 0.047 | drawn blocks extracted | startup |
+| Load regulation, 0 to 10 uA (%) | at most 2 | 0.70 | 0.81 | 0.53 | drawn blocks extracted | loadreg |
+| No-load supply current (uA) | stretch, at most 5 | 2.25 | 1.84 | 6.43 | drawn blocks extracted | loadreg |
 | Model agreement (%) | at most 2 | 0.92 | 1.68 | 1.06 | model and drawn blocks extracted | model |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high
 resistors and MIM) and fast_hot (ff, 1.98 V, 85 C, low resistors and MIM).
 The start-up figures at tt and fast_hot are printed for information, as the
-row is set at slow_cold. The start-up peaks at 5.076, 5.056 and 5.047 V
+row is set at slow_cold. The start-up peaks at 5.040, 5.061 and 5.047 V
 at tt, slow_cold and fast_hot, against aims of 5.10 V at slow_cold and
-5.15 V elsewhere (5.215 V at slow_cold before the divider was compensated).
-The
-no-load current misses its stretch goal at fast_hot, where the plate drivers
-leak, and is on `signoff/pending`. The ripple of the mismatch samples is not
-a row; the ten give 95.2 to 105.6 mV. The regulation runs end at 60 us
-since this run; at 70 us, with the same circuit (`.ci/run` at commit
-44e3a73), the means were 0.6 to 1.9 mV higher and the ripple at the
-corners the same.
+5.15 V elsewhere. The no-load current misses its stretch goal at fast_hot,
+where the plate drivers leak, and is on `signoff/pending`. It is the mean
+over whole burst periods. The run at commit 85b89e9 gave 1.58 and 1.21 uA
+at tt and slow_cold from the former precharge, with the comparator enabled
+at 1 us and a window that held no whole number of burst periods. The long
+testbenches use KLU and the default
+truncation tolerance, which read the PCE 0.3 to 0.6 points higher than the
+sparse solver with `trtol=1` (the datasheet, section 5).
 
 The crossings of the specification's ranges are rows of their own in
 `signoff/crossings.toml`, with the specification's limits. Each regulation
-run there ends after 60 us.
+run there ends after 45 us.
 
 | Row | Limit | weak | hot_mim_high | cold_mim_high | hot_low_supply | View |
 |---|---|---|---|---|---|---|
-| Mean output (V) | 4.85 to 5.15 | 4.975 | 4.989 | 4.986 | 4.978 | drawn blocks extracted |
-| Ripple (mV) | at most 150 | 102.4 | 117.9 | 121.2 | 102.5 | drawn blocks extracted |
-| Load regulation, 0 to 10 uA (%) | at most 2 | 1.03 | | | | drawn blocks extracted |
+| Mean output (V) | 4.85 to 5.15 | 4.986 | 4.998 | 4.996 | 4.983 | drawn blocks extracted |
+| Ripple (mV) | at most 150 | 95.3 | 122.3 | 106.0 | 96.0 | drawn blocks extracted |
+| Load regulation, 0 to 10 uA (%) | at most 2 | 0.85 | | | | drawn blocks extracted |
 
 The crossing corners are weak (ss, 1.62 V, -40 C, high resistors, low MIM),
 hot_mim_high (ff, 1.98 V, 85 C, low resistors, high MIM), cold_mim_high (ss,
@@ -108,20 +110,19 @@ stages, the comparator and the APD divider drawn and extracted.
 
 | Row | Limit | tt | slow_cold | fast_hot | weak | View | Testbench |
 |---|---|---|---|---|---|---|---|
-| Mean output (V) | 5.82 to 6.18 | 5.991 | 6.002 | 5.989 | | drawn blocks extracted | apd_startup |
-| Ripple (mV) | at most 150 | 94.1 | 108.9 | 97.8 | | drawn blocks extracted | apd_startup |
-| PCE at 5 uA (%) | at least 35 | 53.9 | 59.3 | 43.0 | | drawn blocks extracted | apd_startup |
-| Start-up to 2 % (us) | at most 100 at slow_cold | 36.3 | 51.3 | 30.3 | | drawn blocks extracted | apd_startup |
-| Stress margin (V) | at least 0 | 0.226 | 0.375 | 0.046 | | drawn blocks extracted | apd_startup |
-| Stress margin in regulation (V) | at least 0 at tt | 0.227 | | | | drawn blocks extracted | apd_steady |
-| Load regulation, 0 to 10 uA (%) | at most 2 at weak | | | | 0.590 | drawn blocks extracted | apd_loadreg |
+| Mean output (V) | 5.82 to 6.18 | 5.992 | 6.003 | 5.990 | | drawn blocks extracted | apd_startup |
+| Ripple (mV) | at most 150 | 94.2 | 106.1 | 97.2 | | drawn blocks extracted | apd_startup |
+| PCE at 5 uA (%) | at least 35 | 54.4 | 60.1 | 42.9 | | drawn blocks extracted | apd_startup |
+| Start-up to 2 % (us) | at most 100 at slow_cold | 36.3 | 50.8 | 30.3 | | drawn blocks extracted | apd_startup |
+| Stress margin (V) | at least 0 | 0.226 | 0.384 | 0.047 | | drawn blocks extracted | apd_startup |
+| Stress margin in regulation (V) | at least 0 at tt | 0.229 | | | | drawn blocks extracted | apd_steady |
+| Load regulation, 0 to 10 uA (%) | at most 2 at weak | | | | 0.741 | drawn blocks extracted | apd_loadreg |
 | `kedro_stage_hv`: mean output over VDD, IN at VDD, 5 uA | at least 1.6 | 1.740 | 1.788 | 1.690 | | extracted | stage_alone_hv |
 | `kedro_div_apd`: tap error through a 45 us ramp to 6 V (% of 6 V) | at most 1 | 0.078 | 0.133 | 0.161 | | extracted | div_apd_ramp |
 
 The stress margin of the variant is set outside the stages, as in the
 5.0 V pump. The fourth stage's devices see at most 2.76 V across any
-terminal pair (fast_hot, start-up), and its pumped nodes at most 2.20 V
-apart (fast_hot, restart). With the fourth stage instanced as the plain
+terminal pair (fast_hot, start-up). With the fourth stage instanced as the plain
 stage, its PMOS n-well meets the substrate at 6.0 V and the margin in
 regulation falls to -0.504 V, which the planted fault `apd_stage4_plain`
 shows. The datasheet's section 7 gives the variant in full, with the model's
@@ -135,13 +136,21 @@ schematic skip gate), no toggle off at any corner.
 
 The extracted comparator's hysteresis is 3.22, 2.49 and 3.92 mV at the tap
 at tt, slow_cold and fast_hot (`benches/blocks/comp_step.sp` in the same
-run). Design runs outside CI, on the drawn blocks, give the start-up at the
-crossings (`make startup-crossings`: peaks 5.040 to 5.065 V, start-up 19.8
-to 48.3 us), the ripple at tt with the divider alone, 5 uA and 10 uA (`make
-ripple-load`: 93.1, 97.3 and 164.2 mV) and the output offset (`make offset`:
-3 sigma 33.7, 32.8 and 36.5 mV about a mean 4.0 to 4.5 mV low). All three
-were run with the circuit of commit a3095ab, which is that of d48b858. The
-datasheet gives them in full.
+run). Design runs outside CI, on the drawn blocks, give the rest, and the
+datasheet gives them in full:
+
+| Design run | Circuit | Result |
+|---|---|---|
+| `make startup-crossings` (the runs of `make state`) | commit 2057e2a | peaks 5.037 to 5.087 V, start-up 19.8 to 48.3 us, stress margin 17.4 mV at cold_mim_high to 408.2 mV |
+| `make startup-rails`, fast_hot | commit d4cc00c | stress margin 4.7 mV with 1 nH and 0.5 Ohm in each rail |
+| `make disturb`, tt and fast_hot | commit d4cc00c | peaks at most 5.076 V; ripple 140 to 144 mV at tt and 180 to 184 mV at fast_hot after an EN pulse, 104 and 112 mV with VREF ripple |
+| `make apd-10ua`, weak | commit d4cc00c | the APD variant reaches 2 % of its final output into 10 uA after 85.8 us |
+| `make ripple-load`, tt | commit a3095ab | 93.1, 97.3 and 164.2 mV with the divider alone, 5 uA and 10 uA |
+| `make offset` | commit a3095ab | 3 sigma 33.7, 32.8 and 36.5 mV about a mean 4.0 to 4.5 mV low |
+
+The EN pulse misses the 150 mV ripple aim of the disturbance runs at
+fast_hot, and the stress margins of the crossing and rail start-ups miss
+their 50 mV aim. The design review lists both as open items.
 
 ![Drawn stage](doc/kedro_stage.png)
 
@@ -209,29 +218,42 @@ The tree is laid out as follows.
 
 ## 4. Run times
 
-Each testbench run takes one ngspice thread. The times below were taken in
-the clean-clone `.ci/run` at commit 85b89e9, on 8 cores with nothing else
-running. The eight configurations ran side by side, each starting all its
-runs at once, so 28 long runs shared the cores and each one's time below is
-the wall time of a run with about a quarter of a core. The whole `.ci/run`,
-with its set-up and tests, took 45.0 minutes. Every row was met, every
-planted fault was caught, and every configuration printed SIGNOFF PASS.
-The planted faults fail short rows, which took 115 s for the pump and 77 s
-for the APD variant after their rows. The same run at commit 44e3a73, with
-70 us regulation runs and the longer start-up runs, took 50.4 minutes.
+Each testbench run takes one ngspice thread. `make signoff` starts no more
+runs at once than `nproc` gives cores (fewer if the memory holds less than
+1 GB a run), five eighths of them for `signoff/kedro.toml` and the rest for
+the other configurations one after another, so each run has a core to
+itself. The clean-clone `.ci/run` at commit f1c9680, on 8 cores with nothing
+else running, took 17.1 minutes and 105.4 CPU minutes (user and system,
+as `time` prints them), with every row met, every planted fault caught and
+every configuration SIGNOFF PASS. The table below gives its runs, written
+by `scripts/run_times.py`, longest first. A run's wall time is about its
+CPU time, since no run shares a core.
 
-| Testbench | Simulated | Time for one run |
-|---|---|---|
-| regulation (kedro) | 60 us | 1927 to 2090 s |
-| regulation (crossings) | 60 us | 1842 to 2100 s |
-| startup | 115 us | 2413 to 2515 s |
-| loadreg (kedro) | 140 us | 2298 to 2339 s |
-| loadreg (crossings) | 140 us | 2313 s |
-| apd_startup | 110 us | 2476 to 2597 s |
-| apd_loadreg | 110 us | 2288 s |
-| apd_steady | 12 us | 508 s |
-| model, three decks | 2 x 12 us, 60 us | 463 to 512 s |
-| stage_alone, stage_alone_hv, comp_step, div_ramp and div_apd_ramp, with DRC, LVS and extraction | 20 to 204 us | 4 to 22 s for the rows |
+| Configuration | Testbench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|---|
+| kedro | regulation | 13 | 2.0 to 2.6 | 29.1 |
+| kedro_apd | apd_startup | 3 | 5.5 to 6.3 | 17.5 |
+| kedro | startup | 3 | 4.7 to 5.3 | 15.1 |
+| kedro | loadreg | 3 | 3.6 to 4.4 | 11.7 |
+| crossings | regulation | 4 | 1.7 to 2.3 | 7.8 |
+| kedro | model | 3 | 1.4 to 1.6 | 4.6 |
+| kedro | model (fault divider_unit_short) | 3 | 1.4 to 1.5 | 4.5 |
+| crossings | loadreg | 1 | 4.2 | 4.2 |
+| kedro_apd | apd_loadreg | 1 | 3.8 | 3.8 |
+| kedro | skip | 3 | 0.7 to 0.8 | 2.3 |
+| kedro | skip (fault skip_select_inverted) | 3 | 0.6 | 1.7 |
+| kedro_apd | apd_steady | 1 | 0.6 | 0.6 |
+| kedro_apd | apd_steady (fault apd_stage4_plain) | 1 | 0.6 | 0.6 |
+| kedro_div | div_ramp (fault divider_tap_7) | 3 | 0.0 to 0.1 | 0.2 |
+| kedro_div | div_ramp | 3 | 0.0 to 0.1 | 0.2 |
+| kedro_div_apd | div_apd_ramp | 3 | 0.0 to 0.1 | 0.2 |
+| kedro_comp | comp_step | 3 | 0.0 to 0.1 | 0.1 |
+| kedro_stage | stage_alone | 3 | 0.0 | 0.1 |
+| kedro_stage_hv | stage_alone_hv | 3 | 0.0 | 0.1 |
+| all | | 60 | | 104.3 |
+
+On a 2-core machine the same runs take about half their CPU minutes in
+wall time, well inside the 120 minutes of a CI run.
 
 ## 5. Area
 
