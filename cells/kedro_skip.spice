@@ -14,8 +14,9 @@
 * last edge turn transparent to GCLK, so no toggle is recorded, and the two
 * toggle-history flip-flops are set to no toggle. A burst after EN rises
 * therefore starts from the held levels, and chain 2 joins from its fourth
-* edge. The gated clocks power up at whatever level their latches start in,
-* so decks that start with uic give those latches initial conditions.
+* edge. The gated clocks power up at whatever level their latches start in.
+* From 0 V with the supply ramp of the start-up decks they come up high, and
+* the block decks start them low (benches/blocks/skip_power_up.spice).
 *
 * Each latch stores on its input node, which a weak inverter drives at all
 * times and the input transmission gate overpowers while the latch is open,
@@ -31,7 +32,7 @@
 *
 * Every latch node is driven at all times, so whole-pump decks hold their
 * state at the default chgtol (all 73 GCLK edges of a 70 us regulation run
-* at tt within 2.1 ns of a CLK edge).
+* at tt within 2.1 ns of a CLK edge, before EN held the gated clocks).
 
 .subckt kedro_skip VDD VSS CLK EN REQ GCLK GCLK2
 

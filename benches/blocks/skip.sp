@@ -80,15 +80,8 @@ xld2p  GB2    GCLK2  VDDL  VDDL  sky130_fd_pr__pfet_01v8  w=1   l=0.15 ad=0.29  
 * Power-up
 * ============================================================================
 
-* The run starts with uic, as the whole-pump decks do, with CLK and EN low.
-* The gated clocks have no reset, so these nodes start the clock path, the
-* selects and both flip-flops with GCLK and GCLK2 low. Every other node
-* starts at 0 V, where EN low clears the history latches.
-.ic v(xskip.CD1)={vdd}  v(xskip.CKB)={vdd}   v(xskip.PUMPB)={vdd}
-.ic v(xskip.GN)={vdd}   v(xskip.D)={vdd}     v(xskip.LX)={vdd}   v(xskip.LK)={vdd}
-.ic v(xskip.HX)={vdd}   v(xskip.HK)={vdd}    v(xskip.SP)={vdd}   v(xskip.GCLKB)={vdd}
-.ic v(xskip.G2N)={vdd}  v(xskip.D2)={vdd}    v(xskip.L2X)={vdd}  v(xskip.L2K)={vdd}
-.ic v(xskip.H2X)={vdd}  v(xskip.H2K)={vdd}   v(xskip.SP2)={vdd}  v(xskip.GCLK2B)={vdd}
+* The run starts with uic, with CLK and EN low.
+.include $ROOT/benches/blocks/skip_power_up.spice
 
 * ============================================================================
 * Run and figures

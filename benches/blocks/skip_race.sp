@@ -48,11 +48,7 @@ xld2p  GB2    GCLK2  VDDL  VDDL  sky130_fd_pr__pfet_01v8  w=1   l=0.15 ad=0.29  
 * gated clocks low at the start, as in skip.sp
 * The operating point holds these nodes, because the flip-flops of GCLK and
 * GCLK2 have no reset and would otherwise start wherever it converges.
-.ic v(xskip.CD1)={vdd}  v(xskip.CKB)={vdd}   v(xskip.PUMPB)={vdd}
-.ic v(xskip.GN)={vdd}   v(xskip.D)={vdd}     v(xskip.LX)={vdd}   v(xskip.LK)={vdd}
-.ic v(xskip.HX)={vdd}   v(xskip.HK)={vdd}    v(xskip.SP)={vdd}   v(xskip.GCLKB)={vdd}
-.ic v(xskip.G2N)={vdd}  v(xskip.D2)={vdd}    v(xskip.L2X)={vdd}  v(xskip.L2K)={vdd}
-.ic v(xskip.H2X)={vdd}  v(xskip.H2K)={vdd}   v(xskip.SP2)={vdd}  v(xskip.GCLK2B)={vdd}
+.include $ROOT/benches/blocks/skip_power_up.spice
 
 * tight truncation error, as in skip.sp
 .option chgtol=1e-16 trtol=1
