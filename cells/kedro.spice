@@ -2,8 +2,8 @@
 * kedro.spice  KEDRO regulated 5 V charge pump, top cell
 * -----------------------------------------------------------------------------
 * Leaf blocks come from their own files. The estimated loads and the well
-* devices are in kedro_loads.spice. The stages, the comparator and the
-* divider are drawn, so only the wiring between blocks is estimated here.
+* devices are in kedro_loads.spice. Every block is drawn, so only the wiring
+* between blocks is estimated here.
 * Chain 2 is clocked by GCLK2, which toggles only from the fourth passed edge
 * of a burst, so a short burst delivers half a packet.
 

@@ -2,10 +2,10 @@
 * kedro_loads.spice  Estimated wiring, plate parasitics and well devices
 * -----------------------------------------------------------------------------
 * Each kedro_loads_* subcircuit is an estimate that extraction replaces, and
-* leaves the top cell once its block is drawn. The stage, the comparator and
-* the divider are drawn, so the top cell keeps kedro_loads_route for the
-* wiring between blocks, and kedro_loads_stage stays for the schematic block
-* testbenches. Each kedro_wells_* subcircuit holds devices that extraction
+* leaves the top cell once its block is drawn. Every block is drawn, so the
+* top cell keeps only the wiring between blocks (kedro_loads_route, the phase
+* buses of kedro_loads_clkgen and the logic nets of kedro_loads_logic), and
+* kedro_loads_stage stays for the schematic block testbenches. Each kedro_wells_* subcircuit holds devices that extraction
 * does not return (well junctions and the pocket bipolars), so it stays
 * beside the drawn block.
 

@@ -52,11 +52,10 @@ The pins are listed in the table below.
 
 The table below lists every row of the specification at each corner and
 crossing, with its limit, its margin and the view that produced it. The
-pump figures come from the whole sign-off run named in section 5, with the
-stages, the comparator and the divider drawn and extracted (capacitance
-only), estimated wires between them, and the clock generators and skip gate
-on their schematics with estimated wire loads. The drawn blocks' own rows
-come from their extracted netlists alone. The model rows come from the model
+pump figures come from the whole sign-off run named in section 5, with
+every block drawn and extracted (capacitance only) and estimated wires
+between the blocks. The drawn blocks' own rows come from their extracted
+netlists alone. The model rows come from the model
 testbench of the same run. The rows that begin "APD" are the APD
 variant's, the specification's limits applied to 6.0 V (section 7), with
 its fourth stages and divider drawn and extracted too. The corners are tt
@@ -248,8 +247,8 @@ commit a3095ab).
      - 10
 
 With 40 mismatch samples at each corner (``make offset``, circuit of
-commit a3095ab, whose comparator and divider are those of the sign-off
-run), the output offset from the comparator and divider has a sigma of 11.2, 10.9 and
+commit a3095ab, whose divider is that of the sign-off run and whose
+comparator had an 11 um tail), the output offset from the comparator and divider has a sigma of 11.2, 10.9 and
 12.2 mV at tt, slow_cold and fast_hot, so 3 sigma is 33.7, 32.8 and
 36.5 mV, about a centre 4.3, 4.0 and 4.5 mV below 5.0 V. With tt devices
 and both passives at their high or low corner, every block works and every
@@ -382,6 +381,33 @@ p-tap ring surrounds the block.
 
 .. image:: kedro_div.png
 
+The clock generator is drawn by ``layout/kedro_clkgen.py`` as two mirrored
+halves, PH2 below and PH1 above, with VSS rails along the top and bottom
+edges and the VDD rail through the middle. The logic stands on the left as
+columns of NMOS and PMOS islands that share their gates. Each plate driver
+is a few wide fingers in its own ring: six NMOS fingers of 16 um in a p-tap
+ring and three PMOS fingers of 10 um in their own n-well and n-tap ring,
+since Magic returns one device a finger. The phase leaves each driver on an
+m2 and m3 bus between the two rings to a 3 um m3 strip on the right edge,
+which the stage buses meet. The drivers' phase stripes stay on li with m1
+only under the bus bars, which keeps the phase's wiring to 47 fF.
+
+.. image:: kedro_clkgen.png
+
+The skip gate is drawn by ``layout/kedro_skip.py`` as four row pairs, each a
+PMOS row in an n-well over an NMOS row, every second pair mirrored so that
+neighbouring pairs share a rail. Its device tables follow the schematic a
+diffusion at a time. Gates are contacted in each pair's middle channel, and
+each net takes one m2 track a channel and one m4 riser across the pairs.
+Every clock net (CLK, CD1, CD2, CK, CKB, GCLK, GCLK2, GCLKB and GCLK2B) has
+a rail track on both sides of its tracks and a grounded riser on both sides
+of its riser, and the tracks and riser columns beside the latch storage
+nodes, the multiplexer outputs, PUMP and PUMPB are left empty, because the
+kick-capped nodes peak within 53 mV of the 2.1 V rating at fast_hot. Every kick
+capacitor of the schematic is a MOS device in the drawing.
+
+.. image:: kedro_skip.png
+
 Each drawn block is clean in Magic's and KLayout's DRC and matches its
 schematic in netgen. The blocks take the areas in the table below.
 
@@ -404,11 +430,17 @@ schematic in netgen. The blocks take the areas in the table below.
    * - Divider and speed-up capacitors, 77.9 um by 264.4 um
      - 20,607
      - drawn, with an empty 40 um by 160 um area above the array
-   * - Two clock generators and the skip gate
-     - 2,000
-     - estimate
+   * - Clock generator, 36.0 um by 77.0 um
+     - 2,770
+     - drawn
+   * - Two clock generators
+     - 5,540
+     - drawn
+   * - Skip gate, 52.4 um by 78.9 um
+     - 4,134
+     - drawn
    * - Whole pump, with 30 % for wiring
-     - 110,000
+     - 121,000
      - estimate
 
 5. Run times
@@ -684,9 +716,8 @@ and its stage are unchanged.
 
 The rows of ``signoff/kedro_apd.toml`` are the specification's limits
 applied to 6.0 V. They were met in the sign-off run of section 5, with
-the stages, the fourth stages, the comparator and the APD divider drawn and
-extracted (capacitance only), and the clock generators and skip gate on
-their schematics. The mean, ripple and PCE come from the steady window of
+every block, the fourth stages and the APD divider included, drawn and
+extracted (capacitance only). The mean, ripple and PCE come from the steady window of
 the start-up run, 55 to 85 us, into 1.2 MOhm and 100 pF.
 
 .. list-table::
@@ -813,8 +844,8 @@ joined to the wrong plate bus by LVS (``divider_apd_cap_wrong_bus``).
      - 21,479
      - drawn
    * - Two clock generators and the skip gate
-     - 2,000
-     - estimate
+     - 9,674
+     - drawn
    * - Whole variant, with 30 % for wiring
-     - 135,000
+     - 145,000
      - estimate

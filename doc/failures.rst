@@ -594,3 +594,48 @@ half the CPU of the sparse solver with ``trtol=1`` (the datasheet, section
 5, gives the figures that moved), and the regulation runs end at 45 us,
 since they start settled. The clean-clone ``.ci/run`` at commit 26b04c4
 took 16.9 minutes and 103.6 CPU minutes.
+
+50. Drawn skip gate cost two points of PCE
+------------------------------------------
+
+With the first drawing of the skip gate and of the clock generator, the
+``regulation`` PCE at tt fell from 55.7 to 53.2 %, below the 55 % stretch
+row (design runs of ``regulation`` at tt, every block extracted, with the
+supply of each block metered apart). The skip gate drew 1.56 uA against
+0.60 uA on its schematic, because its wiring put about 830 fF on signal
+nets, 54 and 57 fF of it on CK and CKB, against about 20 fF of gate on each.
+The clock generator drew 0.24 uA more than its schematic, mostly from 75 fF
+of wiring on each phase, where an m3 sheet covered the whole driver. The
+skip gate's tracks and risers were narrowed and re-packed (661 fF, 1.34 uA
+in the pump), and the phase output became an m2 and m3 bus with li on the
+drivers' phase stripes (47 fF). That left 54.1 %. The rest came from the
+circuit: the clock generator's plate pull-down went from 160 to 96 um (its
+gate is most of the driver's switched charge), with a 3 um gate pull-up
+against the held plate's dip, and the comparator's tail from 11 to 9 um,
+which saves 0.16 uA. A 0.18 um plate pull-up, which met the no-load stretch
+row at fast_hot (4.73 against 6.43 uA), cost 0.11 points more at tt and was
+dropped.
+
+51. ENB kicked the comparator's STAGE2 below ground
+---------------------------------------------------
+
+At the restart in ``startup`` at fast_hot, ENB's fall kicked STAGE2 to
+-73 mV through 0.36 fF of wiring, which put 2.053 V across the gain PMOS
+and set the stress margin at 47 mV. ENB ran on the lower channel's track
+next to the NMOS row, beside STAGE2 and TAP. It now takes the channel's far
+track and STAGE2 the near one, which leaves 0.23 fF and -58 mV in a restart
+deck of the extracted comparator alone, and cuts TAP's coupling to ENB from
+0.83 to 0.17 fF.
+
+52. PUMP kicked past the supply in the skip gate
+------------------------------------------------
+
+After the skip gate's wiring was cut, its PUMP riser ran on m4 in the column
+next to PUMPB through three bands, with 6.4 fF between them. When REQ fell,
+PUMPB's rise lifted PUMP to 2.081 V at fast_hot before its inverter pulled it
+down, which set the stress margin at 19 mV in ``startup``. With empty
+columns and tracks beside PUMP alone, PUMPB moved next to the latch node
+QLX and lifted it to 2.055 V. Both now keep empty columns and tracks beside
+them, as the latch storage nodes do, which leaves 0.7 fF between them and
+0.9 fF from PUMPB to QLX. Shielding them as clocks instead moved another
+net beside RHX and lifted it to 2.061 V in the skip gate's testbench.

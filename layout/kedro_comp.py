@@ -123,12 +123,12 @@ BOTTOM_ROW = [
 ]
 
 # The tail is drawn as one device with its gate along x, so that its width
-# is the schematic's 11 um. Split into two 5.5 um fingers it ran 13 ns slower
+# is the schematic's 9 um. At 11 um, split into two fingers, it ran 13 ns slower
 # at slow_cold, with 0.15 mV more hysteresis. Listed as (name, left edge,
 # width, length, upper stripe net, lower stripe net, gate net); the gate
 # leaves by a poly stem past its right end.
 HORIZONTAL = [
-    ("tail", 34.60, 11.0, 4.00, "TAIL", "VSS", "BIAS"),
+    ("tail", 34.60, 9.0, 4.00, "TAIL", "VSS", "BIAS"),
 ]
 H_STRIPE   = 0.45
 STEM       = (0.25, 0.55)    # poly stem from the diffusion's right edge, x span
@@ -259,9 +259,11 @@ for net, (channel, target) in JOINS.items():
     pin(channel, target, risers[net])
 
 
-# Tracks fixed by hand: the load nodes keep a track between them, and
-# STAGE2 keeps one between itself and ENB
-FIXED = {"upper": {"LOAD_TAP": 0, "LOAD_REF": 2}, "lower": {"STAGE2": 2}}
+# Tracks fixed by hand: the load nodes keep a track between them, and ENB
+# takes the lower channel's far track, away from STAGE2 and TAP beside the
+# row. With ENB on the near track its fall at EN kicked STAGE2 to -73 mV at
+# fast_hot, 2.053 V across the gain PMOS.
+FIXED = {"upper": {"LOAD_TAP": 0, "LOAD_REF": 2}, "lower": {"STAGE2": 0, "ENB": 3}}
 
 
 def assign(channel):

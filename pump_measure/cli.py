@@ -176,6 +176,11 @@ def startup(args, out):
     with out.part():
         out.figure("vout_peak_v", settle.peak_before_disable(time, waves.vector(args.vout), waves.vector(args.en), vdd))
 
+    if args.disabled:
+        with out.part():
+            current = power.disabled_current(time, waves.vector(args.supply), waves.vector(args.en), vdd, *args.disabled)
+            out.figure("idd_en_low_ua", 1e6 * current)
+
     # A variant with no regulation bench of its own takes its steady figures
     # from a window after the start-up.
     if args.steady:
@@ -285,6 +290,8 @@ def parser():
     bench = benches.add_parser("startup", parents=[common], help="settling time and device stress")
     bench.add_argument("--final", nargs=2, type=value, metavar=("T0", "T1"), help="default the last 10 us")
     bench.add_argument("--band", type=value, default=2.0, help="settling band in percent (default 2)")
+    bench.add_argument("--disabled", nargs=2, type=value, metavar=("T0", "T1"),
+                       help="print the mean supply current over this window, in which EN must stay low")
     bench.add_argument("--steady", nargs=2, type=value, metavar=("T0", "T1"),
                        help="steady window for the regulation figures (default none)")
     bench.add_argument("--load", type=value, help="load resistance in Ohm (default the last .param rload of the deck)")

@@ -16,6 +16,14 @@ def supply_current(time, current, start, stop):
     return delivered
 
 
+def disabled_current(time, current, enable, vdd, start, stop):
+    """Mean supply current over a window in which the enable stays low."""
+    _, levels = span(time, enable, start, stop)
+    if levels.max() >= vdd / 2:
+        raise MeasureError(f"the enable rises to {levels.max():.3g} V inside the disabled window")
+    return supply_current(time, current, start, stop)
+
+
 def efficiency(time, vout, current, vdd, load, reservoir, start, stop):
     """Load energy plus the reservoir's energy change, over the supply energy, in percent."""
     if load <= 0 or vdd <= 0 or reservoir < 0:

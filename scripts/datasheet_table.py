@@ -16,14 +16,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # configuration, the files that hold its rows, and the view of its figures
-DRAWN = "extracted stages, comparator and divider"
-APD = "extracted stages, comparator and APD divider"
+DRAWN = "every block extracted"
+APD = "every block extracted"
 SOURCES = [
     ("kedro", ["signoff/kedro.limits.toml", "signoff/kedro.toml"], DRAWN, ""),
     ("crossings", ["signoff/crossings.toml"], DRAWN, ""),
     ("kedro_stage", ["signoff/kedro_stage.toml"], "extracted", ""),
     ("kedro_comp", ["signoff/kedro_comp.toml"], "extracted", ""),
     ("kedro_div", ["signoff/kedro_div.toml"], "extracted", ""),
+    ("kedro_clkgen", ["signoff/kedro_clkgen.toml"], "extracted", "Clock generator: "),
+    ("kedro_skip", ["signoff/kedro_skip.toml"], "extracted", "Skip gate: "),
     ("kedro_apd", ["signoff/kedro_apd.toml"], APD, "APD variant: "),
     ("kedro_stage_hv", ["signoff/kedro_stage_hv.toml"], "extracted", "APD last stage: "),
     ("kedro_div_apd", ["signoff/kedro_div_apd.toml"], "extracted", "APD divider: "),

@@ -232,6 +232,18 @@ def test_startup_without_steady_window(tmp_path):
     assert "vout_mean_v" not in figures and "pce_pct" not in figures
 
 
+def test_startup_disabled_current(tmp_path):
+    folder = steady_startup_folder(tmp_path)
+    code, figures, errors = run_measure(folder, "startup", "--vdd", "1.8", "--final", "30u", "130u",
+                                        "--disabled", "0.2u", "0.9u")
+    assert code == 0, errors
+    assert figures["idd_en_low_ua"] == pytest.approx(30.0, rel=1e-5)
+
+    code, figures, errors = run_measure(folder, "startup", "--vdd", "1.8", "--final", "30u", "130u",
+                                        "--disabled", "0.2u", "5u")
+    assert code == 1 and "enable rises" in errors and "idd_en_low_ua" not in figures
+
+
 def test_startup_steady_needs_the_reservoir(tmp_path):
     code, figures, errors = run_measure(tmp_path, "startup", "--steady", "30u", "130u")
     assert code == 2 and "--reservoir" in errors

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pump_measure import MeasureError
-from pump_measure.power import efficiency, supply_current
+from pump_measure.power import disabled_current, efficiency, supply_current
 
 US = 1e-6
 VDD = 1.8
@@ -64,3 +64,24 @@ def test_supply_current_of_the_wrong_sign():
 def test_pce_window_outside_the_run():
     with pytest.raises(MeasureError, match="outside"):
         efficiency(TIME, np.full_like(TIME, 5.0), SUPPLY, VDD, LOAD, RESERVOIR, 0, 11 * US)
+
+
+# EN low from 2 to 8 us, with 0.5 uA drawn there and 20 uA elsewhere
+ENABLE = np.where((TIME > 2 * US) & (TIME < 8 * US), 0.0, VDD)
+DISABLED = np.where(ENABLE < VDD / 2, -0.5e-6, -20e-6)
+
+
+def test_disabled_current_inside_the_low_window():
+    assert disabled_current(TIME, DISABLED, ENABLE, VDD, 3 * US, 7 * US) == pytest.approx(0.5e-6, rel=1e-9)
+
+
+def test_disabled_current_refuses_a_window_where_enable_is_high():
+    with pytest.raises(MeasureError, match="enable rises"):
+        disabled_current(TIME, DISABLED, ENABLE, VDD, 1 * US, 7 * US)
+    with pytest.raises(MeasureError, match="enable rises"):
+        disabled_current(TIME, DISABLED, ENABLE, VDD, 3 * US, 9 * US)
+
+
+def test_disabled_current_window_outside_the_run():
+    with pytest.raises(MeasureError, match="outside"):
+        disabled_current(TIME, DISABLED, np.zeros_like(TIME), VDD, 3 * US, 11 * US)

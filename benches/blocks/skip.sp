@@ -83,6 +83,12 @@ xld2p  GB2    GCLK2  VDDL  VDDL  sky130_fd_pr__pfet_01v8  w=1   l=0.15 ad=0.29  
 * The run starts with uic, with CLK and EN low.
 .include $ROOT/benches/blocks/skip_power_up.spice
 
+* The supplies start at their level as well. Otherwise uic counts them as 0 V
+* when it charges the capacitors, and the extracted wiring to VDD kicks every
+* node that starts high towards twice the supply at the first step, which the
+* fast_hot run of the extracted cell cannot take.
+.ic v(VDD)={vdd} v(VDDL)={vdd}
+
 * ============================================================================
 * Run and figures
 * ============================================================================

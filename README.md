@@ -13,9 +13,9 @@ start-up ramp and the output does not overshoot. A pulse-skip gate passes a
 clock edge to the first chain's phase generator whenever charge is wanted,
 and to the second chain's only from the fourth edge that the first chain
 takes in a burst, so a short burst moves half packets. Every block is
-hand-written SPICE on the kit's devices. The stage, the comparator and the
-divider are drawn by `layout/kedro_stage.py`, `layout/kedro_comp.py` and
-`layout/kedro_div.py`.
+hand-written SPICE on the kit's devices. Every block is drawn by its own
+script: `layout/kedro_stage.py`, `layout/kedro_comp.py`, `layout/kedro_div.py`,
+`layout/kedro_clkgen.py` and `layout/kedro_skip.py`.
 
 A second top cell, `kedro_apd`, biases an avalanche photodiode at 6.0 V with
 the same pins. Its chains have four stages on the same skip gate, clock
@@ -39,12 +39,10 @@ CLK ->[kedro_skip]-GCLK-->[kedro_clkgen]=PH1,PH2=>[stage 1]->[stage 2]->[stage 3
 
 The figures below come from `make signoff` in the clean-clone `.ci/run`
 at commit f1c9680 (every configuration in `signoff/`, one ngspice run for
-each testbench, corner and sample). The stages, the comparator and the divider are drawn and simulated
-from their extracted netlists (capacitance only), with the stages' well
+each testbench, corner and sample). Every block is drawn and simulated
+from its extracted netlist (capacitance only), with the stages' well
 junctions and pocket bipolars beside them and estimated wires between the
-blocks. The view column calls this "drawn blocks extracted". The clock
-generators and the skip gate are simulated on the schematic with estimated
-wire loads. The regulation and load regulation testbenches start from
+blocks. The view column calls this "every block extracted". The regulation and load regulation testbenches start from
 every node of the pump as a start-up run at the same corner leaves it
 (`make state`). The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner
@@ -52,16 +50,16 @@ with its margin, the curves and the model sweeps.
 
 | Row | Limit | tt | slow_cold | fast_hot | View | Testbench |
 |---|---|---|---|---|---|---|
-| Mean output (V) | 4.85 to 5.15 | 4.993 | 4.994 | 4.993 | drawn blocks extracted | regulation |
-| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.984 to 5.005 | | | drawn blocks extracted | regulation |
-| Ripple (mV) | at most 150 | 85.9 | 103.6 | 94.4 | drawn blocks extracted | regulation |
-| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.7 | 61.9 | 42.9 | drawn blocks extracted | regulation |
-| Supply current at 5 uA (uA) | at most 60 at tt | 24.9 | | | drawn blocks extracted | regulation |
-| Start-up to 2 % (us) | at most 100 at slow_cold | 27.8 | 38.8 | 23.8 | drawn blocks extracted | startup |
-| Stress margin (V) | at least 0 | 0.226 | 0.384 | 0.047 | drawn blocks extracted | startup |
-| Load regulation, 0 to 10 uA (%) | at most 2 | 0.70 | 0.81 | 0.53 | drawn blocks extracted | loadreg |
-| No-load supply current (uA) | stretch, at most 5 | 2.25 | 1.84 | 6.43 | drawn blocks extracted | loadreg |
-| Model agreement (%) | at most 2 | 0.92 | 1.68 | 1.06 | model and drawn blocks extracted | model |
+| Mean output (V) | 4.85 to 5.15 | 4.993 | 4.994 | 4.993 | every block extracted | regulation |
+| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.984 to 5.005 | | | every block extracted | regulation |
+| Ripple (mV) | at most 150 | 85.9 | 103.6 | 94.4 | every block extracted | regulation |
+| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.7 | 61.9 | 42.9 | every block extracted | regulation |
+| Supply current at 5 uA (uA) | at most 60 at tt | 24.9 | | | every block extracted | regulation |
+| Start-up to 2 % (us) | at most 100 at slow_cold | 27.8 | 38.8 | 23.8 | every block extracted | startup |
+| Stress margin (V) | at least 0 | 0.226 | 0.384 | 0.047 | every block extracted | startup |
+| Load regulation, 0 to 10 uA (%) | at most 2 | 0.70 | 0.81 | 0.53 | every block extracted | loadreg |
+| No-load supply current (uA) | stretch, at most 5 | 2.25 | 1.84 | 6.43 | every block extracted | loadreg |
+| Model agreement (%) | at most 2 | 0.92 | 1.68 | 1.06 | model and every block extracted | model |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high
 resistors and MIM) and fast_hot (ff, 1.98 V, 85 C, low resistors and MIM).
@@ -83,9 +81,9 @@ run there ends after 45 us.
 
 | Row | Limit | weak | hot_mim_high | cold_mim_high | hot_low_supply | View |
 |---|---|---|---|---|---|---|
-| Mean output (V) | 4.85 to 5.15 | 4.986 | 4.998 | 4.996 | 4.983 | drawn blocks extracted |
-| Ripple (mV) | at most 150 | 95.3 | 122.3 | 106.0 | 96.0 | drawn blocks extracted |
-| Load regulation, 0 to 10 uA (%) | at most 2 | 0.85 | | | | drawn blocks extracted |
+| Mean output (V) | 4.85 to 5.15 | 4.986 | 4.998 | 4.996 | 4.983 | every block extracted |
+| Ripple (mV) | at most 150 | 95.3 | 122.3 | 106.0 | 96.0 | every block extracted |
+| Load regulation, 0 to 10 uA (%) | at most 2 | 0.85 | | | | every block extracted |
 
 The crossing corners are weak (ss, 1.62 V, -40 C, high resistors, low MIM),
 hot_mim_high (ff, 1.98 V, 85 C, low resistors, high MIM), cold_mim_high (ss,
@@ -110,13 +108,13 @@ stages, the comparator and the APD divider drawn and extracted.
 
 | Row | Limit | tt | slow_cold | fast_hot | weak | View | Testbench |
 |---|---|---|---|---|---|---|---|
-| Mean output (V) | 5.82 to 6.18 | 5.992 | 6.003 | 5.990 | | drawn blocks extracted | apd_startup |
-| Ripple (mV) | at most 150 | 94.2 | 106.1 | 97.2 | | drawn blocks extracted | apd_startup |
-| PCE at 5 uA (%) | at least 35 | 54.4 | 60.1 | 42.9 | | drawn blocks extracted | apd_startup |
-| Start-up to 2 % (us) | at most 100 at slow_cold | 36.3 | 50.8 | 30.3 | | drawn blocks extracted | apd_startup |
-| Stress margin (V) | at least 0 | 0.226 | 0.384 | 0.047 | | drawn blocks extracted | apd_startup |
-| Stress margin in regulation (V) | at least 0 at tt | 0.229 | | | | drawn blocks extracted | apd_steady |
-| Load regulation, 0 to 10 uA (%) | at most 2 at weak | | | | 0.741 | drawn blocks extracted | apd_loadreg |
+| Mean output (V) | 5.82 to 6.18 | 5.992 | 6.003 | 5.990 | | every block extracted | apd_startup |
+| Ripple (mV) | at most 150 | 94.2 | 106.1 | 97.2 | | every block extracted | apd_startup |
+| PCE at 5 uA (%) | at least 35 | 54.4 | 60.1 | 42.9 | | every block extracted | apd_startup |
+| Start-up to 2 % (us) | at most 100 at slow_cold | 36.3 | 50.8 | 30.3 | | every block extracted | apd_startup |
+| Stress margin (V) | at least 0 | 0.226 | 0.384 | 0.047 | | every block extracted | apd_startup |
+| Stress margin in regulation (V) | at least 0 at tt | 0.229 | | | | every block extracted | apd_steady |
+| Load regulation, 0 to 10 uA (%) | at most 2 at weak | | | | 0.741 | every block extracted | apd_loadreg |
 | `kedro_stage_hv`: mean output over VDD, IN at VDD, 5 uA | at least 1.6 | 1.740 | 1.788 | 1.690 | | extracted | stage_alone_hv |
 | `kedro_div_apd`: tap error through a 45 us ramp to 6 V (% of 6 V) | at most 1 | 0.078 | 0.133 | 0.161 | | extracted | div_apd_ramp |
 
@@ -257,8 +255,8 @@ wall time, well inside the 120 minutes of a CI run.
 
 ## 5. Area
 
-The drawn blocks take the areas below. The two clock generators and the skip
-gate are not drawn, and their figure is an estimate from the device sizes.
+Every block is drawn, and the blocks take the areas below. The whole pump is
+not drawn yet, so its figure is an estimate.
 
 | Block | Size (um) | Area (um2) | Basis |
 |---|---|---|---|
@@ -266,11 +264,13 @@ gate are not drawn, and their figure is an estimate from the device sizes.
 | Six stages | | 53,600 | drawn |
 | Comparator | 467.3 by 19.3 | 8,996 | drawn, most of it the 6.4 mm res_high_po bias string |
 | Divider and speed-up capacitors | 77.9 by 264.4 | 20,607 | drawn |
-| Two clock generators and the skip gate | | 2,000 | estimate |
-| Whole pump, with 30 % for wiring | | 110,000 | estimate |
+| Clock generator | 36.0 by 77.0 | 2,770 | drawn |
+| Two clock generators | | 5,540 | drawn |
+| Skip gate | 52.4 by 78.9 | 4,134 | drawn |
+| Whole pump, with 30 % for wiring | | 121,000 | estimate |
 | APD variant: fourth stage | 142.0 by 63.0 | 8,939 | drawn |
 | APD variant: divider and speed-up capacitors | 81.2 by 264.4 | 21,479 | drawn |
-| APD variant: whole, eight stages, with 30 % for wiring | | 135,000 | estimate |
+| APD variant: whole, eight stages, with 30 % for wiring | | 145,000 | estimate |
 
 The divider's guard ring encloses an empty area of about 40 um by 160 um
 above its capacitor array, which a floor plan of the whole pump can use.
