@@ -16,7 +16,7 @@ KEDRO start-up and restart with package impedance in the rails
 * comparator's hysteresis is a few millivolts at the tap, so reltol stays at
 * 1e-4. KLU and the default truncation tolerance take about half the CPU of
 * the sparse solver with trtol=1. They read the supply current about 1 %
-* lower and move a stress margin by up to 20 mV (the datasheet, section 5).
+* lower and move a stress margin by up to 20 mV (the design review, R9).
 .option method=gear reltol=1e-4 klu
 
 * ============================================================================

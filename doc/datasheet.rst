@@ -68,29 +68,49 @@ high MIM) and hot_low_supply (ff, 1.62 V, 85 C, low MIM).
 .. include:: datasheet_rows.rst
 
 Two rows are the project's, for the planted faults. The model's regulated
-mean, 4.85 to 5.15 V, is 5.017, 5.032 and 5.022 V at tt, slow_cold and
+mean, 4.85 to 5.15 V, is 5.019, 5.035 and 5.024 V at tt, slow_cold and
 fast_hot in the model testbench of the run. The skip gate's toggle count
-against its REQ pattern (``benches/blocks/skip.sp``, schematic skip gate)
-is off by no toggle at any corner.
+against its REQ pattern (``benches/blocks/skip.sp``, extracted skip gate)
+is off by no toggle at any corner. In the same testbench at fast_hot the
+skip gate's kick-capped nodes peak at 2.047 V (AA) and dip to -0.065 V,
+inside the -0.07 to 2.05 V that the testbench allows them.
 
 The model's ripple is the worst case of its burst rules (band, last packet,
 the share of the next packet inside the release delay and one half period of
 droop), so it lies above the transistor figure.
 
-The start-up peaks at 5.040 V at tt, 5.061 V at slow_cold and
+The start-up peaks at 5.075 V at tt, 5.052 V at slow_cold and
 5.047 V at fast_hot in the same run, against aims of 5.10 V at
 slow_cold and 5.15 V elsewhere (``vout_peak_v`` of ``startup``, before the
-disable). The extracted comparator's trip points lie 1.60 and -1.62 mV from
-VREF at tt, 1.29 and -1.20 mV at slow_cold and 1.94 and -1.98 mV at
-fast_hot, so its hysteresis is 3.22, 2.49 and 3.92 mV at the tap, 13.4,
-10.4 and 16.3 mV at the output (``benches/blocks/comp_step.sp`` in the same
+disable). The extracted comparator's trip points lie 1.93 and -1.93 mV from
+VREF at tt, 1.55 and -1.45 mV at slow_cold and 2.34 and -2.36 mV at
+fast_hot, so its hysteresis is 3.86, 2.99 and 4.69 mV at the tap, 16.1,
+12.5 and 19.6 mV at the output (``benches/blocks/comp_step.sp`` in the same
 run).
+
+The PCE at tt meets its 55 % stretch row by 0.09 points. Drawn, the skip
+gate draws 0.64 uA more at tt than its schematic, through the wiring on
+its clock and history nets, and the first drawn clock generator drew
+0.24 uA more through the wiring on its phases (design runs of
+``regulation`` at tt with each block's supply metered apart). To win that back, each plate pull-down
+is 96 um instead of 160 um and the comparator's tail 9 um instead of 11 um
+(failure 50), which lowered the stress margin at fast_hot by a few
+millivolts and slowed the comparator's release by about 40 ns.
+
+The ``startup`` testbench prints the supply current while EN is low, from
+85 to 100 us: 0.58, 0.51 and 4.75 uA at tt, slow_cold and fast_hot, against
+an aim of 1 uA. At fast_hot it is the 85 C off-current of the clock
+generators' plate pull-ups, about 0.8 uA each, the regular-threshold PMOS
+of the skip gate and the skip gate's clock tree, which keeps toggling while
+EN is low. A 0.18 um pull-up cut its part to 34 nA and brought the no-load
+current at fast_hot to 4.73 uA, inside its stretch row, but cost 0.11
+points of PCE at tt, which the stretch row at tt could not spare.
 
 Design runs outside the sign-off give the rest of the characteristics. They
 use ``design/kedro_design.toml`` with the same drawn blocks. The start-up
-at the four crossings comes from the start-up runs of ``make state`` at
-commit 2057e2a, whose circuit is that of the sign-off run, and is given in
-the table below.
+at the four crossings comes from the start-up runs of ``make state`` on the
+circuit of commit fc547aa, which is that of the sign-off run, and is given
+in the table below with the supply current while EN is low (85 to 100 us).
 
 .. list-table::
    :header-rows: 1
@@ -102,31 +122,41 @@ the table below.
      - cold_mim_high
      - hot_low_supply
    * - Start-up peak (V), aim at most 5.15
-     - 5.039
+     - 5.040
      - 5.064
-     - 5.087
-     - 5.037
+     - 5.121
+     - 5.044
    * - Start-up to 2 % (us)
      - 48.3
      - 19.8
-     - 24.8
+     - 25.7
      - 36.8
    * - Stress margin (mV), aim at least 50
-     - 372.1
-     - 46.8
-     - 17.4
-     - 408.2
+     - 336.3
+     - 43.9
+     - 10.9
+     - 409.0
+   * - Supply current with EN low (uA)
+     - 0.46
+     - 4.99
+     - 0.56
+     - 2.52
 
-The stress margin at cold_mim_high is set by 2.083 V from drain to source
-of a stack PMOS in chain 2's clock generator during the start-up. With
-``trtol=1`` and the sparse solver the same run gives 37.1 mV there, set by
-that clock generator's inverter NMOS, so the figure depends on the solver
-by 20 mV. With 1 nH and 0.5 Ohm in each supply rail (``make
-startup-rails``, fast_hot, circuit of commit d4cc00c) the on-chip supply
-swings from 1.742 to 2.021 V and the ground from -0.088 to 0.149 V during
-the plate edges, and the margin falls to 4.7 mV (7.0 mV with ``trtol=1``),
-set by 2.095 V across the skip gate's CK buffer PMOS. Both aims are open
-items of the design review.
+The stress margins short of their aim are all set in the skip gate. At
+hot_mim_high, as at fast_hot, the latch node QLX peaks at 2.041 V while
+ENB, the gate of its hold switch, sits 14 mV below ground. At
+cold_mim_high, slow devices at 1.98 V let the kicks on the skip gate's
+nodes last, and SA peaks at 2.089 V, AA at 2.063 V and CK at 2.065 V. The
+kick capacitors were sized at fast_hot on the schematic, and the drawn
+wiring adds to the kicks. With 1 nH and 0.5 Ohm in each supply rail
+(``make startup-rails``, fast_hot, circuit of commit fc547aa) the on-chip
+supply and ground bounce by
+more than 100 mV during the plate edges, and the margin is 4.9 mV. An ideal
+capacitor between the on-chip rails brings that case to 35 mV with 30 pF,
+51 mV with 60 pF and 58 mV with 100 pF (design runs on the circuit before
+the plate drivers were trimmed), so the pump needs about 60 pF of
+decoupling, about 7,000 um2 of MOS capacitance, which the floor plan of
+the whole pump is to hold. All three are open items of the design review.
 
 The regulation testbenches start from every node of the pump as a start-up
 run at the same corner leaves it (``benches/state/``, typed out by ``make
@@ -269,8 +299,8 @@ nodes differ while the pump runs.
 -----------------
 
 The first two figures are the transistor runs at tt of ``make curves`` on
-the circuit and testbenches of the run in section 5 (commit f1c9680), with
-the drawn blocks extracted, drawn by ``scripts/plot_curves.py``. The burst
+the circuit and testbenches of the run in section 5 (commit 30cfa52), with
+every block extracted, drawn by ``scripts/plot_curves.py``. The burst
 plot starts from the pump's state after start-up. The output rises to
 the upper trip with one packet of overshoot and holds there, because the
 tap follows the ramp. The start-up run enables the pump with the reservoir
@@ -281,7 +311,7 @@ at 0 V, disables it at 80 us and enables it again at 100 us.
 .. image:: curve_bursts.png
 
 The sweeps below come from the model, with the parameters that the model
-testbench fitted at each corner in ``make sweeps`` at commit f1c9680, the
+testbench fitted at each corner in ``make sweeps`` at commit 30cfa52, the
 same as in the run of section 5 (``python3 -m pump_model.sweeps``). Each
 point holds 5.0 V while the pump can, and shows the unregulated output of
 both chains beyond that. The efficiency counts the load power only,
@@ -290,7 +320,7 @@ static current of the comparator, the skip gate and the held clock
 generators, which the model testbench takes from a block run at each
 corner and holds fixed over each sweep.
 
-The model's supply current and PCE at 5 uA come within 6 % and 3.5 points
+The model's supply current and PCE at 5 uA come within 6 % and 5 points
 of the regulation runs at every corner, as the table below shows (model
 testbench and ``regulation`` of the run in section 5). The static current
 is the comparator's and that of the skip gate and both clock generators
@@ -306,25 +336,25 @@ corner.
      - slow_cold
      - fast_hot
    * - Static current in the model (uA)
-     - 0.91
-     - 0.71
-     - 4.70
+     - 1.02
+     - 0.82
+     - 5.48
    * - Supply current, model (uA)
-     - 23.64
-     - 24.50
-     - 28.00
+     - 23.41
+     - 24.31
+     - 28.49
    * - Supply current, transistors (uA)
-     - 24.94
-     - 24.26
-     - 29.06
+     - 24.68
+     - 25.80
+     - 29.99
    * - PCE, model (%)
-     - 59.2
-     - 63.8
-     - 45.5
+     - 59.8
+     - 64.4
+     - 44.7
    * - PCE, transistors (%)
-     - 55.7
-     - 61.9
-     - 42.9
+     - 55.1
+     - 61.1
+     - 41.5
 
 Without the static current the model gave 22.7, 23.8 and 23.3 uA and a PCE
 4 to 12 points high (model testbench at commit f8f4e6e). The stage run's
@@ -447,8 +477,8 @@ schematic in netgen. The blocks take the areas in the table below.
 ------------
 
 The figures of this datasheet come from ``make signoff`` in the clean-clone
-``.ci/run`` at commit f1c9680 on 8 cores, with nothing else running. It
-took 17.1 minutes and 105.4 CPU minutes (user and system, as ``time``
+``.ci/run`` at commit 30cfa52 on 8 cores, with nothing else running. It
+took 25.4 minutes and 148.8 CPU minutes (user and system, as ``time``
 prints them). ``make signoff`` starts no more ngspice runs than cores, five
 eighths of them for the main configuration and the rest for the other
 configurations one after another, so each run has a core to itself and its
@@ -467,75 +497,80 @@ testbench, written by ``scripts/run_times.py``.
    * - kedro
      - regulation
      - 13
-     - 2.0 to 2.6
-     - 29.1
+     - 2.4 to 3.5
+     - 38.8
    * - kedro_apd
      - apd_startup
      - 3
-     - 5.5 to 6.3
-     - 17.5
+     - 7.6 to 8.3
+     - 23.9
    * - kedro
      - startup
      - 3
-     - 4.7 to 5.3
-     - 15.1
+     - 6.7 to 8.4
+     - 22.2
    * - kedro
      - loadreg
      - 3
-     - 3.6 to 4.4
-     - 11.7
+     - 5.5 to 5.9
+     - 17.3
    * - crossings
      - regulation
      - 4
-     - 1.7 to 2.3
-     - 7.8
-   * - kedro
-     - model
-     - 3
-     - 1.4 to 1.6
-     - 4.6
-   * - kedro
-     - model (fault divider_unit_short)
-     - 3
-     - 1.4 to 1.5
-     - 4.5
+     - 2.5 to 3.4
+     - 11.5
    * - crossings
      - loadreg
      - 1
-     - 4.2
-     - 4.2
+     - 5.8
+     - 5.8
    * - kedro_apd
      - apd_loadreg
      - 1
-     - 3.8
-     - 3.8
+     - 5.7
+     - 5.7
+   * - kedro
+     - model
+     - 3
+     - 1.7 to 1.9
+     - 5.4
+   * - kedro
+     - model (fault divider_unit_short)
+     - 3
+     - 1.5 to 1.8
+     - 4.9
    * - kedro
      - skip
      - 3
-     - 0.7 to 0.8
-     - 2.3
+     - 1.0 to 1.1
+     - 3.2
+   * - kedro_skip
+     - skip
+     - 3
+     - 1.0 to 1.1
+     - 3.2
    * - kedro
      - skip (fault skip_select_inverted)
      - 3
-     - 0.6
-     - 1.7
+     - 0.8
+     - 2.4
    * - kedro_apd
      - apd_steady
      - 1
-     - 0.6
-     - 0.6
+     - 0.9
+     - 0.9
    * - kedro_apd
      - apd_steady (fault apd_stage4_plain)
      - 1
-     - 0.6
-     - 0.6
+     - 0.7
+     - 0.7
+   * - kedro_clkgen
+     - clkgen
+     - 3
+     - 0.1
+     - 0.3
    * - kedro_div
      - div_ramp (fault divider_tap_7)
-     - 3
-     - 0.0 to 0.1
-     - 0.2
-   * - kedro_div
-     - div_ramp
      - 3
      - 0.0 to 0.1
      - 0.2
@@ -544,122 +579,36 @@ testbench, written by ``scripts/run_times.py``.
      - 3
      - 0.0 to 0.1
      - 0.2
+   * - kedro_div
+     - div_ramp
+     - 3
+     - 0.0 to 0.1
+     - 0.2
    * - kedro_comp
      - comp_step
      - 3
      - 0.0 to 0.1
+     - 0.2
+   * - kedro_stage_hv
+     - stage_alone_hv
+     - 3
+     - 0.0
      - 0.1
    * - kedro_stage
      - stage_alone
      - 3
      - 0.0
      - 0.1
-   * - kedro_stage_hv
-     - stage_alone_hv
-     - 3
-     - 0.0
-     - 0.1
    * - all
      -
-     - 60
+     - 66
      -
-     - 104.3
+     - 147.0
 
-The long testbenches use KLU and the default truncation tolerance. The same
-circuit and testbenches with the sparse solver and ``trtol=1``, the setting
-of every earlier sign-off run, give the figures below (``signoff sim`` of
-``regulation``, ``loadreg`` and ``startup`` with the circuit of commit
-d4cc00c, eight runs at once on 8 cores). The supply current reads about
-1 % lower and the PCE 0.3 to 0.6 points higher. The stress margin moves by
-up to 9 mV at the corners, and by 20 mV at cold_mim_high, where the looser
-setting reads it lower.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 11 11 11 11 11 11
-
-   * - Figure
-     - tt, trtol=1
-     - tt
-     - slow_cold, trtol=1
-     - slow_cold
-     - fast_hot, trtol=1
-     - fast_hot
-   * - Mean output (V)
-     - 4.9926
-     - 4.9926
-     - 4.9936
-     - 4.9936
-     - 4.9932
-     - 4.9932
-   * - Ripple (mV)
-     - 85.8
-     - 85.9
-     - 103.5
-     - 103.6
-     - 94.4
-     - 94.4
-   * - PCE at 5 uA (%)
-     - 55.19
-     - 55.71
-     - 61.27
-     - 61.92
-     - 42.60
-     - 42.90
-   * - Supply current at 5 uA (uA)
-     - 25.17
-     - 24.94
-     - 24.51
-     - 24.26
-     - 29.27
-     - 29.06
-   * - Load regulation (%)
-     - 0.704
-     - 0.705
-     - 0.808
-     - 0.808
-     - 0.529
-     - 0.528
-   * - No-load supply current (uA)
-     - 2.26
-     - 2.25
-     - 1.85
-     - 1.84
-     - 6.44
-     - 6.43
-   * - Start-up to 2 % (us)
-     - 27.76
-     - 27.76
-     - 39.25
-     - 38.76
-     - 23.75
-     - 23.75
-   * - Start-up peak (V)
-     - 5.039
-     - 5.040
-     - 5.060
-     - 5.061
-     - 5.047
-     - 5.047
-   * - Stress margin (mV)
-     - 225.7
-     - 226.1
-     - 375.0
-     - 383.9
-     - 46.1
-     - 47.0
-   * - Minutes a run: regulation, loadreg, startup
-     - 4.4, 8.0, 11.3
-     - 2.5, 3.8, 5.1
-     - 4.1, 8.3, 10.8
-     - 2.5, 4.4, 5.3
-     - 4.0, 7.4, 10.1
-     - 2.2, 3.6, 4.7
-
-The PCE stretch row at tt is met with either setting. With ``trtol=1`` the
-start-up at cold_mim_high keeps a stress margin of 37.1 mV, and the start-up
-with package impedance at fast_hot 7.0 mV, against 17.4 and 4.7 mV with the
-default (section 2). Design runs outside the sign-off are not timed here.
+The long testbenches use KLU and the default truncation tolerance, which
+read the PCE 0.3 to 0.6 points higher than the sparse solver with
+``trtol=1`` on the same circuit. Design runs outside the sign-off are not
+timed here.
 
 6. Changes from the 180 nm publication
 --------------------------------------
@@ -690,8 +639,8 @@ The pump capacitors are MIM (cap_mim_m3_1, 2 fF/um2), with the bottom plate
 on the plate driver, so the bottom plate's parasitic loads the driver and
 not the pumped node. Min et al. give the pumping-node swing with the
 parasitic ratio, 0.05 to 0.15 for oxide capacitors. The ratio fitted by the
-model, which also carries the backward charge of the switches, is 0.100 at
-tt, 0.020 at slow_cold and 0.122 at fast_hot (model testbench of the run
+model, which also carries the backward charge of the switches, is 0.103 at
+tt, 0.020 at slow_cold and 0.125 at fast_hot (model testbench of the run
 in section 5).
 
 The publication's pump runs free. KEDRO regulates by skipping pulses: the
@@ -731,24 +680,24 @@ the start-up run, 55 to 85 us, into 1.2 MOhm and 100 pF.
      - fast_hot
    * - Mean output (V)
      - 5.82 to 6.18
+     - 5.991
+     - 5.995
      - 5.992
-     - 6.003
-     - 5.990
    * - Ripple (mV)
      - at most 150
-     - 94.2
-     - 106.1
-     - 97.2
+     - 99.1
+     - 113.2
+     - 106.0
    * - PCE at 5 uA (%)
      - at least 35
-     - 54.4
-     - 60.1
-     - 42.9
+     - 54.0
+     - 59.4
+     - 41.6
    * - Supply current at 5 uA (uA)
      - none
-     - 30.1
-     - 30.6
-     - 34.8
+     - 30.4
+     - 31.0
+     - 34.6
    * - Start-up to 2 % (us)
      - at most 100 at slow_cold
      - 36.3
@@ -756,50 +705,51 @@ the start-up run, 55 to 85 us, into 1.2 MOhm and 100 pF.
      - 30.3
    * - Start-up peak (V)
      - none
-     - 6.047
-     - 6.060
-     - 6.067
+     - 6.083
+     - 6.055
+     - 6.066
    * - Stress margin, start-up run (V)
      - at least 0
-     - 0.226
-     - 0.384
-     - 0.047
+     - 0.210
+     - 0.337
+     - 0.035
    * - Stress margin, 2 to 12 us in regulation (V)
      - at least 0 at tt
-     - 0.229
+     - 0.211
      -
      -
 
 The load regulation from no load to 10 uA at the weak crossing (ss, 1.62 V,
--40 C, high resistors, low MIM) is 0.741 % against at most 2 %, with
-2.24 uA of supply current at no load (``apd_loadreg``, which starts from
+-40 C, high resistors, low MIM) is 0.671 % against at most 2 %, with
+2.52 uA of supply current at no load (``apd_loadreg``, which starts from
 the variant's own state after start-up). The least stress margin lies
-outside the stages at every corner: in the comparator at tt and fast_hot
-(1.874 and 2.053 V from drain to source of a 1.8 V PMOS) and in the skip
-gate at slow_cold, as in the 5.0 V pump. With
+outside the stages at every corner: in the skip gate at tt and slow_cold,
+as in the 5.0 V pump, and at fast_hot in the clock generator, whose plate
+pull-up sees 2.065 V from drain to gate while its held plate, loaded by
+four stages, dips 85 mV below ground. With
 the fourth stage instanced as the plain ``kedro_stage`` and its wells as
-the 5 V pocket's, the margin in regulation falls to
--0.504 V at tt, because the PMOS n-well meets the substrate at 6.0 V (the
-planted fault ``apd_stage4_plain``, which the row catches).
+the 5 V pocket's, the margin in regulation falls below zero at tt, because
+the PMOS n-well meets the substrate at 6.0 V (the planted fault
+``apd_stage4_plain``, which the row catches).
 
 The fourth stage is the one that the variant adds at 6.0 V. Read from the
 start-up runs above (``pump_measure stress --show``), the largest voltage
-across any terminal pair of its devices is 2.34, 1.87 and 2.76 V over the
+across any terminal pair of its devices is 2.40, 1.96 and 2.74 V over the
 whole run at tt, slow_cold and fast_hot (source to p-well of a recharge
-switch), and 1.92, 1.63 and 2.20 V from 99 us on, in the restart after
-15 us disabled (gate to source of a transfer switch). Its pumped nodes A
-and B lie at most 1.84, 1.63 and 2.05 V apart in the start-up and 1.92,
-1.63 and 2.20 V in the restart. Every figure is well inside the 5.5 V
-rating of the 5 V devices. The stage inputs of the fourth stages, OUT3 and
-OUT7, reach at most 4.95, 4.91 and 5.01 V, so the first three stages stay
-below 5.5 V on every pair. These figures come from the waveforms of
-``apd_startup`` in the sign-off run of section 5.
+switch). In the run at commit f1c9680 it was 1.92, 1.63 and 2.20 V from
+99 us on, in the restart after 15 us disabled, and the pumped nodes A and
+B lay at most 1.84, 1.63 and 2.05 V apart in the start-up and 1.92, 1.63
+and 2.20 V in the restart; these were not read again. Every figure is well
+inside the 5.5 V rating of the 5 V devices. In the run at commit f1c9680
+the stage inputs of the fourth stages, OUT3 and OUT7, reached at most 4.95,
+4.91 and 5.01 V, so the first three stages stayed below 5.5 V on every
+pair.
 
 The drawn fourth stage and the APD divider have rows of their own, on the
 extracted cell alone, in ``signoff/kedro_stage_hv.toml`` and
 ``signoff/kedro_div_apd.toml`` (section 2): the stage gives 1.740, 1.788
 and 1.690 times VDD into 5 uA with its input at VDD, and the divider's tap
-follows a 45 us ramp to 6.0 V within 0.078, 0.133 and 0.161 % of 6.0 V at
+follows a 45 us ramp to 6.0 V within 0.079, 0.130 and 0.163 % of 6.0 V at
 tt, slow_cold and fast_hot. Its speed-up pair is 6 units above the tap and
 22 below, of 11.2 um MIM squares, by the rule of the design review (X1)
 with the string's own capacitance counted.
@@ -807,8 +757,9 @@ with the string's own capacitance counted.
 The sweeps below come from the model with the parameters that the model
 testbench fitted for the 5.0 V pump at each corner, run with four stages
 and the tap at 5 of 25 units. They are the model's, not transistor runs.
-The model holds 6.0 V to within 0.5 % up to 13.3 uA at slow_cold (high
-MIM) and 19.1 uA at tt.
+In the sweeps of commit f1c9680 the model held 6.0 V to within 0.5 % up to
+13.3 uA at slow_cold (high MIM) and 19.1 uA at tt. Those limits were not
+read again from the present sweeps.
 
 .. image:: model_apd_load.png
 

@@ -391,7 +391,12 @@ figure names its testbench and corner.
        corner or sample is dropped.
      - ``.ci/run`` on a clean clone at commit f1c9680: 17.1 minutes
        and 105.4 CPU minutes (``time``), every configuration SIGNOFF
-       PASS. The README gives the table of runs.
+       PASS. The README gives the table of runs. On the circuit of commit
+       d4cc00c, KLU and the default truncation tolerance read the supply
+       current about 1 % lower and the PCE 0.3 to 0.6 points higher than
+       the sparse solver with ``trtol=1``, and move the stress margin by
+       up to 9 mV at the corners and by 20 mV at cold_mim_high, where they
+       read it lower.
    * - R10
      - EN low for 1 us in steady regulation at tt: VOUT droops to 4.914 V,
        and chain 2 lifts it to 5.123 V in one edge. EN falling passed one
@@ -416,16 +421,16 @@ figure names its testbench and corner.
      - Stress away from the corners: 32.7 mV at cold_mim_high in start-up
        and 33.1 mV at fast_hot with 1 nH and 0.5 Ohm in each rail.
      - medium
-     - Recorded by ``make startup-crossings`` and ``make startup-rails``;
-       the 50 mV aim is met with the drawn clock generator.
-     - Start-up margins (``make state``, circuit of commit 2057e2a): 372.1,
-       46.8, 17.4 and 408.2 mV at weak, hot_mim_high, cold_mim_high and
-       hot_low_supply. With 1 nH and 0.5 Ohm in each rail at fast_hot
-       (``make startup-rails``, circuit of commit d4cc00c) 4.7 mV, set by
-       2.095 V across the skip gate's CK buffer PMOS as the rails bounce
-       to 1.742 to 2.021 V and -0.088 to 0.149 V. With ``trtol=1`` and
-       the sparse solver the same runs give 37.1 mV at cold_mim_high and
-       7.0 mV with the rails. Open item (section 2).
+     - Recorded by ``make startup-crossings`` and ``make startup-rails``.
+       Three attempts at the 50 mV aim: ENB routed away from the
+       comparator's STAGE2 (failure 51), the plate pull-down's gate driver
+       cut to 3 um, and PUMP and PUMPB kept apart in the skip gate
+       (failure 52).
+     - ``make state`` on the circuit of commit fc547aa: 336.3, 43.9, 10.9
+       and 409.0 mV at weak, hot_mim_high, cold_mim_high and
+       hot_low_supply, 45.2 mV at fast_hot, each short one set in the skip
+       gate (QLX at 2.041 V, SA at 2.089 V at cold_mim_high). With the
+       rails (``make startup-rails``) 4.9 mV. Open item (section 2).
    * - R13
      - The APD variant into 10 uA at the weak crossing takes about 88 us to
        start.
@@ -455,9 +460,13 @@ figure names its testbench and corner.
      - 34 whole-pump runs and Magic's one device a finger would take the
        CI past 200 CPU minutes.
      - high
-     - The job count and the solver settings are set here (R9); the
-       clock generators' wide fingers come with their drawing.
-     - R9's run. The drawn clock generator is not yet built.
+     - The job count and the solver settings are set here (R9). The clock
+       generator's plate drivers are six NMOS fingers of 16 um and three
+       PMOS fingers of 10 um, 48 MOS devices in its extraction.
+     - One extracted ``regulation`` at tt with the first drawn clock
+       generator took 131 CPU seconds against 121 with its schematic. The
+       clean-clone ``.ci/run`` at commit 30cfa52, every block drawn: 25.4
+       minutes and 148.8 CPU minutes.
    * - Y3
      - A restart moved into a run of its own would leave the locked
        stress row without its worst case.
@@ -471,9 +480,13 @@ figure names its testbench and corner.
      - A clock track beside a kick-capped skip gate node lifts it past
        2.1 V at fast_hot.
      - medium
-     - For the drawing of the skip gate.
-     - Not yet built. The skip gate's testbench prints the peaks of its
-       kick-capped nodes: at most 2.042 V (SP) at fast_hot.
+     - Every clock net of the drawn skip gate has rail tracks and grounded
+       risers on both sides, and the tracks and riser columns beside the
+       latch storage nodes, the multiplexer outputs, PUMP and PUMPB stay
+       empty.
+     - ``signoff/kedro_skip.toml`` (skip gate extracted): the kick-capped
+       nodes peak at 2.047 V (AA) at fast_hot, every toggle count right at
+       the three corners. In ``startup`` at fast_hot QLX peaks at 2.041 V.
    * - Y5
      - The regulation testbenches started chain 2 at 3 VDD, so the first
        long burst dumped about 130 mV.
@@ -556,11 +569,9 @@ cold_mim_high under ``signoff sim``, circuit of commit d48b858). At
 fast_hot it is 106.6 mV, against 98.2 mV at commit 2be0fce. Every ripple
 row keeps at least 28 mV of margin. A faster comparator would recover it.
 
-At the restart, ENB's falling edge kicks the comparator's STAGE2 node to
--74 mV through 0.36 fF of wiring and the hold device's overlap, while the
-node is held only weakly. This sets the stress margin at fast_hot, 45.9
-mV (49.3 mV at commit 2be0fce, set then by the clock generator). Routing
-ENB away from STAGE2 in the comparator's layout would recover it.
+At the restart, ENB's falling edge kicked the comparator's STAGE2 node to
+-73 mV through 0.36 fF of wiring, which set the stress margin at fast_hot
+to 47 mV. ENB now runs on the far track of its channel (failure 51).
 
 The ripple row is judged at the corners only. The ten mismatch samples at
 tt give 95.4 to 107.0 mV (``make signoff`` at commit d48b858).
@@ -571,12 +582,28 @@ The output droops while EN is low and for the comparator's 0.8 us wake-up
 after it, and with no packet from chain 2 the 1 us pulse would still span
 164 mV, so the join rule is not the remedy. A comparator that keeps its
 bias through a short disable would shorten the droop, at the cost of the
-standby current. The stress margin away from the corners is 17.4 mV at
-cold_mim_high in start-up and 4.7 mV at fast_hot with 1 nH and 0.5 Ohm in
-each rail (R12), against the 50 mV aim that the drawn clock generator and
-skip gate are to meet. The rail case is set by the skip gate's clock
-buffer as the on-chip supply and ground bounce during the plate edges, so
-on-chip decoupling of the plate drivers belongs with their drawing.
+standby current. These runs were made on the circuit of commit d4cc00c and
+have not been repeated with the drawn clock generator and skip gate.
+
+The stress margin misses its 50 mV aim at fast_hot (45.2 mV), at
+hot_mim_high (43.9 mV) and at cold_mim_high (10.9 mV) in start-up, each
+set by a kick-capped node of the drawn skip gate, and with 1 nH and 0.5 Ohm
+in each rail (4.9 mV), where the on-chip supply and ground bounce
+during the plate edges (R12, three recorded attempts). The skip gate's kick
+capacitors were sized at fast_hot on the schematic, so they need sizing
+again on the extracted cell at cold_mim_high, and the rail case needs about
+60 pF of decoupling between the on-chip rails, which belongs in the floor
+plan of the whole pump. Every locked stress row is met.
+
+The supply current with EN low, aimed at 1 uA, is 0.58 and 0.51 uA at tt
+and slow_cold and 4.75 uA at fast_hot (``startup`` of the clean-clone
+``.ci/run`` at commit 30cfa52). At
+fast_hot it is the 85 C off-current of the clock generators' 30 um plate
+pull-ups, about 0.8 uA each, the skip gate's regular-threshold PMOS and its
+clock tree, which still toggles with EN low. A 0.18 um pull-up cut its part
+to 34 nA and met the no-load stretch row (4.73 uA), but cost 0.11 points of
+PCE at tt, which the PCE stretch row cannot spare once the skip gate is
+drawn (failure 50). The no-load stretch row stays open.
 
 3. Crossing and mismatch runs
 -----------------------------

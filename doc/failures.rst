@@ -590,8 +590,8 @@ minutes against the 120 that a CI run is given. ``make signoff`` now starts
 no more runs than cores, five eighths of them for ``signoff/kedro.toml``
 and the rest for the other configurations one after another. The long
 testbenches use KLU and the default truncation tolerance, which take about
-half the CPU of the sparse solver with ``trtol=1`` (the datasheet, section
-5, gives the figures that moved), and the regulation runs end at 45 us,
+half the CPU of the sparse solver with ``trtol=1`` (the design review, R9,
+gives the figures that moved), and the regulation runs end at 45 us,
 since they start settled. The clean-clone ``.ci/run`` at commit 26b04c4
 took 16.9 minutes and 103.6 CPU minutes.
 

@@ -38,7 +38,7 @@ CLK ->[kedro_skip]-GCLK-->[kedro_clkgen]=PH1,PH2=>[stage 1]->[stage 2]->[stage 3
 ## 1. Results
 
 The figures below come from `make signoff` in the clean-clone `.ci/run`
-at commit f1c9680 (every configuration in `signoff/`, one ngspice run for
+at commit 30cfa52 (every configuration in `signoff/`, one ngspice run for
 each testbench, corner and sample). Every block is drawn and simulated
 from its extracted netlist (capacitance only), with the stages' well
 junctions and pocket bipolars beside them and estimated wires between the
@@ -50,30 +50,34 @@ with its margin, the curves and the model sweeps.
 
 | Row | Limit | tt | slow_cold | fast_hot | View | Testbench |
 |---|---|---|---|---|---|---|
-| Mean output (V) | 4.85 to 5.15 | 4.993 | 4.994 | 4.993 | every block extracted | regulation |
-| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.984 to 5.005 | | | every block extracted | regulation |
-| Ripple (mV) | at most 150 | 85.9 | 103.6 | 94.4 | every block extracted | regulation |
-| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.7 | 61.9 | 42.9 | every block extracted | regulation |
-| Supply current at 5 uA (uA) | at most 60 at tt | 24.9 | | | every block extracted | regulation |
-| Start-up to 2 % (us) | at most 100 at slow_cold | 27.8 | 38.8 | 23.8 | every block extracted | startup |
-| Stress margin (V) | at least 0 | 0.226 | 0.384 | 0.047 | every block extracted | startup |
-| Load regulation, 0 to 10 uA (%) | at most 2 | 0.70 | 0.81 | 0.53 | every block extracted | loadreg |
-| No-load supply current (uA) | stretch, at most 5 | 2.25 | 1.84 | 6.43 | every block extracted | loadreg |
-| Model agreement (%) | at most 2 | 0.92 | 1.68 | 1.06 | model and every block extracted | model |
+| Mean output (V) | 4.85 to 5.15 | 4.990 | 4.988 | 4.993 | every block extracted | regulation |
+| Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.978 to 5.011 | | | every block extracted | regulation |
+| Ripple (mV) | at most 150 | 96.0 | 103.7 | 105.4 | every block extracted | regulation |
+| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.09 | 61.07 | 41.53 | every block extracted | regulation |
+| Supply current at 5 uA (uA) | at most 60 at tt | 24.7 | | | every block extracted | regulation |
+| Start-up to 2 % (us) | at most 100 at slow_cold | 28.3 | 39.3 | 23.8 | every block extracted | startup |
+| Stress margin (V) | at least 0 | 0.210 | 0.338 | 0.045 | every block extracted | startup |
+| Load regulation, 0 to 10 uA (%) | at most 2 | 0.68 | 0.88 | 0.59 | every block extracted | loadreg |
+| No-load supply current (uA) | stretch, at most 5 | 2.34 | 1.95 | 7.19 | every block extracted | loadreg |
+| Supply current with EN low (uA) | aim at most 1 | 0.58 | 0.51 | 4.75 | every block extracted | startup |
+| Model agreement (%) | at most 2 | 0.94 | 1.70 | 1.07 | model and every block extracted | model |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high
 resistors and MIM) and fast_hot (ff, 1.98 V, 85 C, low resistors and MIM).
 The start-up figures at tt and fast_hot are printed for information, as the
-row is set at slow_cold. The start-up peaks at 5.040, 5.061 and 5.047 V
+row is set at slow_cold. The start-up peaks at 5.075, 5.052 and 5.047 V
 at tt, slow_cold and fast_hot, against aims of 5.10 V at slow_cold and
-5.15 V elsewhere. The no-load current misses its stretch goal at fast_hot,
-where the plate drivers leak, and is on `signoff/pending`. It is the mean
-over whole burst periods. The run at commit 85b89e9 gave 1.58 and 1.21 uA
-at tt and slow_cold from the former precharge, with the comparator enabled
-at 1 us and a window that held no whole number of burst periods. The long
-testbenches use KLU and the default
-truncation tolerance, which read the PCE 0.3 to 0.6 points higher than the
-sparse solver with `trtol=1` (the datasheet, section 5).
+5.15 V elsewhere. The PCE at tt meets its 55 % stretch by 0.09 points. The
+drawn skip gate and clock generator cost about 0.9 uA of supply at tt in
+wiring, and the clock generator's plate pull-down and the comparator's tail
+were trimmed to win it back (the datasheet, section 2). The no-load current
+misses its stretch goal at fast_hot, where the plate pull-ups leak and the
+drawn skip gate's clock tree adds its wiring, and is on `signoff/pending`.
+The supply current with EN low is printed by `startup` over 85 to 100 us
+and misses its 1 uA aim at fast_hot for the same reasons. The long
+testbenches use KLU and the default truncation tolerance, which read the
+PCE 0.3 to 0.6 points higher than the sparse solver with `trtol=1` (the
+design review, R9).
 
 The crossings of the specification's ranges are rows of their own in
 `signoff/crossings.toml`, with the specification's limits. Each regulation
@@ -81,9 +85,9 @@ run there ends after 45 us.
 
 | Row | Limit | weak | hot_mim_high | cold_mim_high | hot_low_supply | View |
 |---|---|---|---|---|---|---|
-| Mean output (V) | 4.85 to 5.15 | 4.986 | 4.998 | 4.996 | 4.983 | every block extracted |
-| Ripple (mV) | at most 150 | 95.3 | 122.3 | 106.0 | 96.0 | every block extracted |
-| Load regulation, 0 to 10 uA (%) | at most 2 | 0.85 | | | | every block extracted |
+| Mean output (V) | 4.85 to 5.15 | 4.980 | 5.000 | 4.999 | 4.982 | every block extracted |
+| Ripple (mV) | at most 150 | 97.7 | 116.5 | 104.7 | 106.8 | every block extracted |
+| Load regulation, 0 to 10 uA (%) | at most 2 | 0.79 | | | | every block extracted |
 
 The crossing corners are weak (ss, 1.62 V, -40 C, high resistors, low MIM),
 hot_mim_high (ff, 1.98 V, 85 C, low resistors, high MIM), cold_mim_high (ss,
@@ -97,8 +101,10 @@ fault that LVS catches, and one row on the extracted block alone.
 | Block | Row | Limit | tt | slow_cold | fast_hot | View |
 |---|---|---|---|---|---|---|
 | `kedro_stage` | mean output over VDD, IN at VDD, 5 uA | at least 1.6 | 1.740 | 1.788 | 1.690 | extracted |
-| `kedro_comp` | release after a 2 mV step on a 12 mV/us ramp (ns) | at most 400 | 264 | 303 | 229 | extracted |
-| `kedro_div` | tap error through a 45 us ramp to 5 V (% of 5 V) | at most 1 | 0.078 | 0.157 | 0.128 | extracted |
+| `kedro_comp` | release after a 2 mV step on a 12 mV/us ramp (ns) | at most 400 | 303 | 349 | 261 | extracted |
+| `kedro_div` | tap error through a 45 us ramp to 5 V (% of 5 V) | at most 1 | 0.073 | 0.153 | 0.130 | extracted |
+| `kedro_clkgen` | held plate below VSS while the other plate falls (mV) | at most 37 | 24.8 | 16.5 | 32.5 | extracted |
+| `kedro_skip` | gated clock toggles off from the REQ pattern | at most 0 | 0 | 0 | 0 | extracted |
 
 The APD variant has the rows of `signoff/kedro_apd.toml`, the
 specification's limits applied to 6.0 V. Its mean, ripple and PCE come from
@@ -108,15 +114,15 @@ stages, the comparator and the APD divider drawn and extracted.
 
 | Row | Limit | tt | slow_cold | fast_hot | weak | View | Testbench |
 |---|---|---|---|---|---|---|---|
-| Mean output (V) | 5.82 to 6.18 | 5.992 | 6.003 | 5.990 | | every block extracted | apd_startup |
-| Ripple (mV) | at most 150 | 94.2 | 106.1 | 97.2 | | every block extracted | apd_startup |
-| PCE at 5 uA (%) | at least 35 | 54.4 | 60.1 | 42.9 | | every block extracted | apd_startup |
+| Mean output (V) | 5.82 to 6.18 | 5.991 | 5.995 | 5.992 | | every block extracted | apd_startup |
+| Ripple (mV) | at most 150 | 99.1 | 113.2 | 106.0 | | every block extracted | apd_startup |
+| PCE at 5 uA (%) | at least 35 | 54.0 | 59.4 | 41.6 | | every block extracted | apd_startup |
 | Start-up to 2 % (us) | at most 100 at slow_cold | 36.3 | 50.8 | 30.3 | | every block extracted | apd_startup |
-| Stress margin (V) | at least 0 | 0.226 | 0.384 | 0.047 | | every block extracted | apd_startup |
-| Stress margin in regulation (V) | at least 0 at tt | 0.229 | | | | every block extracted | apd_steady |
-| Load regulation, 0 to 10 uA (%) | at most 2 at weak | | | | 0.741 | every block extracted | apd_loadreg |
+| Stress margin (V) | at least 0 | 0.210 | 0.337 | 0.035 | | every block extracted | apd_startup |
+| Stress margin in regulation (V) | at least 0 at tt | 0.211 | | | | every block extracted | apd_steady |
+| Load regulation, 0 to 10 uA (%) | at most 2 at weak | | | | 0.671 | every block extracted | apd_loadreg |
 | `kedro_stage_hv`: mean output over VDD, IN at VDD, 5 uA | at least 1.6 | 1.740 | 1.788 | 1.690 | | extracted | stage_alone_hv |
-| `kedro_div_apd`: tap error through a 45 us ramp to 6 V (% of 6 V) | at most 1 | 0.078 | 0.133 | 0.161 | | extracted | div_apd_ramp |
+| `kedro_div_apd`: tap error through a 45 us ramp to 6 V (% of 6 V) | at most 1 | 0.079 | 0.130 | 0.163 | | extracted | div_apd_ramp |
 
 The stress margin of the variant is set outside the stages, as in the
 5.0 V pump. The fourth stage's devices see at most 2.76 V across any
@@ -128,27 +134,31 @@ sweeps for four stages.
 
 Two rows of `signoff/kedro.toml` are the project's, for the planted faults:
 the model's regulated mean, 4.85 to 5.15 V, which the model testbench gives
-as 5.017, 5.032 and 5.022 V at tt, slow_cold and fast_hot, and the skip
+as 5.019, 5.035 and 5.024 V at tt, slow_cold and fast_hot, and the skip
 gate's toggle count against its REQ pattern (`benches/blocks/skip.sp`,
-schematic skip gate), no toggle off at any corner.
+extracted skip gate), no toggle off at any corner.
 
-The extracted comparator's hysteresis is 3.22, 2.49 and 3.92 mV at the tap
+The extracted comparator's hysteresis is 3.86, 2.99 and 4.69 mV at the tap
 at tt, slow_cold and fast_hot (`benches/blocks/comp_step.sp` in the same
 run). Design runs outside CI, on the drawn blocks, give the rest, and the
 datasheet gives them in full:
 
 | Design run | Circuit | Result |
 |---|---|---|
-| `make startup-crossings` (the runs of `make state`) | commit 2057e2a | peaks 5.037 to 5.087 V, start-up 19.8 to 48.3 us, stress margin 17.4 mV at cold_mim_high to 408.2 mV |
-| `make startup-rails`, fast_hot | commit d4cc00c | stress margin 4.7 mV with 1 nH and 0.5 Ohm in each rail |
+| `make startup-crossings` (the runs of `make state`) | commit fc547aa | peaks 5.040 to 5.121 V, start-up 19.8 to 48.3 us, stress margin 10.9 mV at cold_mim_high to 409.0 mV |
+| `make startup-rails`, fast_hot | commit fc547aa | stress margin 4.9 mV with 1 nH and 0.5 Ohm in each rail |
 | `make disturb`, tt and fast_hot | commit d4cc00c | peaks at most 5.076 V; ripple 140 to 144 mV at tt and 180 to 184 mV at fast_hot after an EN pulse, 104 and 112 mV with VREF ripple |
 | `make apd-10ua`, weak | commit d4cc00c | the APD variant reaches 2 % of its final output into 10 uA after 85.8 us |
 | `make ripple-load`, tt | commit a3095ab | 93.1, 97.3 and 164.2 mV with the divider alone, 5 uA and 10 uA |
 | `make offset` | commit a3095ab | 3 sigma 33.7, 32.8 and 36.5 mV about a mean 4.0 to 4.5 mV low |
 
-The EN pulse misses the 150 mV ripple aim of the disturbance runs at
-fast_hot, and the stress margins of the crossing and rail start-ups miss
-their 50 mV aim. The design review lists both as open items.
+The runs at commits d4cc00c and a3095ab were made before the clock
+generator and skip gate were drawn and have not been repeated. The EN pulse
+misses the 150 mV ripple aim of the disturbance runs at fast_hot, the
+stress margin misses its 50 mV aim at fast_hot, hot_mim_high,
+cold_mim_high and with the rail impedance, and the supply current with EN
+low misses its 1 uA aim at fast_hot. The design review lists them as open
+items.
 
 ![Drawn stage](doc/kedro_stage.png)
 
@@ -204,12 +214,12 @@ The tree is laid out as follows.
 | `benches/` | the sign-off testbenches `regulation`, `startup`, `loadreg`, `stage_alone` and `div_ramp`, the APD variant's `apd_startup`, `apd_steady`, `apd_loadreg`, `stage_alone_hv` and `div_apd_ramp`, and the design run `startup_rails` |
 | `benches/state/` | the pump's node voltages after start-up at each corner, generated by `make state` |
 | `benches/model/` | the stage, static-current and free-running chain decks of the model testbench |
-| `benches/blocks/` | block testbenches, run by `make blocks`; `comp_step` is also the comparator's sign-off testbench |
+| `benches/blocks/` | block testbenches, run by `make blocks`; `comp_step`, `clkgen` and `skip` are also the comparator's, clock generator's and skip gate's sign-off testbenches |
 | `pump_measure/` | waveform measurements used after each testbench run |
 | `pump_model/` | the charge-transfer model, its testbench `model` and its sweeps (`make sweeps`) |
 | `scripts/` | `gmid_tables.py`, which writes `tables/`, `blockrun.py` for block runs, `offset_runs.py` for the mismatch runs of the output offset, `race_runs.py` for the skip gate's REQ edge sweep, `pump_state.py` for the start-up state, `plot_curves.py`, `datasheet_table.py` and `run_times.py` for the datasheet |
-| `layout/` | `kedro_stage.py`, `kedro_comp.py` and `kedro_div.py`, which draw the blocks as GDS (the stage and divider scripts also draw `kedro_stage_hv` and `kedro_div_apd`), their shared layers and shapes in `drawing.py`, and `kedro_png.py` for the pictures |
-| `signoff/` | the configurations (`kedro`, `crossings`, `kedro_stage`, `kedro_comp`, `kedro_div`, and for the APD variant `kedro_apd`, `kedro_stage_hv`, `kedro_div_apd`), the locked limits and the pending list |
+| `layout/` | `kedro_stage.py`, `kedro_comp.py`, `kedro_div.py`, `kedro_clkgen.py` and `kedro_skip.py`, which draw the blocks as GDS (the stage and divider scripts also draw `kedro_stage_hv` and `kedro_div_apd`), their shared layers and shapes in `drawing.py`, and `kedro_png.py` for the pictures |
+| `signoff/` | the configurations (`kedro`, `crossings`, `kedro_stage`, `kedro_comp`, `kedro_div`, `kedro_clkgen`, `kedro_skip`, and for the APD variant `kedro_apd`, `kedro_stage_hv`, `kedro_div_apd`), the locked limits and the pending list |
 | `design/` | the design runs' configuration, which no CI run reads |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review and the design failures met |
@@ -220,38 +230,42 @@ Each testbench run takes one ngspice thread. `make signoff` starts no more
 runs at once than `nproc` gives cores (fewer if the memory holds less than
 1 GB a run), five eighths of them for `signoff/kedro.toml` and the rest for
 the other configurations one after another, so each run has a core to
-itself. The clean-clone `.ci/run` at commit f1c9680, on 8 cores with nothing
-else running, took 17.1 minutes and 105.4 CPU minutes (user and system,
+itself. The clean-clone `.ci/run` at commit 30cfa52, on 8 cores with nothing
+else running, took 25.4 minutes and 148.8 CPU minutes (user and system,
 as `time` prints them), with every row met, every planted fault caught and
 every configuration SIGNOFF PASS. The table below gives its runs, written
 by `scripts/run_times.py`, longest first. A run's wall time is about its
-CPU time, since no run shares a core.
+CPU time, since no run shares a core. With the clock generators and skip
+gate extracted, each whole-pump run takes 30 to 50 % longer than with
+their schematics.
 
 | Configuration | Testbench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|
-| kedro | regulation | 13 | 2.0 to 2.6 | 29.1 |
-| kedro_apd | apd_startup | 3 | 5.5 to 6.3 | 17.5 |
-| kedro | startup | 3 | 4.7 to 5.3 | 15.1 |
-| kedro | loadreg | 3 | 3.6 to 4.4 | 11.7 |
-| crossings | regulation | 4 | 1.7 to 2.3 | 7.8 |
-| kedro | model | 3 | 1.4 to 1.6 | 4.6 |
-| kedro | model (fault divider_unit_short) | 3 | 1.4 to 1.5 | 4.5 |
-| crossings | loadreg | 1 | 4.2 | 4.2 |
-| kedro_apd | apd_loadreg | 1 | 3.8 | 3.8 |
-| kedro | skip | 3 | 0.7 to 0.8 | 2.3 |
-| kedro | skip (fault skip_select_inverted) | 3 | 0.6 | 1.7 |
-| kedro_apd | apd_steady | 1 | 0.6 | 0.6 |
-| kedro_apd | apd_steady (fault apd_stage4_plain) | 1 | 0.6 | 0.6 |
+| kedro | regulation | 13 | 2.4 to 3.5 | 38.8 |
+| kedro_apd | apd_startup | 3 | 7.6 to 8.3 | 23.9 |
+| kedro | startup | 3 | 6.7 to 8.4 | 22.2 |
+| kedro | loadreg | 3 | 5.5 to 5.9 | 17.3 |
+| crossings | regulation | 4 | 2.5 to 3.4 | 11.5 |
+| crossings | loadreg | 1 | 5.8 | 5.8 |
+| kedro_apd | apd_loadreg | 1 | 5.7 | 5.7 |
+| kedro | model | 3 | 1.7 to 1.9 | 5.4 |
+| kedro | model (fault divider_unit_short) | 3 | 1.5 to 1.8 | 4.9 |
+| kedro | skip | 3 | 1.0 to 1.1 | 3.2 |
+| kedro_skip | skip | 3 | 1.0 to 1.1 | 3.2 |
+| kedro | skip (fault skip_select_inverted) | 3 | 0.8 | 2.4 |
+| kedro_apd | apd_steady | 1 | 0.9 | 0.9 |
+| kedro_apd | apd_steady (fault apd_stage4_plain) | 1 | 0.7 | 0.7 |
+| kedro_clkgen | clkgen | 3 | 0.1 | 0.3 |
 | kedro_div | div_ramp (fault divider_tap_7) | 3 | 0.0 to 0.1 | 0.2 |
-| kedro_div | div_ramp | 3 | 0.0 to 0.1 | 0.2 |
 | kedro_div_apd | div_apd_ramp | 3 | 0.0 to 0.1 | 0.2 |
-| kedro_comp | comp_step | 3 | 0.0 to 0.1 | 0.1 |
-| kedro_stage | stage_alone | 3 | 0.0 | 0.1 |
+| kedro_div | div_ramp | 3 | 0.0 to 0.1 | 0.2 |
+| kedro_comp | comp_step | 3 | 0.0 to 0.1 | 0.2 |
 | kedro_stage_hv | stage_alone_hv | 3 | 0.0 | 0.1 |
-| all | | 60 | | 104.3 |
+| kedro_stage | stage_alone | 3 | 0.0 | 0.1 |
+| all | | 66 | | 147.0 |
 
 On a 2-core machine the same runs take about half their CPU minutes in
-wall time, well inside the 120 minutes of a CI run.
+wall time, inside the 120 minutes of a CI run.
 
 ## 5. Area
 
