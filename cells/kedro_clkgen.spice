@@ -43,7 +43,10 @@ xe1n2  X1    RL1   VSS  VSS  sky130_fd_pr__nfet_01v8         w=4    l=0.15 ad=1.
 * rises on 3 um only, which slows the falling plate so that the held plate can
 * absorb the kick. With 12 um the falling edge, coupled through the stage
 * switches and p-wells, pulled the held plate 80 mV below ground at fast_hot.
-xu1n   UP1   X1    VSS  VSS  sky130_fd_pr__nfet_01v8         w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pull-up gate falls on 5 um, so the pull-up takes the held plate as its
+* pull-down lets go, while the stages still pull it below ground, most on the
+* first edges after EN.
+xu1n   UP1   X1    VSS  VSS  sky130_fd_pr__nfet_01v8         w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xu1p   UP1   X1    VDD  VDD  sky130_fd_pr__pfet_01v8         w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd1n   DN1   X1    VSS  VSS  sky130_fd_pr__nfet_01v8         w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xd1p   DN1   X1    VDD  VDD  sky130_fd_pr__pfet_01v8         w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -74,7 +77,7 @@ xe2n1  X2    PH1   VSS  VSS  sky130_fd_pr__nfet_01v8         w=6    l=0.15 ad=1.
 xe2n2  X2    RL2   VSS  VSS  sky130_fd_pr__nfet_01v8         w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate drivers
-xu2n   UP2   X2    VSS  VSS  sky130_fd_pr__nfet_01v8         w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu2n   UP2   X2    VSS  VSS  sky130_fd_pr__nfet_01v8         w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xu2p   UP2   X2    VDD  VDD  sky130_fd_pr__pfet_01v8         w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd2n   DN2   X2    VSS  VSS  sky130_fd_pr__nfet_01v8         w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xd2p   DN2   X2    VDD  VDD  sky130_fd_pr__pfet_01v8         w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -639,3 +639,31 @@ QLX and lifted it to 2.055 V. Both now keep empty columns and tracks beside
 them, as the latch storage nodes do, which leaves 0.7 fF between them and
 0.9 fF from PUMPB to QLX. Shielding them as clocks instead moved another
 net beside RHX and lifted it to 2.061 V in the skip gate's testbench.
+
+53. Held plate left to a slow pull-up on the first edges after EN
+-----------------------------------------------------------------
+
+Enabled from the state that it holds with EN low (``apd_enable``, every
+block extracted), the APD variant put 2.102 V from drain to source on a
+clock generator plate pull-up at fast_hot, a stress margin of -2.5 mV. With
+EN low the stage nodes of both plates settle to the same levels, so the
+first falling plate drives its nodes about 2 V below the next stage's
+input, and the stages refill them from the nodes of the held plate. The
+held plate was handed from its pull-down to its pull-up while that pull
+was still strong, and dipped 122 mV below VSS, against 45 mV on later
+edges. Four stages on each plate pull harder than the 5.0 V pump's three.
+
+Three changes to the clock generator were tried in design runs of
+``apd_enable`` at fast_hot, every block extracted, each with the PCE
+stretch row of ``regulation`` at tt, which stood at 55.09 %:
+
+- The pull-down gate driver cut from 3 to 2 um, to slow the falling plate.
+  The held plate was released earlier in the fall, and the margin fell to
+  -15.3 mV.
+- The NOR's plate NMOS widened from 6 to 12 um, which lowers its threshold
+  from about 0.44 VDD to 0.40 to 0.42 VDD and releases the held plate
+  later. The margin rose to 6.4 mV, but the PCE fell to 55.00 %.
+- The pull-up gate driver's NMOS widened from 4 to 6 um, so the pull-up
+  takes the plate as the pull-down lets go. The margin rose to 17.8 mV and
+  the PCE fell to 55.02 %. With 5 um the margin is 15.0 mV and the PCE
+  55.06 %, which is the fix.

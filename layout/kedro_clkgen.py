@@ -71,7 +71,7 @@ COLUMNS = [
     (None,         None,          ["VSS", "mid"],       ["VDD", "mid"],     ["input"],        True),
     ([2.0],        [4.0],         ["VSS", "rl"],        ["VDD", "rl"],      ["mid"],          True),
     ([4.0, 6.0],   [10.0, 10.0],  ["VSS", "x", "VSS"],  ["VDD", "m", "x"],  ["rl", "other"],  False),
-    ([4.0],        [6.0],         ["VSS", "up"],        ["VDD", "up"],      ["x"],            False),
+    ([5.0],        [6.0],         ["VSS", "up"],        ["VDD", "up"],      ["x"],            False),
     ([12.0],       [3.0],         ["VSS", "dn"],        ["VDD", "dn"],      ["x"],            False),
 ]
 
