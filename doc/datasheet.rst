@@ -88,7 +88,7 @@ fast_hot, so its hysteresis is 3.86, 2.99 and 4.69 mV at the tap, 16.1,
 12.5 and 19.6 mV at the output (``benches/blocks/comp_step.sp`` in the same
 run).
 
-The PCE at tt meets its 55 % stretch row by 0.09 points. Drawn, the skip
+The PCE at tt meets its 55 % stretch row by 0.06 points. Drawn, the skip
 gate draws 0.64 uA more at tt than its schematic, through the wiring on
 its clock and history nets, and the first drawn clock generator drew
 0.24 uA more through the wiring on its phases (design runs of
@@ -108,8 +108,8 @@ points of PCE at tt, which the stretch row at tt could not spare.
 
 Design runs outside the sign-off give the rest of the characteristics. They
 use ``design/kedro_design.toml`` with the same drawn blocks. The start-up
-at the four crossings comes from the start-up runs of ``make state`` on the
-circuit of commit fc547aa, which is that of the sign-off run, and is given
+at the four crossings comes from the start-up runs of ``make state`` at
+commit ad110fc, whose circuit is that of the sign-off run, and is given
 in the table below with the supply current while EN is low (85 to 100 us).
 
 .. list-table::
@@ -132,26 +132,28 @@ in the table below with the supply current while EN is low (85 to 100 us).
      - 25.7
      - 36.8
    * - Stress margin (mV), aim at least 50
-     - 336.3
-     - 43.9
-     - 10.9
-     - 409.0
+     - 338.4
+     - 43.4
+     - 11.1
+     - 408.9
    * - Supply current with EN low (uA)
      - 0.46
      - 4.99
      - 0.56
      - 2.52
 
-The stress margins short of their aim are all set in the skip gate. At
-hot_mim_high, as at fast_hot, the latch node QLX peaks at 2.041 V while
-ENB, the gate of its hold switch, sits 14 mV below ground. At
+At hot_mim_high, as at fast_hot (44.9 mV in the sign-off run), the least
+margin is on a clock generator plate pull-up, with 2.057 V from drain to
+gate as its held plate dips below ground and its gate rises above VDD. The
+skip gate's latch node QLX peaks at 2.041 V in both runs. At
 cold_mim_high, slow devices at 1.98 V let the kicks on the skip gate's
 nodes last, and SA peaks at 2.089 V, AA at 2.063 V and CK at 2.065 V. The
 kick capacitors were sized at fast_hot on the schematic, and the drawn
 wiring adds to the kicks. With 1 nH and 0.5 Ohm in each supply rail
-(``make startup-rails``, fast_hot, circuit of commit fc547aa) the on-chip
-supply and ground bounce by
-more than 100 mV during the plate edges, and the margin is 4.9 mV. An ideal
+(``make startup-rails``, fast_hot, circuit of commit ce527d2) the on-chip
+supply and ground bounce by more than 100 mV during the plate edges, and
+the margin is 1.6 mV, on a skip gate NMOS with 2.098 V from drain to
+body. An ideal
 capacitor between the on-chip rails brings that case to 35 mV with 30 pF,
 51 mV with 60 pF and 58 mV with 100 pF (design runs on the circuit before
 the plate drivers were trimmed), so the pump needs about 60 pF of
@@ -299,7 +301,7 @@ nodes differ while the pump runs.
 -----------------
 
 The first two figures are the transistor runs at tt of ``make curves`` on
-the circuit and testbenches of the run in section 5 (commit 30cfa52), with
+the circuit and testbenches of the run in section 5 (commit ce527d2), with
 every block extracted, drawn by ``scripts/plot_curves.py``. The burst
 plot starts from the pump's state after start-up. The output rises to
 the upper trip with one packet of overshoot and holds there, because the
@@ -311,10 +313,10 @@ at 0 V, disables it at 80 us and enables it again at 100 us.
 .. image:: curve_bursts.png
 
 The sweeps below come from the model, with the parameters that the model
-testbench fitted at each corner in ``make sweeps`` at commit 30cfa52, the
-same as in the run of section 5 (``python3 -m pump_model.sweeps``). Each
-point holds 5.0 V while the pump can, and shows the unregulated output of
-both chains beyond that. The efficiency counts the load power only,
+testbench fitted at each corner in ``make sweeps`` on the circuit of the
+run in section 5, the same as in that run
+(``python3 -m pump_model.sweeps``). Each point holds 5.0 V while the pump
+can, and shows the unregulated output of both chains beyond that. The efficiency counts the load power only,
 against the supply current of the stages and clock generators and the
 static current of the comparator, the skip gate and the held clock
 generators, which the model testbench takes from a block run at each
@@ -340,20 +342,20 @@ corner.
      - 0.82
      - 5.48
    * - Supply current, model (uA)
-     - 23.41
-     - 24.31
-     - 28.49
+     - 23.43
+     - 24.32
+     - 28.50
    * - Supply current, transistors (uA)
-     - 24.68
-     - 25.80
-     - 29.99
+     - 24.69
+     - 25.81
+     - 30.01
    * - PCE, model (%)
-     - 59.8
-     - 64.4
+     - 59.7
+     - 64.3
      - 44.7
    * - PCE, transistors (%)
      - 55.1
-     - 61.1
+     - 61.0
      - 41.5
 
 Without the static current the model gave 22.7, 23.8 and 23.3 uA and a PCE
@@ -477,12 +479,16 @@ schematic in netgen. The blocks take the areas in the table below.
 ------------
 
 The figures of this datasheet come from ``make signoff`` in the clean-clone
-``.ci/run`` at commit 30cfa52 on 8 cores, with nothing else running. It
-took 25.4 minutes and 148.8 CPU minutes (user and system, as ``time``
-prints them). ``make signoff`` starts no more ngspice runs than cores, five
-eighths of them for the main configuration and the rest for the other
-configurations one after another, so each run has a core to itself and its
-wall time is about its CPU time. The table below gives the runs of each
+``.ci/run`` at commit ce527d2 on 8 cores, with nothing else running. It
+took 34.8 minutes and 195.9 CPU minutes (user and system, as ``time``
+prints them), over the 30 minutes that CI aims at. Each whole-pump
+testbench took 26 to 36 % more minutes in all than in the run at commit
+30cfa52, whose circuit differs only in one gate driver of the clock
+generator, and the three ``apd_enable`` runs added 5.1 minutes. ``make
+signoff`` starts no more ngspice runs than cores, five eighths of them for
+the main configuration and the rest for the other configurations one after
+another, so each run has a core to itself and its wall time is about its
+CPU time. The table below gives the runs of each
 testbench, written by ``scripts/run_times.py``.
 
 .. list-table::
@@ -497,73 +503,78 @@ testbench, written by ``scripts/run_times.py``.
    * - kedro
      - regulation
      - 13
-     - 2.4 to 3.5
-     - 38.8
+     - 3.4 to 4.7
+     - 50.9
    * - kedro_apd
      - apd_startup
      - 3
-     - 7.6 to 8.3
-     - 23.9
+     - 9.4 to 13.0
+     - 32.5
    * - kedro
      - startup
      - 3
-     - 6.7 to 8.4
-     - 22.2
+     - 8.4 to 10.7
+     - 28.3
    * - kedro
      - loadreg
      - 3
-     - 5.5 to 5.9
-     - 17.3
+     - 6.5 to 8.5
+     - 22.5
    * - crossings
      - regulation
      - 4
-     - 2.5 to 3.4
-     - 11.5
+     - 3.2 to 4.2
+     - 14.5
    * - crossings
      - loadreg
      - 1
-     - 5.8
-     - 5.8
+     - 7.5
+     - 7.5
    * - kedro_apd
      - apd_loadreg
      - 1
-     - 5.7
+     - 7.3
+     - 7.3
+   * - kedro
+     - model (fault divider_unit_short)
+     - 3
+     - 1.7 to 2.0
      - 5.7
    * - kedro
      - model
      - 3
      - 1.7 to 1.9
-     - 5.4
-   * - kedro
-     - model (fault divider_unit_short)
+     - 5.6
+   * - kedro_apd
+     - apd_enable
      - 3
-     - 1.5 to 1.8
-     - 4.9
-   * - kedro
-     - skip
-     - 3
-     - 1.0 to 1.1
-     - 3.2
+     - 1.5 to 2.0
+     - 5.1
    * - kedro_skip
      - skip
      - 3
-     - 1.0 to 1.1
-     - 3.2
+     - 1.2 to 1.3
+     - 3.9
+   * - kedro
+     - skip
+     - 3
+     - 1.0 to 1.3
+     - 3.4
    * - kedro
      - skip (fault skip_select_inverted)
      - 3
-     - 0.8
-     - 2.4
+     - 0.8 to 1.0
+     - 2.8
    * - kedro_apd
      - apd_steady
      - 1
-     - 0.9
-     - 0.9
+     - 1.1
+     - 1.1
    * - kedro_apd
      - apd_steady (fault apd_stage4_plain)
      - 1
-     - 0.7
-     - 0.7
+     - 0.9
+     - 0.9
    * - kedro_clkgen
      - clkgen
      - 3
@@ -572,17 +583,17 @@ testbench, written by ``scripts/run_times.py``.
    * - kedro_div
      - div_ramp (fault divider_tap_7)
      - 3
-     - 0.0 to 0.1
-     - 0.2
+     - 0.1
+     - 0.3
    * - kedro_div_apd
      - div_apd_ramp
      - 3
-     - 0.0 to 0.1
-     - 0.2
+     - 0.1
+     - 0.3
    * - kedro_div
      - div_ramp
      - 3
-     - 0.0 to 0.1
+     - 0.1
      - 0.2
    * - kedro_comp
      - comp_step
@@ -601,9 +612,9 @@ testbench, written by ``scripts/run_times.py``.
      - 0.1
    * - all
      -
-     - 66
+     - 69
      -
-     - 147.0
+     - 193.5
 
 The long testbenches use KLU and the default truncation tolerance, which
 read the PCE 0.3 to 0.6 points higher than the sparse solver with
@@ -686,8 +697,8 @@ the start-up run, 55 to 85 us, into 1.2 MOhm and 100 pF.
    * - Ripple (mV)
      - at most 150
      - 99.1
-     - 113.2
-     - 106.0
+     - 113.1
+     - 105.9
    * - PCE at 5 uA (%)
      - at least 35
      - 54.0
@@ -712,10 +723,15 @@ the start-up run, 55 to 85 us, into 1.2 MOhm and 100 pF.
      - at least 0
      - 0.210
      - 0.337
-     - 0.035
+     - 0.034
+   * - Stress margin, 12 us from EN, enabled from the EN-low state (V)
+     - at least 0
+     - 0.208
+     - 0.343
+     - 0.015
    * - Stress margin, 2 to 12 us in regulation (V)
      - at least 0 at tt
-     - 0.211
+     - 0.212
      -
      -
 
@@ -725,12 +741,24 @@ The load regulation from no load to 10 uA at the weak crossing (ss, 1.62 V,
 the variant's own state after start-up). The least stress margin lies
 outside the stages at every corner: in the skip gate at tt and slow_cold,
 as in the 5.0 V pump, and at fast_hot in the clock generator, whose plate
-pull-up sees 2.065 V from drain to gate while its held plate, loaded by
-four stages, dips 85 mV below ground. With
+pull-up sees 2.066 V from drain to gate while its held plate, loaded by
+four stages, dips up to 52 mV below ground. With
 the fourth stage instanced as the plain ``kedro_stage`` and its wells as
 the 5 V pocket's, the margin in regulation falls below zero at tt, because
 the PMOS n-well meets the substrate at 6.0 V (the planted fault
 ``apd_stage4_plain``, which the row catches).
+
+The start-up run sets every pump node to 0 V before EN. ``apd_enable``
+starts instead from the operating point with the supply up and EN low, the
+state in which the variant rests before it is enabled, raises EN at 2 us
+and judges the next 12 us. With EN low the nodes on both plates of a stage
+settle to the same level, so the first falling plate drives its nodes
+about 2 V below the next stage's input, and the stages refill them from
+the held plate's nodes. At fast_hot that first edge takes the held plate
+103 mV below ground, against about 45 mV on later edges, and the least
+margin, 15.0 mV, is on a clock generator plate pull-up, with 2.085 V from
+drain to gate. The clock generator's pull-up gate driver is sized for this
+edge (failure 53).
 
 The fourth stage is the one that the variant adds at 6.0 V. Read from the
 start-up runs above (``pump_measure stress --show``), the largest voltage

@@ -43,7 +43,7 @@
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 2
-     - 4.995 V
+     - 4.996 V
      - 0.146 V
      - every block extracted
    * - mean regulated output with untrimmed mismatch
@@ -73,8 +73,8 @@
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
      - tt sample 7
-     - 4.984 V
-     - 0.134 V
+     - 4.983 V
+     - 0.133 V
      - every block extracted
    * - mean regulated output with untrimmed mismatch
      - 4.85 to 5.15 V
@@ -97,25 +97,25 @@
    * - power conversion efficiency at 5 uA load
      - at least 35 %
      - tt
-     - 55.09 %
+     - 55.06 %
      - 20.1 %
      - every block extracted
    * - power conversion efficiency at 5 uA load
      - at least 35 %
      - slow_cold
-     - 61.07 %
-     - 26.1 %
+     - 61.04 %
+     - 26 %
      - every block extracted
    * - power conversion efficiency at 5 uA load
      - at least 35 %
      - fast_hot
-     - 41.53 %
-     - 6.53 %
+     - 41.51 %
+     - 6.51 %
      - every block extracted
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - tt
-     - 96.04 mV
+     - 95.97 mV
      - 54 mV
      - every block extracted
    * - output ripple peak to peak, 1 MOhm and 100 pF
@@ -133,14 +133,14 @@
    * - supply current at 5 uA load
      - at most 60 uA
      - tt
-     - 24.68 uA
+     - 24.69 uA
      - 35.3 uA
      - every block extracted
    * - power conversion efficiency at 5 uA load, stretch
      - at least 55 %, stretch
      - tt
-     - 55.09 %
-     - 0.0865 %
+     - 55.06 %
+     - 0.0554 %
      - every block extracted
    * - enable to within 2% of the final output, reservoir from 0 V
      - at most 100 us
@@ -151,20 +151,20 @@
    * - least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up and steady state
      - at least 0 V
      - tt
-     - 0.2104 V
-     - 0.21 V
+     - 0.2111 V
+     - 0.211 V
      - every block extracted
    * - least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up and steady state
      - at least 0 V
      - slow_cold
-     - 0.338 V
-     - 0.338 V
+     - 0.3374 V
+     - 0.337 V
      - every block extracted
    * - least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up and steady state
      - at least 0 V
      - fast_hot
-     - 0.04521 V
-     - 0.0452 V
+     - 0.04493 V
+     - 0.0449 V
      - every block extracted
    * - mean output change from no load to 10 uA
      - at most 2 %
@@ -175,13 +175,13 @@
    * - mean output change from no load to 10 uA
      - at most 2 %
      - slow_cold
-     - 0.8795 %
+     - 0.8794 %
      - 1.12 %
      - every block extracted
    * - mean output change from no load to 10 uA
      - at most 2 %
      - fast_hot
-     - 0.5926 %
+     - 0.5925 %
      - 1.41 %
      - every block extracted
    * - supply current with no load, stretch
@@ -199,26 +199,26 @@
    * - supply current with no load, stretch
      - at most 5 uA, stretch
      - fast_hot
-     - 7.194 uA
-     - -2.19 uA
+     - 7.195 uA
+     - -2.2 uA
      - every block extracted
    * - model against transistors, unregulated output at 1 MOhm, skipping disabled
      - at most 2 %
      - tt
-     - 0.9375 %
+     - 0.9351 %
      - 1.06 %
      - model and every block extracted
    * - model against transistors, unregulated output at 1 MOhm, skipping disabled
      - at most 2 %
      - slow_cold
-     - 1.698 %
-     - 0.302 %
+     - 1.696 %
+     - 0.304 %
      - model and every block extracted
    * - model against transistors, unregulated output at 1 MOhm, skipping disabled
      - at most 2 %
      - fast_hot
-     - 1.074 %
-     - 0.926 %
+     - 1.071 %
+     - 0.929 %
      - model and every block extracted
    * - the model's regulated mean output, from the same corner's block runs
      - 4.85 to 5.15 V
@@ -283,20 +283,20 @@
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - weak
-     - 97.67 mV
-     - 52.3 mV
+     - 97.63 mV
+     - 52.4 mV
      - every block extracted
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - hot_mim_high
-     - 116.5 mV
-     - 33.5 mV
+     - 116.4 mV
+     - 33.6 mV
      - every block extracted
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
      - cold_mim_high
-     - 104.7 mV
-     - 45.3 mV
+     - 104.6 mV
+     - 45.4 mV
      - every block extracted
    * - output ripple peak to peak, 1 MOhm and 100 pF
      - at most 150 mV
@@ -307,7 +307,7 @@
    * - mean output change from no load to 10 uA
      - at most 2 %
      - weak
-     - 0.787 %
+     - 0.7869 %
      - 1.21 %
      - every block extracted
    * - mean output of one stage over its VDD input, 5 uA load
@@ -421,38 +421,38 @@
    * - APD variant: output ripple peak to peak, 1.2 MOhm and 100 pF
      - at most 150 mV
      - tt
-     - 99.07 mV
+     - 99.13 mV
      - 50.9 mV
      - every block extracted
    * - APD variant: output ripple peak to peak, 1.2 MOhm and 100 pF
      - at most 150 mV
      - slow_cold
-     - 113.2 mV
-     - 36.8 mV
+     - 113.1 mV
+     - 36.9 mV
      - every block extracted
    * - APD variant: output ripple peak to peak, 1.2 MOhm and 100 pF
      - at most 150 mV
      - fast_hot
-     - 106 mV
-     - 44 mV
+     - 105.9 mV
+     - 44.1 mV
      - every block extracted
    * - APD variant: power conversion efficiency at 5 uA load (6.0 V into 1.2 MOhm)
      - at least 35 %
      - tt
-     - 53.99 %
+     - 53.96 %
      - 19 %
      - every block extracted
    * - APD variant: power conversion efficiency at 5 uA load (6.0 V into 1.2 MOhm)
      - at least 35 %
      - slow_cold
-     - 59.45 %
+     - 59.43 %
      - 24.4 %
      - every block extracted
    * - APD variant: power conversion efficiency at 5 uA load (6.0 V into 1.2 MOhm)
      - at least 35 %
      - fast_hot
-     - 41.65 %
-     - 6.65 %
+     - 41.63 %
+     - 6.63 %
      - every block extracted
    * - APD variant: enable to within 2% of the final output, reservoir from 0 V
      - at most 100 us
@@ -469,26 +469,44 @@
    * - APD variant: least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up, steady state and restart
      - at least 0 V
      - slow_cold
-     - 0.3373 V
+     - 0.3374 V
      - 0.337 V
      - every block extracted
    * - APD variant: least margin to 2.1 V (1.8 V devices) or 5.5 V (5 V devices), start-up, steady state and restart
      - at least 0 V
      - fast_hot
-     - 0.03534 V
-     - 0.0353 V
+     - 0.03447 V
+     - 0.0345 V
+     - every block extracted
+   * - APD variant: least stress margin over the first 12 us after EN, from the state held with EN low
+     - at least 0 V
+     - tt
+     - 0.2083 V
+     - 0.208 V
+     - every block extracted
+   * - APD variant: least stress margin over the first 12 us after EN, from the state held with EN low
+     - at least 0 V
+     - slow_cold
+     - 0.3427 V
+     - 0.343 V
+     - every block extracted
+   * - APD variant: least stress margin over the first 12 us after EN, from the state held with EN low
+     - at least 0 V
+     - fast_hot
+     - 0.01496 V
+     - 0.015 V
      - every block extracted
    * - APD variant: mean output change from no load to 10 uA
      - at most 2 %
      - weak
-     - 0.6708 %
+     - 0.6709 %
      - 1.33 %
      - every block extracted
    * - APD variant: least stress margin from 2 to 12 us in regulation at 6.0 V
      - at least 0 V
      - tt
-     - 0.2113 V
-     - 0.211 V
+     - 0.2119 V
+     - 0.212 V
      - every block extracted
    * - APD last stage: mean output of one stage over its VDD input, 5 uA load
      - at least 1.6 VDD
@@ -541,13 +559,13 @@
    * - Model: PCE at 5 uA
      - none
      - tt
-     - 59.77 %
+     - 59.73 %
      - 
      - model
    * - Model: supply current at 5 uA
      - none
      - tt
-     - 23.41 uA
+     - 23.43 uA
      - 
      - model
    * - Model: regulated mean output
@@ -565,13 +583,13 @@
    * - Model: PCE at 5 uA
      - none
      - slow_cold
-     - 64.38 %
+     - 64.35 %
      - 
      - model
    * - Model: supply current at 5 uA
      - none
      - slow_cold
-     - 24.31 uA
+     - 24.32 uA
      - 
      - model
    * - Model: regulated mean output
@@ -589,12 +607,12 @@
    * - Model: PCE at 5 uA
      - none
      - fast_hot
-     - 44.75 %
+     - 44.72 %
      - 
      - model
    * - Model: supply current at 5 uA
      - none
      - fast_hot
-     - 28.49 uA
+     - 28.5 uA
      - 
      - model

@@ -11,7 +11,7 @@ C5 from a second one. Their results are those of the first cut, one chain of
 three 13.5 pF stages on the schematic with estimated loads. R1 to R6 came
 from a review of that first cut, with the stages drawn and extracted and the
 rest on the schematic. R7 and R8 came from a review of the drawn-stage pump,
-and X1 to X5 from a review of the plan beyond the specification. R9 to R14
+and X1 to X5 from a review of the plan beyond the specification. R9 to R15
 came from runs on that pump, and Y1 to Y9 from two reviews of the second
 round of that plan. Their results are those of the present pump: two
 chains of 6.75 pF stages, with the stages, the comparator and the divider
@@ -450,6 +450,12 @@ figure names its testbench and corner.
        and 29.1 uA, PCE 59.2, 63.8 and 45.5 % against 55.7, 61.9 and
        42.9 %, with 0.91, 0.71 and 4.70 uA of static current (the
        datasheet, section 3).
+   * - R15
+     - Enabled from its EN-low state, the APD variant put 2.102 V on a
+       clock generator plate pull-up at fast_hot.
+     - low
+     - Pull-up gate driver NMOS from 4 to 5 um (failure 53).
+     - ``apd_enable`` in the datasheet's run: 15.0 mV at fast_hot.
    * - Y1
      - ``kedro_core`` as the only listed cell would hide the leaf cells
        from the model and block testbenches.
@@ -585,10 +591,12 @@ bias through a short disable would shorten the droop, at the cost of the
 standby current. These runs were made on the circuit of commit d4cc00c and
 have not been repeated with the drawn clock generator and skip gate.
 
-The stress margin misses its 50 mV aim at fast_hot (45.2 mV), at
-hot_mim_high (43.9 mV) and at cold_mim_high (10.9 mV) in start-up, each
-set by a kick-capped node of the drawn skip gate, and with 1 nH and 0.5 Ohm
-in each rail (4.9 mV), where the on-chip supply and ground bounce
+The stress margin misses its 50 mV aim at fast_hot (44.9 mV), at
+hot_mim_high (43.4 mV) and at cold_mim_high (11.1 mV) in start-up, set by
+a clock generator plate pull-up at the first two and by a kick-capped node
+of the drawn skip gate at cold_mim_high, and with 1 nH and 0.5 Ohm
+in each rail (1.6 mV, ``make startup-rails`` on the circuit of commit
+ce527d2), where the on-chip supply and ground bounce
 during the plate edges (R12, three recorded attempts). The skip gate's kick
 capacitors were sized at fast_hot on the schematic, so they need sizing
 again on the extracted cell at cold_mim_high, and the rail case needs about
@@ -597,7 +605,7 @@ plan of the whole pump. Every locked stress row is met.
 
 The supply current with EN low, aimed at 1 uA, is 0.58 and 0.51 uA at tt
 and slow_cold and 4.75 uA at fast_hot (``startup`` of the clean-clone
-``.ci/run`` at commit 30cfa52). At
+``.ci/run`` at commit ce527d2). At
 fast_hot it is the 85 C off-current of the clock generators' 30 um plate
 pull-ups, about 0.8 uA each, the skip gate's regular-threshold PMOS and its
 clock tree, which still toggles with EN low. A 0.18 um pull-up cut its part

@@ -667,3 +667,8 @@ stretch row of ``regulation`` at tt, which stood at 55.09 %:
   takes the plate as the pull-down lets go. The margin rose to 17.8 mV and
   the PCE fell to 55.02 %. With 5 um the margin is 15.0 mV and the PCE
   55.06 %, which is the fix.
+
+With the fix the rail-impedance case (``make startup-rails``, fast_hot)
+went from 4.9 to 1.6 mV of margin, still set by the same skip gate NMOS,
+now with 2.098 V from drain to body. That case stays an aim, whose remedy
+is decoupling between the on-chip rails.

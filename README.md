@@ -38,7 +38,7 @@ CLK ->[kedro_skip]-GCLK-->[kedro_clkgen]=PH1,PH2=>[stage 1]->[stage 2]->[stage 3
 ## 1. Results
 
 The figures below come from `make signoff` in the clean-clone `.ci/run`
-at commit 30cfa52 (every configuration in `signoff/`, one ngspice run for
+at commit ce527d2 (every configuration in `signoff/`, one ngspice run for
 each testbench, corner and sample). Every block is drawn and simulated
 from its extracted netlist (capacitance only), with the stages' well
 junctions and pocket bipolars beside them and estimated wires between the
@@ -53,12 +53,12 @@ with its margin, the curves and the model sweeps.
 | Mean output (V) | 4.85 to 5.15 | 4.990 | 4.988 | 4.993 | every block extracted | regulation |
 | Mean output, 10 mismatch samples (V) | 4.85 to 5.15 | 4.978 to 5.011 | | | every block extracted | regulation |
 | Ripple (mV) | at most 150 | 96.0 | 103.7 | 105.4 | every block extracted | regulation |
-| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.09 | 61.07 | 41.53 | every block extracted | regulation |
+| PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.06 | 61.04 | 41.51 | every block extracted | regulation |
 | Supply current at 5 uA (uA) | at most 60 at tt | 24.7 | | | every block extracted | regulation |
 | Start-up to 2 % (us) | at most 100 at slow_cold | 28.3 | 39.3 | 23.8 | every block extracted | startup |
-| Stress margin (V) | at least 0 | 0.210 | 0.338 | 0.045 | every block extracted | startup |
+| Stress margin (V) | at least 0 | 0.211 | 0.337 | 0.045 | every block extracted | startup |
 | Load regulation, 0 to 10 uA (%) | at most 2 | 0.68 | 0.88 | 0.59 | every block extracted | loadreg |
-| No-load supply current (uA) | stretch, at most 5 | 2.34 | 1.95 | 7.19 | every block extracted | loadreg |
+| No-load supply current (uA) | stretch, at most 5 | 2.34 | 1.95 | 7.20 | every block extracted | loadreg |
 | Supply current with EN low (uA) | aim at most 1 | 0.58 | 0.51 | 4.75 | every block extracted | startup |
 | Model agreement (%) | at most 2 | 0.94 | 1.70 | 1.07 | model and every block extracted | model |
 
@@ -67,7 +67,7 @@ resistors and MIM) and fast_hot (ff, 1.98 V, 85 C, low resistors and MIM).
 The start-up figures at tt and fast_hot are printed for information, as the
 row is set at slow_cold. The start-up peaks at 5.075, 5.052 and 5.047 V
 at tt, slow_cold and fast_hot, against aims of 5.10 V at slow_cold and
-5.15 V elsewhere. The PCE at tt meets its 55 % stretch by 0.09 points. The
+5.15 V elsewhere. The PCE at tt meets its 55 % stretch by 0.06 points. The
 drawn skip gate and clock generator cost about 0.9 uA of supply at tt in
 wiring, and the clock generator's plate pull-down and the comparator's tail
 were trimmed to win it back (the datasheet, section 2). The no-load current
@@ -86,7 +86,7 @@ run there ends after 45 us.
 | Row | Limit | weak | hot_mim_high | cold_mim_high | hot_low_supply | View |
 |---|---|---|---|---|---|---|
 | Mean output (V) | 4.85 to 5.15 | 4.980 | 5.000 | 4.999 | 4.982 | every block extracted |
-| Ripple (mV) | at most 150 | 97.7 | 116.5 | 104.7 | 106.8 | every block extracted |
+| Ripple (mV) | at most 150 | 97.6 | 116.4 | 104.6 | 106.8 | every block extracted |
 | Load regulation, 0 to 10 uA (%) | at most 2 | 0.79 | | | | every block extracted |
 
 The crossing corners are weak (ss, 1.62 V, -40 C, high resistors, low MIM),
@@ -108,24 +108,28 @@ fault that LVS catches, and one row on the extracted block alone.
 
 The APD variant has the rows of `signoff/kedro_apd.toml`, the
 specification's limits applied to 6.0 V. Its mean, ripple and PCE come from
-the steady window of the start-up run, into 1.2 MOhm and 100 pF. The rows
-were met in the same run, with the stages, the fourth
-stages, the comparator and the APD divider drawn and extracted.
+the steady window of the start-up run, into 1.2 MOhm and 100 pF. The
+start-up run sets every pump node to 0 V before EN. `apd_enable` instead
+starts from the operating point with the supply up and EN low, which is how
+the variant rests before it is enabled, and judges the first 12 us after
+EN. The rows were met in the same run, with every block drawn and
+extracted.
 
 | Row | Limit | tt | slow_cold | fast_hot | weak | View | Testbench |
 |---|---|---|---|---|---|---|---|
 | Mean output (V) | 5.82 to 6.18 | 5.991 | 5.995 | 5.992 | | every block extracted | apd_startup |
-| Ripple (mV) | at most 150 | 99.1 | 113.2 | 106.0 | | every block extracted | apd_startup |
+| Ripple (mV) | at most 150 | 99.1 | 113.1 | 105.9 | | every block extracted | apd_startup |
 | PCE at 5 uA (%) | at least 35 | 54.0 | 59.4 | 41.6 | | every block extracted | apd_startup |
 | Start-up to 2 % (us) | at most 100 at slow_cold | 36.3 | 50.8 | 30.3 | | every block extracted | apd_startup |
-| Stress margin (V) | at least 0 | 0.210 | 0.337 | 0.035 | | every block extracted | apd_startup |
-| Stress margin in regulation (V) | at least 0 at tt | 0.211 | | | | every block extracted | apd_steady |
+| Stress margin (V) | at least 0 | 0.210 | 0.337 | 0.034 | | every block extracted | apd_startup |
+| Stress margin enabled from EN low (V) | at least 0 | 0.208 | 0.343 | 0.015 | | every block extracted | apd_enable |
+| Stress margin in regulation (V) | at least 0 at tt | 0.212 | | | | every block extracted | apd_steady |
 | Load regulation, 0 to 10 uA (%) | at most 2 at weak | | | | 0.671 | every block extracted | apd_loadreg |
 | `kedro_stage_hv`: mean output over VDD, IN at VDD, 5 uA | at least 1.6 | 1.740 | 1.788 | 1.690 | | extracted | stage_alone_hv |
 | `kedro_div_apd`: tap error through a 45 us ramp to 6 V (% of 6 V) | at most 1 | 0.079 | 0.130 | 0.163 | | extracted | div_apd_ramp |
 
 The stress margin of the variant is set outside the stages, as in the
-5.0 V pump. The fourth stage's devices see at most 2.76 V across any
+5.0 V pump. The fourth stage's devices see at most 2.74 V across any
 terminal pair (fast_hot, start-up). With the fourth stage instanced as the plain
 stage, its PMOS n-well meets the substrate at 6.0 V and the margin in
 regulation falls to -0.504 V, which the planted fault `apd_stage4_plain`
@@ -145,8 +149,8 @@ datasheet gives them in full:
 
 | Design run | Circuit | Result |
 |---|---|---|
-| `make startup-crossings` (the runs of `make state`) | commit fc547aa | peaks 5.040 to 5.121 V, start-up 19.8 to 48.3 us, stress margin 10.9 mV at cold_mim_high to 409.0 mV |
-| `make startup-rails`, fast_hot | commit fc547aa | stress margin 4.9 mV with 1 nH and 0.5 Ohm in each rail |
+| `make startup-crossings` (the runs of `make state`) | commit ad110fc | peaks 5.040 to 5.121 V, start-up 19.8 to 48.3 us, stress margin 11.1 mV at cold_mim_high to 408.9 mV |
+| `make startup-rails`, fast_hot | commit ce527d2 | stress margin 1.6 mV with 1 nH and 0.5 Ohm in each rail |
 | `make disturb`, tt and fast_hot | commit d4cc00c | peaks at most 5.076 V; ripple 140 to 144 mV at tt and 180 to 184 mV at fast_hot after an EN pulse, 104 and 112 mV with VREF ripple |
 | `make apd-10ua`, weak | commit d4cc00c | the APD variant reaches 2 % of its final output into 10 uA after 85.8 us |
 | `make ripple-load`, tt | commit a3095ab | 93.1, 97.3 and 164.2 mV with the divider alone, 5 uA and 10 uA |
@@ -230,39 +234,43 @@ Each testbench run takes one ngspice thread. `make signoff` starts no more
 runs at once than `nproc` gives cores (fewer if the memory holds less than
 1 GB a run), five eighths of them for `signoff/kedro.toml` and the rest for
 the other configurations one after another, so each run has a core to
-itself. The clean-clone `.ci/run` at commit 30cfa52, on 8 cores with nothing
-else running, took 25.4 minutes and 148.8 CPU minutes (user and system,
-as `time` prints them), with every row met, every planted fault caught and
-every configuration SIGNOFF PASS. The table below gives its runs, written
-by `scripts/run_times.py`, longest first. A run's wall time is about its
-CPU time, since no run shares a core. With the clock generators and skip
-gate extracted, each whole-pump run takes 30 to 50 % longer than with
-their schematics.
+itself. The clean-clone `.ci/run` at commit ce527d2, on 8 cores with nothing
+else running, took 34.8 minutes and 195.9 CPU minutes (user and system, as
+`time` prints them), with every row met, every planted fault caught and
+every configuration SIGNOFF PASS. That is over the 30 minutes that CI aims
+at. Each whole-pump testbench took 26 to 36 % more minutes in all than in
+the run at commit 30cfa52, whose circuit differs only in one gate driver of
+the clock generator, and the three `apd_enable` runs added 5.1 minutes.
+The table below gives its runs, written by `scripts/run_times.py`, longest
+first. A run's wall time is about its CPU time, since no run shares a core.
+With the clock generators and skip gate extracted, each whole-pump run
+takes 30 to 50 % longer than with their schematics.
 
 | Configuration | Testbench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|
-| kedro | regulation | 13 | 2.4 to 3.5 | 38.8 |
-| kedro_apd | apd_startup | 3 | 7.6 to 8.3 | 23.9 |
-| kedro | startup | 3 | 6.7 to 8.4 | 22.2 |
-| kedro | loadreg | 3 | 5.5 to 5.9 | 17.3 |
-| crossings | regulation | 4 | 2.5 to 3.4 | 11.5 |
-| crossings | loadreg | 1 | 5.8 | 5.8 |
-| kedro_apd | apd_loadreg | 1 | 5.7 | 5.7 |
-| kedro | model | 3 | 1.7 to 1.9 | 5.4 |
-| kedro | model (fault divider_unit_short) | 3 | 1.5 to 1.8 | 4.9 |
-| kedro | skip | 3 | 1.0 to 1.1 | 3.2 |
-| kedro_skip | skip | 3 | 1.0 to 1.1 | 3.2 |
-| kedro | skip (fault skip_select_inverted) | 3 | 0.8 | 2.4 |
-| kedro_apd | apd_steady | 1 | 0.9 | 0.9 |
-| kedro_apd | apd_steady (fault apd_stage4_plain) | 1 | 0.7 | 0.7 |
+| kedro | regulation | 13 | 3.4 to 4.7 | 50.9 |
+| kedro_apd | apd_startup | 3 | 9.4 to 13.0 | 32.5 |
+| kedro | startup | 3 | 8.4 to 10.7 | 28.3 |
+| kedro | loadreg | 3 | 6.5 to 8.5 | 22.5 |
+| crossings | regulation | 4 | 3.2 to 4.2 | 14.5 |
+| crossings | loadreg | 1 | 7.5 | 7.5 |
+| kedro_apd | apd_loadreg | 1 | 7.3 | 7.3 |
+| kedro | model (fault divider_unit_short) | 3 | 1.7 to 2.0 | 5.7 |
+| kedro | model | 3 | 1.7 to 1.9 | 5.6 |
+| kedro_apd | apd_enable | 3 | 1.5 to 2.0 | 5.1 |
+| kedro_skip | skip | 3 | 1.2 to 1.3 | 3.9 |
+| kedro | skip | 3 | 1.0 to 1.3 | 3.4 |
+| kedro | skip (fault skip_select_inverted) | 3 | 0.8 to 1.0 | 2.8 |
+| kedro_apd | apd_steady | 1 | 1.1 | 1.1 |
+| kedro_apd | apd_steady (fault apd_stage4_plain) | 1 | 0.9 | 0.9 |
 | kedro_clkgen | clkgen | 3 | 0.1 | 0.3 |
-| kedro_div | div_ramp (fault divider_tap_7) | 3 | 0.0 to 0.1 | 0.2 |
-| kedro_div_apd | div_apd_ramp | 3 | 0.0 to 0.1 | 0.2 |
-| kedro_div | div_ramp | 3 | 0.0 to 0.1 | 0.2 |
+| kedro_div | div_ramp (fault divider_tap_7) | 3 | 0.1 | 0.3 |
+| kedro_div_apd | div_apd_ramp | 3 | 0.1 | 0.3 |
+| kedro_div | div_ramp | 3 | 0.1 | 0.2 |
 | kedro_comp | comp_step | 3 | 0.0 to 0.1 | 0.2 |
 | kedro_stage_hv | stage_alone_hv | 3 | 0.0 | 0.1 |
 | kedro_stage | stage_alone | 3 | 0.0 | 0.1 |
-| all | | 66 | | 147.0 |
+| all | | 69 | | 193.5 |
 
 On a 2-core machine the same runs take about half their CPU minutes in
 wall time, inside the 120 minutes of a CI run.
