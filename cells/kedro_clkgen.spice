@@ -39,7 +39,7 @@ xe1n1  X1    PH2   VSS  VSS  sky130_fd_pr__nfet_01v8         w=6    l=0.15 ad=1.
 xe1n2  X1    RL1   VSS  VSS  sky130_fd_pr__nfet_01v8         w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate drivers, one for each output device
-* Fan-out 3 into the pull-up and 8 into the pull-down. The pull-down gate
+* Fan-out 3 into the pull-up and 6 into the pull-down. The pull-down gate
 * rises on 3 um only, which slows the falling plate so that the held plate can
 * absorb the kick. With 12 um the falling edge, coupled through the stage
 * switches and p-wells, pulled the held plate 80 mV below ground at fast_hot.

@@ -35,7 +35,9 @@ The pins are listed in the table below.
      - substrate and every p-tap ring
    * - CLK
      - input
-     - 1 MHz clock, 1.8 V logic levels
+     - 1 MHz clock, 1.8 V logic levels, with 2 ns edges through 1 kOhm as
+       in every testbench. A sub-nanosecond edge at 1.98 V overstresses
+       the skip gate's first clock inverter.
    * - EN
      - input
      - high enables the pump; low holds the gated clocks at their levels,
@@ -66,6 +68,13 @@ hot_mim_high (ff, 1.98 V, 85 C, high MIM), cold_mim_high (ss, 1.98 V, -40 C,
 high MIM) and hot_low_supply (ff, 1.62 V, 85 C, low MIM).
 
 .. include:: datasheet_rows.rst
+
+The stress rows of ``startup`` and ``apd_startup`` are those of a start
+from discharged nodes: both set every pump node to 0 V before EN, and run
+on into regulation and a restart after 20 and 15 us disabled. Only the APD
+variant has a row that starts from the state held with EN low
+(``apd_enable``, section 7); no testbench starts the 5.0 V pump from that
+state.
 
 Two rows are the project's, for the planted faults. The model's regulated
 mean, 4.85 to 5.15 V, is 5.019, 5.035 and 5.024 V at tt, slow_cold and
@@ -278,24 +287,29 @@ commit a3095ab).
      - 5
      - 10
 
-With 40 mismatch samples at each corner (``make offset``, circuit of
-commit a3095ab, whose divider is that of the sign-off run and whose
-comparator had an 11 um tail), the output offset from the comparator and divider has a sigma of 11.2, 10.9 and
-12.2 mV at tt, slow_cold and fast_hot, so 3 sigma is 33.7, 32.8 and
-36.5 mV, about a centre 4.3, 4.0 and 4.5 mV below 5.0 V. With tt devices
-and both passives at their high or low corner, every block works and every
-row is met (the design review, section 3, schematic blocks). The largest
-source-to-well forward bias of a stage switch is 0.39 V over the corners
-and crossings (``benches/blocks/stage.sp``, schematic stages). The ripple
-is a row at the corners only; the ten mismatch samples of the sign-off run
-give 82.9 to 96.9 mV. A REQ edge swept across a CLK edge in 98 steps at each
+With 40 mismatch samples at each corner (``make offset``, circuit of commit
+a3095ab, whose divider is that of the sign-off run and whose comparator had
+an 11 um tail), the output offset from the comparator and divider has a
+sigma of 11.2, 10.9 and 12.2 mV at tt, slow_cold and fast_hot, so 3 sigma is
+33.7, 32.8 and 36.5 mV, about a centre 4.3, 4.0 and 4.5 mV below 5.0 V. With
+tt devices and both passives at their high or low corner, every block works
+and every row is met (the design review, section 3, schematic blocks). The
+largest source-to-well forward bias of a stage switch, 0.39 V over the
+corners and crossings, holds only for ``benches/blocks/stage.sp``, with
+schematic stages and VOUT held at 5.0 V. In the whole pump the forward bias
+exceeds 0.4 V: in the start-up runs at commit 687929d, whose circuit is that
+of the run in section 5, with every block extracted, the pocket p-well rises
+more than 0.4 V above the lowest n+ node of its stage at the first plate
+edges after EN at every corner, and in regulation at fast_hot. The ripple is
+a row at the corners only; the ten mismatch samples of the sign-off run give
+82.9 to 96.9 mV. A REQ edge swept across a CLK edge in 98 steps at each
 corner (``make race`` at commit 2be0fce, ``benches/blocks/skip_race.sp``,
-schematic skip gate) never brings the second chain in before the fourth
-edge that the first chain takes. That sweep was made before EN held the
-gated clocks and has not been run since. The hold took the EN pull-ups off
-the GCLK and GCLK2 latches and added hold gates, off while EN is high, to
-the latches of GCLK before the last edge, so only their loads on the latch
-nodes differ while the pump runs.
+schematic skip gate) never brings the second chain in before the fourth edge
+that the first chain takes. That sweep was made before EN held the gated
+clocks and has not been run since. The hold took the EN pull-ups off the
+GCLK and GCLK2 latches and added hold gates, off while EN is high, to the
+latches of GCLK before the last edge, so only their loads on the latch nodes
+differ while the pump runs.
 
 3. Typical curves
 -----------------
@@ -643,8 +657,8 @@ Each stage keeps its NMOS pair in a deep n-well pocket whose p-well follows
 the lower pumped node through two small switches, and couples to both plates
 through 0.1 pF. The cascaded doublers of Min et al. (CCTS-1) suffer the body
 effect of the upper stages, which their CCTS-2 overcomes without boosted
-clocks. The pocket removes the body effect at its cause, and the followed p-well keeps the source junctions within 0.4 V of
-forward bias. The PMOS pair has an n-well of its own at the stage output.
+clocks. The pocket removes the body effect at its cause. The PMOS pair
+has an n-well of its own at the stage output.
 
 The pump capacitors are MIM (cap_mim_m3_1, 2 fF/um2), with the bottom plate
 on the plate driver, so the bottom plate's parasitic loads the driver and
@@ -719,7 +733,7 @@ the start-up run, 55 to 85 us, into 1.2 MOhm and 100 pF.
      - 6.083
      - 6.055
      - 6.066
-   * - Stress margin, start-up run (V)
+   * - Stress margin, start from discharged nodes (V)
      - at least 0
      - 0.210
      - 0.337

@@ -11,16 +11,14 @@ C5 from a second one. Their results are those of the first cut, one chain of
 three 13.5 pF stages on the schematic with estimated loads. R1 to R6 came
 from a review of that first cut, with the stages drawn and extracted and the
 rest on the schematic. R7 and R8 came from a review of the drawn-stage pump,
-and X1 to X5 from a review of the plan beyond the specification. R9 to R15
+and X1 to X5 from a review of the plan beyond the specification. R9 to R16
 came from runs on that pump, and Y1 to Y9 from two reviews of the second
-round of that plan. Their results are those of the present pump: two
-chains of 6.75 pF stages, with the stages, the comparator and the divider
-drawn and extracted and the clock generators and skip gate on the
-schematic. X4 concerns the four-stage APD variant, whose result is that of
-its drawn fourth stage and divider. Y1, Y2 and Y4 belong to the drawing of
-the clock generators, the skip gate and the whole pump, which is not yet
-built. The
-table below gives each failing case,
+round of that plan. Their results are those of two chains of 6.75 pF
+stages, each from the run that the row names, with the clock generators
+and skip gate on the schematic in the runs made before they were drawn.
+X4 concerns the four-stage APD variant, whose result is that of its drawn
+fourth stage and divider. Y1 belongs to the drawing of the whole pump,
+which is not yet built. The table below gives each failing case,
 its severity, the fix, and the testbench or run that covers it, and each
 figure names its testbench and corner.
 
@@ -456,6 +454,12 @@ figure names its testbench and corner.
      - low
      - Pull-up gate driver NMOS from 4 to 5 um (failure 53).
      - ``apd_enable`` in the datasheet's run: 15.0 mV at fast_hot.
+   * - R16
+     - In the whole pump the pocket p-well rises over 0.4 V above its
+       stage's lowest n+ node after EN, at every corner.
+     - low
+     - Open; R4's 0.39 V holds in ``stage.sp`` only.
+     - ``startup`` at commit 687929d, every block extracted.
    * - Y1
      - ``kedro_core`` as the only listed cell would hide the leaf cells
        from the model and block testbenches.

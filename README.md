@@ -5,11 +5,10 @@ optical-link receiver, on SKY130. It runs from 1.62 to 1.98 V and -40 to 85 C.
 Two parallel chains of three cross-coupled charge-transfer stages multiply
 the supply by four. Each stage keeps its NMOS pair in a deep n-well pocket
 whose p-well follows the lower pumped node, so the upper stages see no body
-effect and the source junctions stay within 0.4 V of forward bias. A comparator with about
-3 mV of hysteresis watches a res_xhigh_po divider of the output against a
-1.2 V reference. The divider's speed-up capacitors count the string's own
-capacitance to the substrate, so the tap follows the output through a
-start-up ramp and the output does not overshoot. A pulse-skip gate passes a
+effect. A comparator with about 3 mV of hysteresis watches a res_xhigh_po
+divider of the output against a 1.2 V reference. The divider's speed-up
+capacitors count the string's own capacitance to the substrate, so the tap
+follows the output through a start-up ramp and the output does not overshoot. A pulse-skip gate passes a
 clock edge to the first chain's phase generator whenever charge is wanted,
 and to the second chain's only from the fourth edge that the first chain
 takes in a burst, so a short burst moves half packets. Every block is
@@ -56,7 +55,7 @@ with its margin, the curves and the model sweeps.
 | PCE at 5 uA (%) | at least 35, stretch 55 at tt | 55.06 | 61.04 | 41.51 | every block extracted | regulation |
 | Supply current at 5 uA (uA) | at most 60 at tt | 24.7 | | | every block extracted | regulation |
 | Start-up to 2 % (us) | at most 100 at slow_cold | 28.3 | 39.3 | 23.8 | every block extracted | startup |
-| Stress margin (V) | at least 0 | 0.211 | 0.337 | 0.045 | every block extracted | startup |
+| Stress margin, start from discharged nodes (V) | at least 0 | 0.211 | 0.337 | 0.045 | every block extracted | startup |
 | Load regulation, 0 to 10 uA (%) | at most 2 | 0.68 | 0.88 | 0.59 | every block extracted | loadreg |
 | No-load supply current (uA) | stretch, at most 5 | 2.34 | 1.95 | 7.20 | every block extracted | loadreg |
 | Supply current with EN low (uA) | aim at most 1 | 0.58 | 0.51 | 4.75 | every block extracted | startup |
@@ -67,10 +66,17 @@ resistors and MIM) and fast_hot (ff, 1.98 V, 85 C, low resistors and MIM).
 The start-up figures at tt and fast_hot are printed for information, as the
 row is set at slow_cold. The start-up peaks at 5.075, 5.052 and 5.047 V
 at tt, slow_cold and fast_hot, against aims of 5.10 V at slow_cold and
-5.15 V elsewhere. The PCE at tt meets its 55 % stretch by 0.06 points. The
-drawn skip gate and clock generator cost about 0.9 uA of supply at tt in
-wiring, and the clock generator's plate pull-down and the comparator's tail
-were trimmed to win it back (the datasheet, section 2). The no-load current
+5.15 V elsewhere. The stress margin is that of a start from discharged
+nodes: `startup` sets every pump node to 0 V before EN, and its run takes
+in regulation and a restart after 20 us disabled. No testbench starts the
+5.0 V pump from the state that it settles to with EN low. The APD variant,
+enabled from that state, pulls its held plate further below VSS on the
+first plate edges, and `apd_enable` gives 0.015 V at fast_hot against
+0.034 V from discharged nodes (the datasheet, section 7). The PCE at tt
+meets its 55 % stretch by 0.06 points. The drawn skip gate and clock
+generator cost about 0.9 uA of supply at tt in wiring, and the clock
+generator's plate pull-down and the comparator's tail were trimmed to win
+it back (the datasheet, section 2). The no-load current
 misses its stretch goal at fast_hot, where the plate pull-ups leak and the
 drawn skip gate's clock tree adds its wiring, and is on `signoff/pending`.
 The supply current with EN low is printed by `startup` over 85 to 100 us
@@ -121,7 +127,7 @@ extracted.
 | Ripple (mV) | at most 150 | 99.1 | 113.1 | 105.9 | | every block extracted | apd_startup |
 | PCE at 5 uA (%) | at least 35 | 54.0 | 59.4 | 41.6 | | every block extracted | apd_startup |
 | Start-up to 2 % (us) | at most 100 at slow_cold | 36.3 | 50.8 | 30.3 | | every block extracted | apd_startup |
-| Stress margin (V) | at least 0 | 0.210 | 0.337 | 0.034 | | every block extracted | apd_startup |
+| Stress margin, start from discharged nodes (V) | at least 0 | 0.210 | 0.337 | 0.034 | | every block extracted | apd_startup |
 | Stress margin enabled from EN low (V) | at least 0 | 0.208 | 0.343 | 0.015 | | every block extracted | apd_enable |
 | Stress margin in regulation (V) | at least 0 at tt | 0.212 | | | | every block extracted | apd_steady |
 | Load regulation, 0 to 10 uA (%) | at most 2 at weak | | | | 0.671 | every block extracted | apd_loadreg |
